@@ -34,6 +34,7 @@ CLN outn 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* saved nodes
 tran 5n 100u 0 5n
 let out = v(outp)-v(outn)
 let in = v(inp)-v(inn)

@@ -12,6 +12,10 @@ VCM cm 0 1.5
 RSP cm inp 500
 RSN cm inn 500
 
+.include cells/biquad_1.spice
+.include cells/biquad_2.spice
+.include cells/mbagmc.spice
+
 XDUT inp inn outp outn trim0 trim1 trim2 vdd 0 mbagmc
 
 CLP outp 0 2p

@@ -1,11 +1,11 @@
 * high-Q biquad
 
-.subckt biquad_1 inp inn outp outn vcm vbn t0 t1 t2 vdd vss
+.subckt biquad_1 inp inn outp outn vcm vbn vclamp t0 t1 t2 vdd vss
 * input, feedback, damping and forward transconductors
-Xgin inp inn n1p n1n cm1 vbn vdd vss gm_cell units=8 re=3390
-Xgfb outn outp n1p n1n cm1 vbn vdd vss gm_cell units=8 re=3390
-Xgq n1n n1p n1p n1n cm1 vbn vdd vss gm_cell units=5 re=3000
-Xgfw n1p n1n outp outn cm2 vbn vdd vss gm_cell units=5 re=3000
+Xgin inp inn n1p n1n cm1 vbn vclamp vdd vss gm_cell units=8 re=3390
+Xgfb outn outp n1p n1n cm1 vbn vclamp vdd vss gm_cell units=8 re=3390
+Xgq n1n n1p n1p n1n cm1 vbn vclamp vdd vss gm_cell units=5 re=3000
+Xgfw n1p n1n outp outn cm2 vbn vclamp vdd vss gm_cell units=5 re=3000
 
 * common-mode loops
 Xcm1 n1p n1n vcm vbn cm1 vdd vss cmfb_amp

@@ -1,11 +1,22 @@
 * Degenerated npn transconductor
-.subckt gm_cell inp inn outp outn vcmfb vbn vdd vss units=8 re=3390 rs=7200 wl=10u ll=2u nx=1 rw=4u
+
+.subckt gm_cell inp inn outp outn vcmfb vbn vclamp vdd vss units=8 re=3390 rs=7200 wl=20u ll=2u nx=1 rw=4u
+
+* input pair, collector of the inp device on outn
 XQP outn inp ep vss npn13G2 Nx={nx}
 XQN outp inn en vss npn13G2 Nx={nx}
 XREP ep tail vss rppd w={rw} l={(re-20)/260*rw}
 XREN en tail vss rppd w={rw} l={(re-20)/260*rw}
+
+* tail of k units
 XMT tail vbn ts vss sg13_hv_nmos w={units*10u} l=2u ng={units}
 XRT ts vss vss rppd w={units*2u} l=60u
+
+* Hold the tail near 0.3 V when both bases fall, so no npn sees more than 1.5 V of VCE
+* while the outputs sit at vcm. In operation the tail is at least 0.12 V higher and this is off.
+XMC vdd vclamp tail vss sg13_hv_nmos w={units*10u} l=1u ng={units}
+
+* degenerated loads, one unit per tail unit
 XMLP outp vcmfb sp vdd sg13_hv_pmos w={units*wl} l={ll} ng={units}
 XMLN outn vcmfb sn vdd sg13_hv_pmos w={units*wl} l={ll} ng={units}
 XRSP vdd sp vss rppd w={rw} l={(rs*8/units-20)/260*rw}

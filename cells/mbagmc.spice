@@ -1,18 +1,19 @@
 * mbagmc channel
 
 .subckt mbagmc inp inn outp outn trim0 trim1 trim2 vdd vss
-Xbias vbn vcm vcas vdd vss bias_core
+Xbias vbn vcm vcas vclamp vdd vss bias_core
 Xtrim trim0 trim1 trim2 t0 t1 t2 vdd vss trim_driver
 
 * high-Q section first, so its noise peak is filtered by the low-Q section
-Xb1 inp inn m1p m1n vcm vbn t0 t1 t2 vdd vss biquad_1
-Xb2 m1p m1n m2p m2n vcm vbn t0 t1 t2 vdd vss biquad_2
+Xb1 inp inn m1p m1n vcm vbn vclamp t0 t1 t2 vdd vss biquad_1
+Xb2 m1p m1n m2p m2n vcm vbn vclamp t0 t1 t2 vdd vss biquad_2
 Xbuf m2p m2n outp outn vbn vcas vdd vss out_buffer
 
 * wire load estimate for the long bias and trim nets
 Cw1 vbn vss 200f
 Cw2 vcm vss 100f
 Cw3 vcas vss 50f
+Cw9 vclamp vss 100f
 Cw4 t0 vss 100f
 Cw5 t1 vss 100f
 Cw6 t2 vss 100f

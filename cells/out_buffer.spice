@@ -6,8 +6,8 @@ XQp colp inp outp vss npn13G2 Nx=1   ; 31 uA keeps re near 0.8 kOhm, so the 2 pF
 XQn coln inn outn vss npn13G2 Nx=1
 
 * collector cascodes
-XMcp vdd vcas colp vss sg13_hv_nmos w=24u l=1u ng=4   ; wide, so VGS stays near threshold under 1.3 V of body bias
-XMcn vdd vcas coln vss sg13_hv_nmos w=24u l=1u ng=4
+XMcp vdd vcas colp vss sg13_hv_nmos w=96u l=1u ng=16   ; 12 times the vcas replica, near weak inversion
+XMcn vdd vcas coln vss sg13_hv_nmos w=96u l=1u ng=16
 
 * tail sinks, three units each
 XMtp outp vbn tailp vss sg13_hv_nmos w=30u l=2u ng=3
@@ -16,7 +16,11 @@ XMtn outn vbn tailn vss sg13_hv_nmos w=30u l=2u ng=3
 XRtn tailn vss vss rppd w=6u l=60u
 
 * cascode bleeds
-XMbp colp vbn vss vss sg13_hv_nmos w=1u l={bl}
-XMbn coln vbn vss vss sg13_hv_nmos w=1u l={bl}
+* Keep a quarter unit in each cascode, so a collector rises only about 0.1 V when its
+* follower is cut off by a low base.
+XMbp colp vbn bleedp vss sg13_hv_nmos w=2.5u l=2u   ; a quarter tail unit
+XRbp bleedp vss vss rppd w=0.5u l=60u
+XMbn coln vbn bleedn vss sg13_hv_nmos w=2.5u l=2u
+XRbn bleedn vss vss rppd w=0.5u l=60u
 
 .ends out_buffer

@@ -1,10 +1,14 @@
 """Channel benches that need the trim search"""
 
+import concurrent.futures
 import math
 import re
 import sys
+from pathlib import Path
 
-from . import measure, netlist, spice
+import numpy
+
+from . import loop, measure, netlist, spice
 
 SEARCH_TEMP = 27.0
 SEARCH_VDD = 2.5
@@ -48,7 +52,7 @@ def search(setup):
 def response(setup):
     code, cutoffs = search(setup)
     print(f"trim_code = {code}")
-    print(f"cutoff_untrimmed_mhz = {cutoffs[3] / 1e6:.5f}")
+    print(f"untrimmed_cutoff_mhz = {cutoffs[3] / 1e6:.5f}")
     print(f"cutoff_mhz = {cutoffs[code] / 1e6:.5f}")
 
     own = None
@@ -104,10 +108,8 @@ def distortion(setup):
 def channel(setup):
     code, _ = search(setup)
     probes = netlist.npn_probes(setup.netlist, "xdut")
-    body = spice.deck_body("benches/channel.sp", {"code": code})
-    if "* npn probes\n" not in body:
-        raise spice.SimulationError("benches/channel.sp has no place for the npn probes")
-    body = body.replace("* npn probes\n", netlist.vce_lines(probes))
+    body = with_probes(spice.deck_body("benches/channel.sp", {"code": code}), probes,
+                       ["v(outp)", "v(outn)", "v(inp)", "v(inn)"])
     output = spice.run(setup, "channel", spice.compose(setup, "mbagmc channel", body), minutes=25)
     table = spice.read_table(setup.folder / "channel.txt")
     time, out, vin = table["time"], table["out"], table["in"]
@@ -126,7 +128,121 @@ def channel(setup):
     print(f"vce_max_v = {worst:.4f}")
 
 
-BENCHES = {"response": response, "noise": noise, "distortion": distortion, "channel": channel}
+def with_probes(text, probes, extra_saves=()):
+    """A deck with the VCE probe lines in place and only the nodes they need saved."""
+    if "* npn probes\n" not in text or "* saved nodes\n" not in text:
+        raise spice.SimulationError("the deck has no place for the npn probes or the saved nodes")
+    nodes = sorted({net for _, collector, emitter in probes for net in (collector, emitter) if net != "0"})
+    saves = "save " + " ".join([f"v({node})" for node in nodes] + list(extra_saves)) + "\n"
+    return text.replace("* npn probes\n", netlist.vce_lines(probes)).replace("* saved nodes\n", saves)
+
+
+STARTUP_RAMPS = (("100n", 100e-9), ("10u", 10e-6), ("1m", 1e-3))
+STARTUP_WORKERS = 3
+
+
+def startup_runs():
+    """Every start-up case as (name, parameters): codes 0 and 7, three ramps, input before and after."""
+    runs = []
+    for code in (0, 7):
+        for label, ramp in STARTUP_RAMPS:
+            for order in ("before", "after"):
+                supply, rise = (2e-6, 0.1e-6) if order == "before" else (0.1e-6, ramp + 5e-6)
+                drop = max(supply + ramp, rise + 1e-6) + 40e-6
+                parameters = {"code": code, "tramp": f"{ramp:.6g}", "tsupply": f"{supply:.6g}",
+                              "tinput": f"{rise:.6g}", "tdrop": f"{drop:.6g}", "tstop": f"{drop + 20e-6:.6g}"}
+                runs.append((f"startup_{code}_{label}_{order}", parameters))
+    return runs
+
+
+def startup(setup):
+    probes = netlist.npn_probes(setup.netlist, "xdut")
+    extra = ["v(xdut.xbias.rb_hi)", "v(xdut.xbias.rb_lo)", "v(xref.rb_hi)", "v(xref.rb_lo)"]
+
+    def one(run):
+        name, parameters = run
+        body = with_probes(spice.deck_body("benches/startup.sp", parameters), probes, extra)
+        return name, spice.values(spice.run(setup, name, spice.compose(setup, "mbagmc startup", body)))
+
+    with concurrent.futures.ThreadPoolExecutor(STARTUP_WORKERS) as pool:
+        results = list(pool.map(one, startup_runs()))
+
+    for name, found in results:
+        if "current_ratio" not in found:
+            raise spice.SimulationError(f"{name}: no core current ratio printed")
+        device, worst = netlist.worst_vce(found, probes)
+        print(f"{name}: largest VCE in {device}")
+        print(f"current_ratio = {found['current_ratio']:.5f}")
+        print(f"vce_max_v = {worst:.4f}")
+
+
+def probed_levels(setup):
+    """Copies of the biquads with a Tian probe between each cmfb_amp and its load gates."""
+    probes, paths = [], []
+    for level in spice.LEVELS:
+        text = (spice.ROOT / level).read_text()
+        if "biquad" in level:
+            cell = re.search(r"(?im)^\.subckt\s+(\w+)", text)[1].lower()
+            instance = "xb1" if cell == "biquad_1" else "xb2"
+
+            def insert(match):
+                words = match[0].split()
+                node, label = words[5], f"{cell}_{words[0].lower()}"
+                probes.append((label, f"xdut.{instance}.{node}_amp", f"v.xdut.{instance}.vtian_{words[0].lower()}"))
+                words[5] = f"{node}_amp"
+                return "\n".join([" ".join(words),
+                                  f"Vtian_{words[0]} {node}_amp {node} dc 0 ac {{tv_{label}}}",
+                                  f"Itian_{words[0]} 0 {node}_amp dc 0 ac {{ti_{label}}}"])
+
+            text, count = re.subn(r"(?im)^x\S+(\s+\S+){7}\s+cmfb_amp\b.*$", insert, text)
+            if count != 2:
+                raise spice.SimulationError(f"{level}: found {count} cmfb_amp instances, not 2")
+        path = setup.folder / Path(level).name
+        path.write_text(text)
+        paths.append(path)
+    return probes, paths
+
+
+def stability(setup):
+    setup.folder.mkdir(parents=True, exist_ok=True)
+    probes, paths = probed_levels(setup)
+    labels = [label for label, _, _ in probes]
+    lines = [".param " + " ".join(f"tv_{label}=0 ti_{label}=0" for label in labels), ".control",
+             "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    runs = []
+    for code in (0, 7):
+        for label, node, source in probes:
+            for mode in ("v", "i"):
+                lines += [f"alterparam code={code}"]
+                lines += [f"alterparam t{kind}_{other}={1 if (other == label and kind == mode) else 0}"
+                          for other in labels for kind in ("v", "i")]
+                name = f"tian_{code}_{label}_{mode}"
+                lines += ["reset", "ac dec 20 1k 1g", f"let vxr = real(v({node}))", f"let vxi = imag(v({node}))",
+                          f"let ivr = real(i({source}))", f"let ivi = imag(i({source}))",
+                          f"wrdata {name}.txt vxr vxi ivr ivi", "destroy all"]
+                runs.append(name)
+    lines.append(".endc")
+    body = circuit("benches/response.sp") + "\n".join(lines) + "\n"
+    text = spice.compose(setup, "mbagmc stability", body, levels=False)
+    text = text.replace(f'.include "{setup.netlist}"',
+                        "\n".join([f'.include "{setup.netlist}"'] + [f'.include "{path}"' for path in paths]))
+    spice.run(setup, "stability", text)
+
+    def column(table, name):
+        return numpy.asarray(table[name + "r"]) + 1j * numpy.asarray(table[name + "i"])
+
+    for code in (0, 7):
+        for label, _, _ in probes:
+            voltage = spice.read_table(setup.folder / f"tian_{code}_{label}_v.txt")
+            current = spice.read_table(setup.folder / f"tian_{code}_{label}_i.txt")
+            gain = loop.tian(column(voltage, "vx"), column(voltage, "iv"), column(current, "vx"), column(current, "iv"))
+            margin, crossing = loop.phase_margin(voltage["frequency"], gain)
+            print(f"{label} at code {code}: crossing {crossing / 1e6:.3f} MHz")
+            print(f"phase_margin_deg = {margin:.2f}")
+
+
+BENCHES = {"response": response, "noise": noise, "distortion": distortion, "channel": channel,
+           "stability": stability, "startup": startup}
 
 
 def main(arguments):
@@ -136,7 +252,7 @@ def main(arguments):
     setup = spice.Setup()
     try:
         BENCHES[arguments[0]](setup)
-    except (spice.SimulationError, measure.MeasureError, KeyError, OSError) as error:
+    except (spice.SimulationError, measure.MeasureError, netlist.NetlistError, KeyError, OSError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
     return 0

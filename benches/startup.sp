@@ -1,0 +1,59 @@
+mbagmc startup
+* supply ramp with the input common mode rising before or after it, then the input falling to 0 V
+
+.param code=0
+.param tramp=10u
+.param tsupply=2u
+.param tinput=0
+.param tdrop=50u
+.param tstop=70u
+.param b0={code-2*floor(code/2)}
+.param b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)}
+
+* supply ramp and trim pins
+VDD vdd 0 pwl(0 0 {tsupply} 0 {tsupply+tramp} {vdd})
+VT0 pin0 0 pwl(0 0 {tsupply} 0 {tsupply+tramp} {vdd*b0})
+VT1 pin1 0 pwl(0 0 {tsupply} 0 {tsupply+tramp} {vdd*b1})
+VT2 pin2 0 pwl(0 0 {tsupply} 0 {tsupply+tramp} {vdd*b2})
+RT0 pin0 trim0 1k
+RT1 pin1 trim1 1k
+RT2 pin2 trim2 1k
+
+* mixer output common mode, 500 ohm per side, rising in 1 us and falling in 10 ns
+VCM cm 0 pwl(0 0 {tinput} 0 {tinput+1u} 1.5 {tdrop} 1.5 {tdrop+10n} 0)
+RSP cm inp 500
+RSN cm inn 500
+
+XDUT inp inn outp outn trim0 trim1 trim2 vdd 0 mbagmc
+
+CLP outp 0 2p
+CLN outn 0 2p
+
+* reference core at full supply, started from an initial condition
+* Start every run with uic, so all nodes begin at 0 V with the supply.
+VREF vref 0 {vdd}
+XREF rvbn rvcm rvcas rvclamp vref 0 bias_core
+.ic v(xref.pb)={vdd-1.1} v(rvbn)=0.9
+
+.csparam tstop={tstop}
+.csparam tdrop={tdrop}
+
+* Relax reltol to the ngspice default: at 1e-4 the 1 ms ramp stalls in the follower's
+* self-heating while the core relaxes at 0.88 V of supply.
+.option method=gear reltol=1e-3
+.control
+set num_threads=1
+* saved nodes
+let tstep = tstop/4000
+let settled = tdrop - 10u
+tran $&tstep $&tstop 0 $&tstep uic
+let core = v(xdut.xbias.rb_hi)-v(xdut.xbias.rb_lo)
+let reference = v(xref.rb_hi)-v(xref.rb_lo)
+meas tran core_end avg core from=$&settled to=$&tdrop
+meas tran reference_end avg reference from=$&settled to=$&tdrop
+let current_ratio = core_end/reference_end
+print current_ratio
+* npn probes
+.endc
+.end
