@@ -1,22 +1,22 @@
 # mbagmc channel
 
 PYTHON ?= python3
-CONFIG = signoff/mbagmc.toml
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sim test unit signoff clean
 
-all: sim
+all: unit
 
 sim:
-	signoff sim $(CONFIG) response --corner tt
-	signoff sim $(CONFIG) power --corner tt
-	signoff sim $(CONFIG) channel --corner tt
+	signoff sim signoff/mbagmc.toml response --corner tt
+	signoff sim signoff/mbagmc.toml power --corner tt
+	signoff sim signoff/mbagmc.toml channel --corner tt
 
 unit:
 	$(PYTHON) -m pytest -v tests
 
 signoff:
-	signoff run $(CONFIG)
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: unit signoff
 

@@ -11,7 +11,8 @@ import pytest
 from mbagmc import netlist, spice
 
 LEAVES = ["gm_cell", "cmfb_amp", "cap_array", "trim_driver", "out_buffer", "bias_core"]
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice")
+MODELS = KIT / "models"
 
 
 def leaf_netlist(folder):
@@ -62,6 +63,9 @@ def test_worst_vce_needs_every_probe():
 def test_every_npn_in_the_expanded_channel_has_a_probe(tmp_path):
     print("expanding the channel in ngspice")
     cells = leaf_netlist(tmp_path)
+    osdi = sorted((KIT / "osdi").glob("*.osdi"))
+    assert osdi, "the kit has no OSDI devices"
+    (tmp_path / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi))
     deck = tmp_path / "expand.sp"
     libs = [f".lib {MODELS}/corner{part}.lib {section}" for part, section in
             (("MOSlv", "mos_tt"), ("MOShv", "mos_tt"), ("RES", "res_typ"), ("CAP", "cap_typ"), ("HBT", "hbt_typ"))]
@@ -72,10 +76,8 @@ def test_every_npn_in_the_expanded_channel_has_a_probe(tmp_path):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
     expanded = {}
     for line in done.stdout.lower().splitlines():
-        words = line.split()
-        if len(words) > 1 and re.match(r"\d*\s*q\.", line.strip()) or (words and words[0].startswith("q.")):
-            if words[0].isdigit():
-                words = words[1:]
+        words = re.sub(r"^\s*\d+\s*:\s*", "", line).split()
+        if words and words[0].startswith("q."):
             expanded[words[0]] = words[1:4]
     probes = netlist.npn_probes(cells, "xdut")
     assert expanded, "ngspice listed no bipolar device"

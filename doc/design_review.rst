@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan of the channel was read by reviewers who had only the specification and the plan, and who
+worked concrete cases through it by hand. The table keeps each case they could show, the fix that
+the design carries, and the run that covers it. A run named here is a ``signoff sim`` or ``signoff
+run`` of ``signoff/mbagmc.toml`` unless it names a block configuration. Where the covering run still
+fails, the row of ``signoff/pending`` that holds it is named.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 32 25 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - A tail of k I gives k I / 2 per side, so 1/gm = 2 R_b / (k ln 8). Sized without the factor
+       of 2, the tail is half, D drops to 3 and tt lands at code 0.
+     - Tails sized for 42 µA and 26 µA per side at 27 C.
+     - ``signoff sim signoff/dev_gm.toml gm_dc --corner tt`` prints each side's collector current
+       and 1/gm. ``response`` at tt lands on code 3 (0.975 MHz).
+   * - 2
+     - serious
+     - HD3 leaned on gin and gfb cancelling, which removes only 5 to 6 dB at 100 kHz. The
+       channel gives about -49 dBc at slow_cold with D = 5.
+     - gin and gfb at D = 6.5, gq and gfw at D = 4.
+     - ``distortion`` (hd3, hd3_stretch) at every corner on the searched code. Open at tt in
+       ``mbagmc:spec:hd3``, where the saturated output follower, not the cells, sets the figure.
+   * - 3
+     - serious
+     - The floating capacitors add no common-mode capacitance, so a node's CM capacitance moves
+       40 to 165 times between codes 0 and 7.
+     - A fixed grounded cap of 0.2 C_fix per side keeps the ratio at 6.6.
+     - ``signoff sim signoff/dev_cap.toml cap_cm`` gives the ratio; ``stability`` judges every loop
+       at codes 0 and 7 at every corner. Open in ``mbagmc:spec:loop_margin``.
+   * - 4
+     - serious
+     - At ff, 85 C and 2.375 V the PTAT load drop leaves a 42 µA load in triode at the crest with
+       vcm at 1.60 V.
+     - vcm at 1.50 V, input common mode 1.50 V.
+     - ``distortion`` and ``channel`` once at ``fast_hot --at vdd=2.375``, recorded in the README.
+   * - 5
+     - moderate
+     - With the low-Q section first, the high-Q noise peak reaches the output: 44.5 µV
+       integrated.
+     - biquad_1 (high Q) first.
+     - ``noise`` (noise_integrated, a stretch row) at every corner: 32.4 µV at tt.
+   * - 6
+     - moderate
+     - Benches other than ``response`` ran at code 3, which misreads HD3 and noise at the
+       process corners.
+     - ``noise``, ``distortion`` and ``channel`` run the trim search first and use its code.
+     - ``mbagmc/benches.py``, the same search for every trimmed bench.
+   * - 7
+     - moderate
+     - A grounded trim unit adds half its capacitance differentially, so the step was half.
+     - LSB of 0.16 C_fix per side.
+     - ``signoff sim signoff/dev_cap.toml cap_code``; ``response`` (cutoff_trimmed) at every corner.
+   * - 8
+     - moderate
+     - Start-up was planned on bias_core alone and VCE judged only in operation.
+     - ``startup`` runs the whole channel at codes 0 and 7; ``channel`` measures VCE from the
+       supply ramp on.
+     - ``startup`` (startup, startup_vce) and ``channel`` (vce_max). Open in
+       ``mbagmc:spec:vce_max`` and ``mbagmc:spec:startup_vce``.
+   * - 9
+     - moderate
+     - No blocker level was set for the function row.
+     - 200 mVpp differential blocker at 4 MHz in ``channel``.
+     - ``channel`` (function_tt, function) at every corner.
+   * - 10
+     - moderate
+     - A configuration of kind analog cannot include the channel's limits.
+     - The extracted biquad is judged in ``mbagmc.toml``; ``biquad_1.toml`` gets its own limits.
+     - Not built yet: ``biquad_1_layout`` and ``biquad_1_analog`` in ``signoff/pending``.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 32 25 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 11
+     - serious
+     - With the mixer output low, gin's tail pulls its emitters to 0 V while the loop holds the
+       collectors at vcm, so VCE reaches vcm. On a fast ramp the loads can pull a node toward
+       vdd before the error amplifiers have current.
+     - A tail clamp in every gm_cell, gated from vclamp; every cmfb_amp holds its load gates at
+       vdd until its tail current flows.
+     - ``startup``: ramps of 100 ns, 10 µs and 1 ms with the input rising before and after the
+       supply, the worst VCE of every npn13G2 in each run against the project row startup_vce.
+       Open in ``mbagmc:spec:startup_vce``.
+   * - 12
+     - serious
+     - A tanh whose limit is the tail current overstates HD3 by a factor of D (-42.6 against
+       -58.9 dBc at D = 6.5 and 100 mV peak).
+     - The model cell is a tanh pair behind its degeneration.
+     - Not built yet: ``model`` in ``signoff/pending``.
+   * - 13
+     - serious
+     - With a clamp on gin alone, gfb and gin of biquad_2 see VCE = vcm while n2 nodes rise
+       late.
+     - The clamp is in gm_cell, so all eight cells carry it.
+     - ``startup`` at codes 0 and 7 at every corner. A ``channel`` run at tt found a case the
+       plan missed: n1 of biquad_2 overshoots to 1.9 V during a 10 µs ramp, so gfb of biquad_2
+       reaches 1.53 V with its tail clamped at 0.23 V. Open in ``mbagmc:spec:vce_max``.
+   * - 14
+     - moderate
+     - A mixer output falling to 0 V while the channel runs releases 42 µA a side from n1 at
+       once.
+     - Clamp level about 0.3 V on a gate that tracks the nmos threshold; the fall is simulated.
+     - ``startup``: every run ends with the input falling from 1.50 V to 0 V in 10 ns.
+   * - 15
+     - moderate
+     - A cell HD3 comparison at the amplitude of the fit cannot fail.
+     - Every cell compared at 50 and 200 mV differential peak, and the model channel's HD3
+       against ``distortion``.
+     - Not built yet: ``model`` in ``signoff/pending``.
+   * - 16
+     - moderate
+     - A tanh fitted to HD3 has a current limit √D times too high, so compression and blocker
+       figures come out 4 dB optimistic.
+     - i = (I_T / 2) tanh(v_x / 2VT) per side behind 2 R_E through an internal node.
+     - Not built yet: ``model`` in ``signoff/pending``.
