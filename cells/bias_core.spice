@@ -37,22 +37,22 @@ XR2 mb vss vss rhigh w=0.5u l=400u
 
 * cascode gate reference
 * The replica cascode sits on vcm less one nmos VGS, which tracks the follower emitter, plus a
-* drop that sets the follower VCE. The drop is part rppd and part rhigh, so it rises only about
-* 0.5 mV/K and the collector stays below 1.5 V at 85 C even when the follower base is low.
+* drop that sets the follower VCE. The drop is mostly rhigh, so it changes little with temperature
+* and the collector stays below 1.5 V at 85 C even when the follower base is low.
 XMpC vcas pb vdd vdd sg13_hv_pmos w=2.5u l=2u   ; a quarter of the core current
 XMdC vcas vcas cr vss sg13_hv_nmos w=8u l=1u   ; 1/12 of a follower cascode at 1/13 of its current
 XRxa cr cx vss rppd w=1u l=290u   ; 0.2 V, PTAT
-XRxb cx cf vss rhigh w=0.5u l=44u   ; 0.37 V, nearly flat, since the rhigh TC offsets the PTAT rise
-XMf vdd vcm cf vss sg13_hv_nmos w=4u l=1u
+XRxb cx cf vss rhigh w=0.5u l=44u   ; 0.38 V, nearly flat, since the rhigh TC offsets the PTAT rise
+XMf vdd vcm cf vss sg13_hv_nmos w=4u l=1u   ; its VGS tracks the follower VBE over process and temperature
 XMk cf vbn ks vss sg13_hv_nmos w=5u l=2u   ; half a tail unit, so XMf keeps a quarter of the core current
-XRks ks vss vss rppd w=1u l=60u
+XRks ks vss vss rppd w=1u l=60u   ; half-unit degeneration
 
 * clamp gate reference
 * The replica runs at the density of a clamp finger that carries a full tail unit, so a clamp
 * holds its tail at the replica source voltage with the whole tail current flowing.
 XMpK vclamp pb vdd vdd sg13_hv_pmos w=2.5u l=2u   ; a quarter of the core current
 XMdK vclamp vclamp kx vss sg13_hv_nmos w=2.5u l=1u   ; a quarter of a 10u clamp finger
-XRka kx ky vss rppd w=1u l=220u   ; 0.15 V, PTAT
-XRkb ky vss vss rhigh w=0.5u l=18u   ; 0.15 V, nearly flat, keeps the cold corner above 0.2 V
+XRka kx ky vss rppd w=1u l=70u   ; 0.05 V, PTAT
+XRkb ky vss vss rhigh w=0.5u l=28u   ; 0.23 V, nearly flat, so the hot corner keeps its leakage margin
 
 .ends bias_core

@@ -19,7 +19,7 @@ XRtn tailn vss vss rppd w=6u l=60u
 * Keep a quarter unit in each cascode, so a collector rises only about 0.1 V when its
 * follower is cut off by a low base.
 XMbp colp vbn bleedp vss sg13_hv_nmos w=2.5u l=2u   ; a quarter tail unit
-XRbp bleedp vss vss rppd w=0.5u l=60u
+XRbp bleedp vss vss rppd w=0.5u l=60u   ; quarter-unit degeneration
 XMbn coln vbn bleedn vss sg13_hv_nmos w=2.5u l=2u
 XRbn bleedn vss vss rppd w=0.5u l=60u
 

@@ -40,6 +40,10 @@ von8 don8 0 {vdd}
 elo8 slo8 0 xlow8.tail 0 1
 xmon8 don8 vclamp slo8 0 sg13_hv_nmos w=80u l=1u ng=8
 
+* clamp copy held at 1 uA, whose source is the lowest tail that keeps the leakage below that
+xmone vdl vclamp sone 0 sg13_hv_nmos w=80u l=1u ng=8
+ione sone 0 1u
+
 * clamp copy that must carry 84 uA
 xmful vdl vclamp sful 0 sg13_hv_nmos w=80u l=1u ng=8
 iful sful 0 84u
@@ -53,7 +57,7 @@ btemp tk 0 v=temper+273.15
 .control
 set num_threads=1
 save vdd vbn vcm vcas vclamp tk xcore.rb_hi xcore.rb_lo vdd#branch vrb#branch
-save xlow8.tail xlow5.tail xrun8.tail xrun5.tail sful vlk8#branch vlk5#branch von8#branch
+save xlow8.tail xlow5.tail xrun8.tail xrun5.tail sful vlk8#branch vlk5#branch von8#branch sone
 echo "bias_dc: supply ramp and settling"
 tran 50n 60u
 
@@ -94,9 +98,11 @@ meas tran tail_full avg v(sful) from=50u to=60u
 meas tran ion8_a avg von8#branch from=50u to=60u
 meas tran ilk8_a avg vlk8#branch from=50u to=60u
 meas tran ilk5_a avg vlk5#branch from=50u to=60u
+meas tran tail_one avg v(sone) from=50u to=60u
 let clamp_on_ua = -1e6*ion8_a
 let leak8_na = -1e9*ilk8_a
 let leak5_na = -1e9*ilk5_a
+let tail_margin = tail_run8 - tail_one
 echo "tail_low_units_eight = $&tail_low8"
 echo "tail_low_units_five = $&tail_low5"
 echo "clamp_current_low_ua = $&clamp_on_ua"
@@ -105,5 +111,7 @@ echo "tail_run_units_eight = $&tail_run8"
 echo "tail_run_units_five = $&tail_run5"
 echo "clamp_leak_eight_na = $&leak8_na"
 echo "clamp_leak_five_na = $&leak5_na"
+echo "tail_for_leak_one_ua = $&tail_one"
+echo "tail_margin_units_eight = $&tail_margin"
 .endc
 .end

@@ -39,7 +39,11 @@ save vdd vbn vcas vcm outp xcore.rb_hi xcore.rb_lo xcore.qb xcore.q8c xcore.mt x
 
 * run each ramp, then compare the settled core current with the reference copy
 * Use 20000 steps, because with 4000 the HBT thermal model hit NaN while the core starts on the 1 ms ramp.
+let core_worst = 0
+let follower_worst = 0
+let ratio_low = 10
 foreach ramp 100n 10u 1m
+  echo "bias_start: supply ramp $ramp"
   alterparam tramp=$ramp
   reset
   let tr = $ramp
@@ -66,6 +70,12 @@ foreach ramp 100n 10u 1m
   echo "ramp $ramp: start_ratio = $&ratio"
   echo "ramp $ramp: vce_core_max = $&vce_q8_max $&vce_q1_max $&vce_qm_max"
   echo "ramp $ramp: vce_follower_max = $&vce_fp_max $&vce_fn_max"
+  let core_worst = max(core_worst, max(vce_q8_max, max(vce_q1_max, vce_qm_max)))
+  let follower_worst = max(follower_worst, max(vce_fp_max, vce_fn_max))
+  let ratio_low = min(ratio_low, ratio)
 end
+echo "vce_core_max = $&core_worst"
+echo "vce_follower_max = $&follower_worst"
+echo "start_ratio_min = $&ratio_low"
 .endc
 .end

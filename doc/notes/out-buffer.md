@@ -1,0 +1,72 @@
+# Output buffer and bias references
+
+## Design
+
+`out_buffer` is a pair of npn13G2 emitter followers. Each base sits on an integrating node of `biquad_2` at vcm, and each emitter drives one side of the SAR ADC (2 pF). A tail of three vbn units (31 µA at tt) sinks each emitter. The collector sits under a wide sg13_hv nmos cascode (96 µm, l = 1 µm, 16 fingers) whose gate is vcas, and a quarter-unit bleed from vbn keeps current in the cascode when the follower is cut off.
+
+The collector voltage has a narrow window. In operation the follower needs about 0.35 V of VCE at the signal crest. When the base is low, the tail pulls the emitter to 0 V, so VCE equals the collector voltage, which must then stay below 1.5 V. At fast_hot the emitter sits at 0.81 V, so the collector must lie between about 1.21 V and 1.5 V less the rise caused by the lost follower current. At slow_cold the cascode needs about 1.0 V of VGS under its body bias, and the vcas source must keep some headroom below 2.375 V.
+
+The vcas reference therefore places a replica of the cascode on a source voltage that tracks the follower emitter. A pmos leg from pb feeds a quarter of the core current into the diode-connected replica XMdC, which has 1/12 of the cascode width at 1/13 of its current. Its source sits 0.58 V (at tt) above node cf, which XMf holds at vcm less one nmos VGS. XMf carries a quarter of the core current, because XMk sinks half a unit from cf. The drop is split between rppd (0.2 V, PTAT) and rhigh (0.38 V), whose temperature coefficient of -2300 ppm/K cancels most of the PTAT rise. The collector then follows vcm in the same way as the emitter and moves from 1.13 V at slow_cold to 1.27 V at fast_hot, which keeps VCE between 0.41 V and 0.53 V at the three corners. vcas still stays low while the core is off, because the pmos leg, XMk and vcm all come from the core.
+
+The clamp reference feeds a quarter of the core current into XMdK (2.5 µm, l = 1 µm). That is exactly the density of one 10 µm clamp finger in `gm_cell` carrying a full tail unit, so a clamp holds its tail at the replica source voltage while the whole tail current flows. The source sits on 0.05 V of rppd and 0.23 V of rhigh, which is nearly flat over temperature. A mostly PTAT drop left the hot corner short of leakage margin (see below). The clamp size in `gm_cell` is unchanged.
+
+| Supply current at tt, 2.5 V | Before (µA) | After (µA) |
+|---|---|---|
+| `out_buffer` | 63.6 | 68.6 |
+| `bias_core` with references | 40.5 | 43.1 |
+| added | | 7.6 (19 µW) |
+
+## Ports
+
+| Cell | Port | Description |
+|---|---|---|
+| `out_buffer` | `inp`, `inn` | follower bases, on the integrating node of `biquad_2` at vcm |
+| | `outp`, `outn` | to the ADC, about vcm less one VBE |
+| | `vbn` | tail and bleed gates |
+| | `vcas` | cascode gates |
+| | `vdd`, `vss` | supply |
+| `bias_core` | `vcas` | 2.10 to 2.17 V, gate load only, follows vcm |
+| | `vclamp` | clamp gates of every `gm_cell`, gate load only |
+
+Note that the vcas reference now loads vcm with the gate of XMf.
+
+## Results
+
+You run each testbench from the project root with `signoff sim signoff/dev_bias.toml BENCH --corner CORNER`. The last column is fast_hot with `--at vdd=2.375`.
+
+| Bench | Figure | tt | slow_cold | fast_hot | fast_hot, 2.375 V |
+|---|---|---|---|---|---|
+| `buffer_tone` | follower VCE, min / max, V | 0.427 / 0.527 | 0.409 / 0.509 | 0.410 / 0.510 | 0.367 / 0.467 |
+| | collector / emitter, V | 1.222 / 0.745 | 1.133 / 0.673 | 1.266 / 0.806 | 1.221 / 0.804 |
+| | vcas, V | 2.172 | 2.136 | 2.152 | 2.100 |
+| | gain at 100 kHz, dB | -0.012 | -0.011 | -0.013 | -0.014 |
+| | HD3 at 100 kHz, dBc | -126.9 | -127.2 | -124.1 | -120.7 |
+| | buffer / core supply current, µA | 68.6 / 43.1 | 48.2 / 30.5 | 91.2 / 56.9 | 91.0 / 56.7 |
+| `buffer_start` | largest follower VCE over all ramps, V | 1.313 | 1.203 | 1.377 | 1.329 |
+| | same with the base following vcm, V | 1.054 | 1.056 | 1.051 | 0.973 |
+| | smallest settled VCE, V | 0.477 | 0.459 | 0.460 | 0.417 |
+| `bias_start` | largest VCE of a core npn / follower, V | 0.977 / 1.282 | 1.104 / 1.241 | 0.858 / 1.271 | 0.858 / 1.173 |
+| `bias_dc` | tail with both bases at 0 V, V | 0.300 | 0.292 | 0.283 | 0.281 |
+| | clamp current then, µA | 82.0 | 57.7 | 105.9 | 105.5 |
+| | clamp source at a forced 84 µA, V | 0.298 | 0.270 | 0.300 | 0.298 |
+| | tail in operation, D = 6.5 / D = 4, V | 0.546 / 0.621 | 0.510 / 0.568 | 0.576 / 0.667 | 0.574 / 0.666 |
+| | clamp leakage in operation, D = 6.5 / D = 4, nA | 53.5 / 1.8 | 11.3 / 0.4 | 71.7 / 2.3 | 70.3 / 2.3 |
+| | tail margin above 1 µA of leakage, D = 6.5, mV | 77 | 91 | 82 | 83 |
+
+`buffer_tone` drives a 100 kHz tone of 50 mV peak per side at vcm through 2 kΩ and 20 pF per side, loads each output with 2 pF, and takes gain and HD3 from the base to the output over two periods on an even 10 ns grid. The HD3 figures lie at the numerical floor of the run. The same bench on the previous cells gave -40.7 dBc, so the method resolves a saturated follower. `buffer_start` ramps the supply in 100 ns, 10 µs and 1 ms, once with the base following vcm and once with the base held at 0 V until 20 µs after the ramp, and then rising to vcm in 5 µs. `bias_dc` holds the gm_cell collectors at 1.55 V with the bases at 0 V, and runs the cells in operation with bases and collectors at vcm less 50 mV. It measures leakage on a clamp copy whose source is forced to the tail voltage.
+
+## Problems met
+
+The previous vcas reference stacked an npn VBE, 0.07 V of rppd and a narrow replica, so the collector sat at 0.82 V. On `buffer_tone` at tt the follower had 0.04 to 0.13 V of VCE, a gain of -0.84 dB and HD3 of -40.7 dBc, which matches what the channel showed. On `bias_start` at tt the follower also saw 1.75 V of VCE during the 100 ns ramp. The cause was that the replica source followed VBE of a diode, while the emitter follows vcm less VBE. Referring the replica to vcm less one nmos VGS fixed both problems.
+
+A drop of rppd alone rises with the PTAT current, by about 1.9 mV/K for 0.58 V. Scaled from the simulated cf and drop, one set high enough for slow_cold puts the collector near 1.38 V at fast_hot and the base-low collector above 1.5 V. Moving most of the drop into rhigh flattened it. With a 48 µm cascode the base-low collector still reached 1.41 to 1.43 V at fast_hot and the vcas leg lost current at fast_hot and 2.375 V. Doubling the cascode and the replica to 96 µm and 8 µm lowered vcas by about 60 mV and reduced the base-low rise to about 0.1 V.
+
+The first clamp reference split its drop equally between rppd and rhigh. The hot corner then had only 33 mV of tail margin above 1 µA of leakage, while slow_cold had 100 mV. A drop made mostly of rhigh balanced the margins at 77 to 91 mV and still holds the tail at 0.28 V or more with the bases low.
+
+On the 1 ms ramp the HBT thermal model received NaN while the core started, at about 0.96 V of supply, and the run stopped with 'timestep too small'. The previous cells fail in the same way. With 20000 steps per ramp in `buffer_start` and `bias_start` the runs complete, although ngspice still prints the NaN warning once.
+
+A base driven ahead of the supply (an ideal min(vdd, 1.55 V)) stopped the 1 ms ramp in the follower's thermal model. That case is not part of `buffer_start`. The integrating nodes start low, because every cmfb_amp holds its loads off until its own tail current flows.
+
+## Limits
+
+The collector follows vcm, not the actual base common mode. A base common mode 50 mV above vcm costs 50 mV of VCE, which leaves 0.32 V at the crest at fast_hot and 2.375 V. With the base low, the fast_hot collector reaches 1.377 V, 0.12 V below the limit. Mismatch between the replica and the cascode was not simulated.
