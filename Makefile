@@ -5,7 +5,9 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sim test unit signoff clean
 
-all: unit
+all: model unit
+
+include model/Makefile.inc
 
 sim:
 	signoff sim signoff/mbagmc.toml response --corner tt
@@ -15,7 +17,7 @@ sim:
 unit:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: model
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: unit signoff

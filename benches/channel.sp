@@ -31,11 +31,13 @@ CLN outn 0 2p
 
 .option method=gear reltol=1e-4
 .control
+* Start from all nodes at 0 V with the supply, because the operating point at zero
+* current stalls in the HBT self-heating model.
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * saved nodes
-tran 5n 100u 0 5n
+tran 5n 100u 0 5n uic
 let out = v(outp)-v(outn)
 let in = v(inp)-v(inn)
 * npn probes

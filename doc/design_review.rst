@@ -38,7 +38,7 @@ First round
      - The floating capacitors add no common-mode capacitance, so a node's CM capacitance moves
        40 to 165 times between codes 0 and 7.
      - A fixed grounded cap of 0.2 C_fix per side keeps the ratio at 6.6.
-     - ``signoff sim signoff/dev_cap.toml cap_cm`` gives the ratio; ``stability`` judges every loop
+     - ``signoff sim benches/blocks/cap.toml cap_cm`` gives the ratio; ``stability`` judges every loop
        at codes 0 and 7 at every corner. Open in ``mbagmc:spec:loop_margin``.
    * - 4
      - serious
@@ -62,7 +62,7 @@ First round
      - moderate
      - A grounded trim unit adds half its capacitance differentially, so the step was half.
      - LSB of 0.16 C_fix per side.
-     - ``signoff sim signoff/dev_cap.toml cap_code``; ``response`` (cutoff_trimmed) at every corner.
+     - ``signoff sim benches/blocks/cap.toml cap_code``; ``response`` (cutoff_trimmed) at every corner.
    * - 8
      - moderate
      - Start-up was planned on bias_core alone and VCE judged only in operation.

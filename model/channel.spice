@@ -1,0 +1,52 @@
+* Behavioural channel
+
+* The gm cells are Verilog-A devices whose model cards, gm_units8 (D = 6.5) and gm_units5 (D = 4),
+* are written by the deck that includes this file. vcm is an ideal source in the deck.
+
+.subckt biquad_model inp inn outp outn vcm cfix1=20.97p cfix2=12.26p code=3 r_sense=1.3meg gcm=1m
+* input, feedback, damping and forward transconductors
+Ngin inp inn n1p n1n vcm gm_units8
+Ngfb outn outp n1p n1n vcm gm_units8
+Ngq n1n n1p n1p n1n vcm gm_units5
+Ngfw n1p n1n outp outn vcm gm_units5
+
+* integrating capacitors, floating 0.9 C_fix, grounded 0.2 C_fix and the trim banks per side
+C1f n1p n1n {0.9*cfix1}
+C1p n1p 0 {(0.2+0.16*code)*cfix1}
+C1n n1n 0 {(0.2+0.16*code)*cfix1}
+C2f outp outn {0.9*cfix2}
+C2p outp 0 {(0.2+0.16*code)*cfix2}
+C2n outn 0 {(0.2+0.16*code)*cfix2}
+
+* sense resistors of the common-mode amplifiers
+R1sp n1p s1 {r_sense}
+R1sn n1n s1 {r_sense}
+R2sp outp s2 {r_sense}
+R2sn outn s2 {r_sense}
+
+* Hold each node pair's common mode at vcm with an ideal transconductance. This stands in
+* for cmfb_amp in the model only and carries no differential current.
+B1p n1p 0 i={gcm}*((v(n1p)+v(n1n))/2-v(vcm))
+B1n n1n 0 i={gcm}*((v(n1p)+v(n1n))/2-v(vcm))
+B2p outp 0 i={gcm}*((v(outp)+v(outn))/2-v(vcm))
+B2n outn 0 i={gcm}*((v(outp)+v(outn))/2-v(vcm))
+
+* wire load estimate
+Cw1 n1p 0 40f
+Cw2 n1n 0 40f
+Cw3 outp 0 40f
+Cw4 outn 0 40f
+.ends biquad_model
+
+.subckt mbagmc_model inp inn outp outn vcm code=3 cap_scale=1 r_sense=1.3meg follower_gain=1 follower_drop=0.75 follower_r=800
+Xb1 inp inn m1p m1n vcm biquad_model cfix1={cap_scale*20.97p} cfix2={cap_scale*12.26p} code={code} r_sense={r_sense}
+Xb2 m1p m1n m2p m2n vcm biquad_model cfix1={cap_scale*8.71p} cfix2={cap_scale*29.6p} code={code} r_sense={r_sense}
+Cw7 m1p 0 50f
+Cw8 m1n 0 50f
+
+* output followers as a gain, a VBE drop and an output resistance
+Bfp fp 0 v={follower_gain}*v(m2p)-{follower_drop}
+Bfn fn 0 v={follower_gain}*v(m2n)-{follower_drop}
+Rfp fp outp {follower_r}
+Rfn fn outn {follower_r}
+.ends mbagmc_model

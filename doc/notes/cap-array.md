@@ -35,7 +35,7 @@ All units stay inside the kit's cap_cmim range (side at least 1.14 µm, at most 
 
 ## Results
 
-You run each testbench from the project root with `signoff sim signoff/dev_cap.toml BENCH --corner CORNER`.
+You run each testbench from the project root with `signoff sim benches/blocks/cap.toml BENCH --corner CORNER`.
 
 | Bench | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|---|

@@ -32,7 +32,7 @@ Note that the vcas reference now loads vcm with the gate of XMf.
 
 ## Results
 
-You run each testbench from the project root with `signoff sim signoff/dev_bias.toml BENCH --corner CORNER`. The last column is fast_hot with `--at vdd=2.375`.
+You run each testbench from the project root with `signoff sim benches/blocks/bias.toml BENCH --corner CORNER`. The last column is fast_hot with `--at vdd=2.375`.
 
 | Bench | Figure | tt | slow_cold | fast_hot | fast_hot, 2.375 V |
 |---|---|---|---|---|---|
