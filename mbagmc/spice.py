@@ -11,8 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["cells/biquad_1.spice", "cells/biquad_2.spice", "cells/mbagmc.spice"]
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# A singular matrix that gmin stepping recovers is only a warning; one that stops the
+# analysis also prints an abort or an error, which these catch.
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                   r"no such vector|unable to open|could not find|singular matrix|doanalyses: ", re.I | re.M)
+                   r"no such vector|unable to open|could not find|doanalyses: ", re.I | re.M)
 
 
 class SimulationError(RuntimeError):
@@ -72,11 +74,20 @@ def run(setup, name, text, minutes=20):
         raise SimulationError(f"{name}: ngspice did not finish") from error
     output = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(output)
-    found = ERROR.search(output)
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit {done.returncode}"
+    reason = failure(output, done.returncode)
+    if reason:
         raise SimulationError(f"{name}: ngspice failed ({reason}); see {folder / (name + '.log')}")
     return output
+
+
+def failure(output, returncode):
+    """Why an ngspice run failed, or None when it ran through."""
+    found = ERROR.search(output)
+    if found:
+        return found.group(0).strip()
+    if returncode != 0:
+        return f"exit {returncode}"
+    return None
 
 
 def values(output):

@@ -46,3 +46,4 @@ def test_probes_need_their_placeholders():
         benches.with_probes("tran\n* npn probes\n", [("a", "1", "0")])
     with pytest.raises(spice.SimulationError):
         benches.with_probes("tran\n* saved nodes\n", [("a", "1", "0")])
+
