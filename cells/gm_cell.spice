@@ -1,6 +1,6 @@
 * Degenerated npn transconductor
 
-.subckt gm_cell inp inn outp outn vcmfb vbn vclamp vdd vss units=8 re=3390 rs=7200 wl=20u ll=2u nx=1 rw=4u
+.subckt gm_cell inp inn outp outn vcmfb vbn vclamp vdd vss units=8 re=3390 rs=7200 wl=80u ll=3u nx=1 rw=4u rsw=8u
 
 * input pair, collector of the inp device on outn
 XQP outn inp ep vss npn13G2 Nx={nx}
@@ -17,8 +17,8 @@ XRT ts vss vss rppd w={units*2u} l=60u
 XMC vdd vclamp tail vss sg13_hv_nmos w={units*10u} l=1u ng={units}
 
 * degenerated loads, one unit per tail unit
-XMLP outp vcmfb sp vdd sg13_hv_pmos w={units*wl} l={ll} ng={units}
-XMLN outn vcmfb sn vdd sg13_hv_pmos w={units*wl} l={ll} ng={units}
-XRSP vdd sp vss rppd w={rw} l={(rs*8/units-20)/260*rw}
-XRSN vdd sn vss rppd w={rw} l={(rs*8/units-20)/260*rw}
+XMLP outp vcmfb sp vdd sg13_hv_pmos w={units*wl} l={ll} ng={2*units}   ; 240 um2 a unit puts the load flicker below the RE flicker
+XMLN outn vcmfb sn vdd sg13_hv_pmos w={units*wl} l={ll} ng={2*units}   ; 80/3 stays in weak inversion, 0.2 V VDS margin at ff 85 C 2.375 V
+XRSP vdd sp vss rppd w={rsw} l={(rs*8/units-20)/260*rsw}   ; 8 um wide for a quarter of the flicker power of a 4 um bar
+XRSN vdd sn vss rppd w={rsw} l={(rs*8/units-20)/260*rsw}   ; 0.3 V drop at tt, R_d/R_S = 0.56
 .ends gm_cell

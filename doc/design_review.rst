@@ -24,7 +24,7 @@ First round
      - A tail of k I gives k I / 2 per side, so 1/gm = 2 R_b / (k ln 8). Sized without the factor
        of 2, the tail is half, D drops to 3 and tt lands at code 0.
      - Tails sized for 42 µA and 26 µA per side at 27 C.
-     - ``signoff sim signoff/dev_gm.toml gm_dc --corner tt`` prints each side's collector current
+     - ``signoff sim benches/blocks/gm.toml gm_dc --corner tt`` prints each side's collector current
        and 1/gm. ``response`` at tt lands on code 3 (0.975 MHz).
    * - 2
      - serious

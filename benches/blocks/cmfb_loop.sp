@@ -26,6 +26,7 @@ vi gate amp dc 0 ac {vinj}
 ii 0 gate dc 0 ac {iinj}
 cp np 0 {ccm+40f}
 cn nn 0 {ccm+40f}
+.nodeset v(np)=1.5 v(nn)=1.5 v(amp)=1.2 v(gate)=1.2
 .ends node_one
 
 * node with gfw loads, bases of gfb and the next stage
@@ -50,6 +51,7 @@ vi gate amp dc 0 ac {vinj}
 ii 0 gate dc 0 ac {iinj}
 cp np 0 {ccm+40f}
 cn nn 0 {ccm+40f}
+.nodeset v(np)=1.5 v(nn)=1.5 v(amp)=1.2 v(gate)=1.2
 .ends node_two
 
 vdd vdd 0 {vdd}
@@ -66,6 +68,9 @@ x27 vdd node_two ccm=16.2p
 x37 vdd node_one ccm=11.5p
 x47 vdd node_two ccm=39p
 
+* Give every node a 1 TOhm shunt. Without it the operating point fails at -40 C,
+* where the HBT self-heating model stalls on a singular collector node.
+.option rshunt=1e12
 .control
 set num_threads=1
 
@@ -88,100 +93,100 @@ alterparam iinj=1
 reset
 ac dec 40 10 1g
 
-* combine both runs for x10
+* combine both runs for b1n1 at code 0
 let ti_x10 = i(v.x10.vi)/(1-i(v.x10.vi))
 let loop_x10 = (ac1.tv_x10*ti_x10-1)/(ac1.tv_x10+ti_x10+2)
 let mag_x10 = mag(loop_x10)
 let phase_x10 = 180/pi*cph(loop_x10)
 meas ac fu_x10 when mag_x10=1 fall=1
 meas ac ph_x10 find phase_x10 at=fu_x10
-let pm_x10 = 180 + ph_x10
-let fu_mhz_x10 = fu_x10/1e6
-let gain_dc_db_x10 = db(mag_x10[0])
-print pm_x10 fu_mhz_x10 gain_dc_db_x10
+let b1n1_margin_zero = 180 + ph_x10
+let b1n1_crossing_mhz_zero = fu_x10/1e6
+let b1n1_gain_db_zero = db(mag_x10[0])
+print b1n1_margin_zero b1n1_crossing_mhz_zero b1n1_gain_db_zero
 
-* combine both runs for x20
+* combine both runs for b1n2 at code 0
 let ti_x20 = i(v.x20.vi)/(1-i(v.x20.vi))
 let loop_x20 = (ac1.tv_x20*ti_x20-1)/(ac1.tv_x20+ti_x20+2)
 let mag_x20 = mag(loop_x20)
 let phase_x20 = 180/pi*cph(loop_x20)
 meas ac fu_x20 when mag_x20=1 fall=1
 meas ac ph_x20 find phase_x20 at=fu_x20
-let pm_x20 = 180 + ph_x20
-let fu_mhz_x20 = fu_x20/1e6
-let gain_dc_db_x20 = db(mag_x20[0])
-print pm_x20 fu_mhz_x20 gain_dc_db_x20
+let b1n2_margin_zero = 180 + ph_x20
+let b1n2_crossing_mhz_zero = fu_x20/1e6
+let b1n2_gain_db_zero = db(mag_x20[0])
+print b1n2_margin_zero b1n2_crossing_mhz_zero b1n2_gain_db_zero
 
-* combine both runs for x30
+* combine both runs for b2n1 at code 0
 let ti_x30 = i(v.x30.vi)/(1-i(v.x30.vi))
 let loop_x30 = (ac1.tv_x30*ti_x30-1)/(ac1.tv_x30+ti_x30+2)
 let mag_x30 = mag(loop_x30)
 let phase_x30 = 180/pi*cph(loop_x30)
 meas ac fu_x30 when mag_x30=1 fall=1
 meas ac ph_x30 find phase_x30 at=fu_x30
-let pm_x30 = 180 + ph_x30
-let fu_mhz_x30 = fu_x30/1e6
-let gain_dc_db_x30 = db(mag_x30[0])
-print pm_x30 fu_mhz_x30 gain_dc_db_x30
+let b2n1_margin_zero = 180 + ph_x30
+let b2n1_crossing_mhz_zero = fu_x30/1e6
+let b2n1_gain_db_zero = db(mag_x30[0])
+print b2n1_margin_zero b2n1_crossing_mhz_zero b2n1_gain_db_zero
 
-* combine both runs for x40
+* combine both runs for b2n2 at code 0
 let ti_x40 = i(v.x40.vi)/(1-i(v.x40.vi))
 let loop_x40 = (ac1.tv_x40*ti_x40-1)/(ac1.tv_x40+ti_x40+2)
 let mag_x40 = mag(loop_x40)
 let phase_x40 = 180/pi*cph(loop_x40)
 meas ac fu_x40 when mag_x40=1 fall=1
 meas ac ph_x40 find phase_x40 at=fu_x40
-let pm_x40 = 180 + ph_x40
-let fu_mhz_x40 = fu_x40/1e6
-let gain_dc_db_x40 = db(mag_x40[0])
-print pm_x40 fu_mhz_x40 gain_dc_db_x40
+let b2n2_margin_zero = 180 + ph_x40
+let b2n2_crossing_mhz_zero = fu_x40/1e6
+let b2n2_gain_db_zero = db(mag_x40[0])
+print b2n2_margin_zero b2n2_crossing_mhz_zero b2n2_gain_db_zero
 
-* combine both runs for x17
+* combine both runs for b1n1 at code 7
 let ti_x17 = i(v.x17.vi)/(1-i(v.x17.vi))
 let loop_x17 = (ac1.tv_x17*ti_x17-1)/(ac1.tv_x17+ti_x17+2)
 let mag_x17 = mag(loop_x17)
 let phase_x17 = 180/pi*cph(loop_x17)
 meas ac fu_x17 when mag_x17=1 fall=1
 meas ac ph_x17 find phase_x17 at=fu_x17
-let pm_x17 = 180 + ph_x17
-let fu_mhz_x17 = fu_x17/1e6
-let gain_dc_db_x17 = db(mag_x17[0])
-print pm_x17 fu_mhz_x17 gain_dc_db_x17
+let b1n1_margin_seven = 180 + ph_x17
+let b1n1_crossing_mhz_seven = fu_x17/1e6
+let b1n1_gain_db_seven = db(mag_x17[0])
+print b1n1_margin_seven b1n1_crossing_mhz_seven b1n1_gain_db_seven
 
-* combine both runs for x27
+* combine both runs for b1n2 at code 7
 let ti_x27 = i(v.x27.vi)/(1-i(v.x27.vi))
 let loop_x27 = (ac1.tv_x27*ti_x27-1)/(ac1.tv_x27+ti_x27+2)
 let mag_x27 = mag(loop_x27)
 let phase_x27 = 180/pi*cph(loop_x27)
 meas ac fu_x27 when mag_x27=1 fall=1
 meas ac ph_x27 find phase_x27 at=fu_x27
-let pm_x27 = 180 + ph_x27
-let fu_mhz_x27 = fu_x27/1e6
-let gain_dc_db_x27 = db(mag_x27[0])
-print pm_x27 fu_mhz_x27 gain_dc_db_x27
+let b1n2_margin_seven = 180 + ph_x27
+let b1n2_crossing_mhz_seven = fu_x27/1e6
+let b1n2_gain_db_seven = db(mag_x27[0])
+print b1n2_margin_seven b1n2_crossing_mhz_seven b1n2_gain_db_seven
 
-* combine both runs for x37
+* combine both runs for b2n1 at code 7
 let ti_x37 = i(v.x37.vi)/(1-i(v.x37.vi))
 let loop_x37 = (ac1.tv_x37*ti_x37-1)/(ac1.tv_x37+ti_x37+2)
 let mag_x37 = mag(loop_x37)
 let phase_x37 = 180/pi*cph(loop_x37)
 meas ac fu_x37 when mag_x37=1 fall=1
 meas ac ph_x37 find phase_x37 at=fu_x37
-let pm_x37 = 180 + ph_x37
-let fu_mhz_x37 = fu_x37/1e6
-let gain_dc_db_x37 = db(mag_x37[0])
-print pm_x37 fu_mhz_x37 gain_dc_db_x37
+let b2n1_margin_seven = 180 + ph_x37
+let b2n1_crossing_mhz_seven = fu_x37/1e6
+let b2n1_gain_db_seven = db(mag_x37[0])
+print b2n1_margin_seven b2n1_crossing_mhz_seven b2n1_gain_db_seven
 
-* combine both runs for x47
+* combine both runs for b2n2 at code 7
 let ti_x47 = i(v.x47.vi)/(1-i(v.x47.vi))
 let loop_x47 = (ac1.tv_x47*ti_x47-1)/(ac1.tv_x47+ti_x47+2)
 let mag_x47 = mag(loop_x47)
 let phase_x47 = 180/pi*cph(loop_x47)
 meas ac fu_x47 when mag_x47=1 fall=1
 meas ac ph_x47 find phase_x47 at=fu_x47
-let pm_x47 = 180 + ph_x47
-let fu_mhz_x47 = fu_x47/1e6
-let gain_dc_db_x47 = db(mag_x47[0])
-print pm_x47 fu_mhz_x47 gain_dc_db_x47
+let b2n2_margin_seven = 180 + ph_x47
+let b2n2_crossing_mhz_seven = fu_x47/1e6
+let b2n2_gain_db_seven = db(mag_x47[0])
+print b2n2_margin_seven b2n2_crossing_mhz_seven b2n2_gain_db_seven
 .endc
 .end

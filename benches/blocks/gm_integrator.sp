@@ -50,9 +50,11 @@ meas tran out_pp pp vout from=70u to=80u
 meas tran cm_out avg vcm_out from=70u to=80u
 meas tran vcmfb avg v(cm1) from=70u to=80u
 meas tran idd avg vdd#branch from=70u to=80u
-linearize vout
-fourier 100k vout
 let supply_ua = -1e6*idd
 print out_pp cm_out vcmfb supply_ua
+
+* Take the harmonics last, because linearize makes a new plot without the measures.
+linearize vout
+fourier 100k vout
 .endc
 .end
