@@ -12,9 +12,11 @@ XREN en tail vss rppd w={rw} l={(re-20)/260*rw}
 XMT tail vbn ts vss sg13_hv_nmos w={units*10u} l=2u ng={units}
 XRT ts vss vss rppd w={units*2u} l=60u
 
-* Hold the tail near 0.3 V when both bases fall, so no npn sees more than 1.5 V of VCE
-* while the outputs sit at vcm. In operation the tail is at least 0.12 V higher and this is off.
-XMC vdd vclamp tail vss sg13_hv_nmos w={units*10u} l=1u ng={units}
+* Hold the tail near 0.3 V when both bases fall, and take the tail current from the cell's own
+* collectors, so the node keeps its common-mode balance and no npn sees more than 1.5 V of VCE.
+* In operation the tail is at least 0.12 V higher and both are off.
+XMCP outp vclamp tail vss sg13_hv_nmos w={units*5u} l=1u ng={units}   ; each side carries half the tail at the density of the bias_core replica
+XMCN outn vclamp tail vss sg13_hv_nmos w={units*5u} l=1u ng={units}
 
 * degenerated loads, one unit per tail unit
 XMLP outp vcmfb sp vdd sg13_hv_pmos w={units*wl} l={ll} ng={2*units}   ; 240 um2 a unit puts the load flicker below the RE flicker
