@@ -24,10 +24,8 @@ CLN outn 0 2p
 
 .option method=gear reltol=1e-4
 .control
-* Start from all nodes at 0 V with the supply, because the operating point at zero
-* current stalls in the HBT self-heating model.
 set num_threads=1
-tran 20n 60u 0 50n uic
+tran 20n 60u 0 50n
 let power = -i(VDD)*v(vdd)*1000
 meas tran supply_mw avg power from=40u to=60u
 .endc

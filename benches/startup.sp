@@ -7,6 +7,7 @@ mbagmc startup
 .param tinput=0
 .param tdrop=50u
 .param tstop=70u
+.param points=4000
 .param b0={code-2*floor(code/2)}
 .param b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)}
@@ -38,14 +39,16 @@ XREF rvbn rvcm rvcas rvclamp vref 0 bias_core
 
 .csparam tstop={tstop}
 .csparam tdrop={tdrop}
+.csparam points={points}
 
-* Relax reltol to the ngspice default: at 1e-4 the 1 ms ramp stalls in the follower's
-* self-heating while the core relaxes at 0.88 V of supply.
-.option method=gear reltol=1e-3
+* Relax reltol to the ngspice default and abstol to 100 pA. At tighter tolerances the
+* HBT self-heating model stalls while the bias core relaxes at 0.88 V of supply on the
+* 1 ms ramp, and just after the 100 ns ramp at fast_hot.
+.option method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-16
 .control
 set num_threads=1
 * saved nodes
-let tstep = tstop/4000
+let tstep = tstop/points
 let settled = tdrop - 10u
 tran $&tstep $&tstop 0 $&tstep uic
 let core = v(xdut.xbias.rb_hi)-v(xdut.xbias.rb_lo)

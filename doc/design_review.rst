@@ -31,15 +31,16 @@ First round
      - HD3 leaned on gin and gfb cancelling, which removes only 5 to 6 dB at 100 kHz. The
        channel gives about -49 dBc at slow_cold with D = 5.
      - gin and gfb at D = 6.5, gq and gfw at D = 4.
-     - ``distortion`` (hd3, hd3_stretch) at every corner on the searched code. Open at tt in
-       ``mbagmc:spec:hd3``, where the saturated output follower, not the cells, sets the figure.
+     - ``distortion`` (hd3, hd3_stretch) at every corner on the searched code: -55.97 dBc at
+       slow_cold (code 0), the worst corner.
    * - 3
      - serious
      - The floating capacitors add no common-mode capacitance, so a node's CM capacitance moves
        40 to 165 times between codes 0 and 7.
      - A fixed grounded cap of 0.2 C_fix per side keeps the ratio at 6.6.
      - ``signoff sim benches/blocks/cap.toml cap_cm`` gives the ratio; ``stability`` judges every loop
-       at codes 0 and 7 at every corner. Open in ``mbagmc:spec:loop_margin``.
+       at codes 0 and 7 at every corner, 68.3° at worst (fast_hot, code 7). The planted fault
+       ``no_loop_zero`` drops it to 42.7°.
    * - 4
      - serious
      - At ff, 85 C and 2.375 V the PTAT load drop leaves a 42 µA load in triode at the crest with
@@ -68,8 +69,7 @@ First round
      - Start-up was planned on bias_core alone and VCE judged only in operation.
      - ``startup`` runs the whole channel at codes 0 and 7; ``channel`` measures VCE from the
        supply ramp on.
-     - ``startup`` (startup, startup_vce) and ``channel`` (vce_max). Open in
-       ``mbagmc:spec:vce_max`` and ``mbagmc:spec:startup_vce``.
+     - ``startup`` (startup, startup_vce) and ``channel`` (vce_max) at every corner.
    * - 9
      - moderate
      - No blocker level was set for the function row.
@@ -102,21 +102,26 @@ Second round
        vdd until its tail current flows.
      - ``startup``: ramps of 100 ns, 10 µs and 1 ms with the input rising before and after the
        supply, the worst VCE of every npn13G2 in each run against the project row startup_vce.
-       Open in ``mbagmc:spec:startup_vce``.
+       The first clamp, fed from vdd, left gin at 1.97 V once the input fell (the planted fault
+       ``clamp_from_supply`` restores it). The clamps now draw the tail current from the cell's
+       own collectors.
    * - 12
      - serious
      - A tanh whose limit is the tail current overstates HD3 by a factor of D (-42.6 against
        -58.9 dBc at D = 6.5 and 100 mV peak).
      - The model cell is a tanh pair behind its degeneration.
-     - Not built yet: ``model`` in ``signoff/pending``.
+     - ``model``: the Verilog-A cell is a tanh pair behind its degeneration, with I_T and R_E
+       from a gm_cell bench at the corner. Project rows ``model_hd3_*`` hold each cell's HD3
+       within 1.5 dB of transistors.
    * - 13
      - serious
      - With a clamp on gin alone, gfb and gin of biquad_2 see VCE = vcm while n2 nodes rise
        late.
      - The clamp is in gm_cell, so all eight cells carry it.
      - ``startup`` at codes 0 and 7 at every corner. A ``channel`` run at tt found a case the
-       plan missed: n1 of biquad_2 overshoots to 1.9 V during a 10 µs ramp, so gfb of biquad_2
-       reaches 1.53 V with its tail clamped at 0.23 V. Open in ``mbagmc:spec:vce_max``.
+       plan missed: with the clamp fed from vdd, n1 of biquad_2 overshot to 1.9 V during a 10 µs
+       ramp while gfb of biquad_2 was off, and gfb reached 1.53 V. Clamps fed from the collectors
+       keep the node balanced, and ``channel`` gives 1.17 V at tt.
    * - 14
      - moderate
      - A mixer output falling to 0 V while the channel runs releases 42 µA a side from n1 at
@@ -128,10 +133,14 @@ Second round
      - A cell HD3 comparison at the amplitude of the fit cannot fail.
      - Every cell compared at 50 and 200 mV differential peak, and the model channel's HD3
        against ``distortion``.
-     - Not built yet: ``model`` in ``signoff/pending``.
+     - ``model`` prints each cell's HD3 on transistors and in the model at 50 and 200 mV
+       differential peak, which the fit does not use, and the rows ``model_hd3_*`` hold them.
+       The model channel's HD3 beside ``distortion`` is not printed yet
+       (``model_channel_hd3`` in ``signoff/pending``).
    * - 16
      - moderate
      - A tanh fitted to HD3 has a current limit √D times too high, so compression and blocker
        figures come out 4 dB optimistic.
      - i = (I_T / 2) tanh(v_x / 2VT) per side behind 2 R_E through an internal node.
-     - Not built yet: ``model`` in ``signoff/pending``.
+     - The model cell has this form. Its compression is not compared with transistors yet
+       (``model_compression`` in ``signoff/pending``).

@@ -137,7 +137,9 @@ def with_probes(text, probes, extra_saves=()):
     return text.replace("* npn probes\n", netlist.vce_lines(probes)).replace("* saved nodes\n", saves)
 
 
-STARTUP_RAMPS = (("100n", 100e-9), ("10u", 10e-6), ("1m", 1e-3))
+# Bound the 1 ms ramp's step to 1/20000 of the run, because at 1/4000 the HBT
+# self-heating model stalls there at slow_cold.
+STARTUP_RAMPS = (("100n", 100e-9, 4000), ("10u", 10e-6, 4000), ("1m", 1e-3, 20000))
 STARTUP_WORKERS = 3
 
 
@@ -145,12 +147,13 @@ def startup_runs():
     """Every start-up case as (name, parameters): codes 0 and 7, three ramps, input before and after."""
     runs = []
     for code in (0, 7):
-        for label, ramp in STARTUP_RAMPS:
+        for label, ramp, points in STARTUP_RAMPS:
             for order in ("before", "after"):
                 supply, rise = (2e-6, 0.1e-6) if order == "before" else (0.1e-6, ramp + 5e-6)
                 drop = max(supply + ramp, rise + 1e-6) + 40e-6
                 parameters = {"code": code, "tramp": f"{ramp:.6g}", "tsupply": f"{supply:.6g}",
-                              "tinput": f"{rise:.6g}", "tdrop": f"{drop:.6g}", "tstop": f"{drop + 20e-6:.6g}"}
+                              "tinput": f"{rise:.6g}", "tdrop": f"{drop:.6g}", "tstop": f"{drop + 20e-6:.6g}",
+                              "points": points}
                 runs.append((f"startup_{code}_{label}_{order}", parameters))
     return runs
 

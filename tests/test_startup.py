@@ -14,7 +14,7 @@ def test_startup_covers_codes_ramps_and_orders():
     print(f"{len(runs)} start-up runs")
     assert len(runs) == 12
     for code in (0, 7):
-        for label, ramp in benches.STARTUP_RAMPS:
+        for label, ramp, _ in benches.STARTUP_RAMPS:
             before = runs[f"startup_{code}_{label}_before"]
             after = runs[f"startup_{code}_{label}_after"]
             assert before["code"] == after["code"] == code
