@@ -26,7 +26,48 @@ The channel runs from 2.375 to 2.625 V over -40 to 85 C. Every block is a hand-w
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, with estimated wire loads, and none from a drawn layout yet. Each comes from `signoff run signoff/mbagmc.toml` on commit db93110 at the three sign-off corners: tt (2.5 V, 27 C), slow_cold (ss, 2.375 V, -40 C, resistor, capacitor and HBT corners wcs) and fast_hot (ff, 2.625 V, 85 C, bcs). The worst corner is given, and mismatch rows take the worst of 10 samples at each corner.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| cutoff after trim, 27 C, 2.5 V | 0.95 to 1.05 MHz | 0.973 MHz (range 0.973 to 1.008) | tt |
+| cutoff with the code held, 2.375 to 2.625 V, -40 to 85 C | 0.90 to 1.10 MHz | 0.960 MHz (range 0.960 to 1.019) | tt |
+| cutoff at the default code (spread, reported) | none | 0.802 to 1.203 MHz | slow_cold, fast_hot |
+| passband gain at 100 kHz | ±0.5 dB | -0.101 dB | fast_hot |
+| attenuation at 4 MHz | at least 40 dB | 47.9 dB | slow_cold |
+| cutoff after trim, mismatch | 0.95 to 1.05 MHz | 0.967 to 1.033 MHz | tt |
+| cutoff with the code held, mismatch | 0.90 to 1.10 MHz | 0.954 to 1.045 MHz | tt |
+| passband gain at 100 kHz, mismatch | ±0.5 dB | -0.108 dB | fast_hot |
+| attenuation at 4 MHz, mismatch | at least 40 dB | 47.0 dB | tt |
+| input-referred noise at 10 kHz | at most 50 nV/√Hz | 40.9 nV/√Hz | fast_hot |
+| noise at 1 kHz over noise at 100 kHz | at most 1.5 | 1.33 | tt |
+| output noise, 10 kHz to 1 MHz (stretch) | at most 40 µV | 36.2 µV | fast_hot |
+| HD3, 100 kHz, 200 mVpp differential output | at most -45 dBc (stretch -55) | -56.0 dBc | slow_cold |
+| supply power | at most 2.0 mW | 1.75 mW | tt |
+| 4 MHz blocker rejection (function, typical) | at least 40 dB | 49.2 dB | tt |
+| 100 kHz tone gain beside the blocker | ±0.5 dB | -0.23 dB | slow_cold |
+| largest npn13G2 VCE, supply ramp through full-scale signal | at most 1.5 V | 1.17 V | tt |
+| largest npn13G2 VCE over every start-up run (project row) | at most 1.5 V | 1.466 V | fast_hot |
+| common-mode loop phase margin, codes 0 and 7 | at least 55° | 68.3° | fast_hot |
+| core current after each supply ramp over its started value | 0.95 to 1.05 | 1.000 | every corner |
+| output offset, one sigma of 30 samples at code 3 (reported) | none | 8.6 to 13.3 mV | the three corners |
+| model against transistors on cutoff | at most 3 % | 0.31 % | slow_cold |
+| model against transistors on each cell's HD3, 50 and 200 mV peak (project rows) | ±1.5 dB | -0.30 dB | fast_hot |
+| two-tone in-band IM3 from the model (reported) | none | -57.9 dBc | slow_cold |
+
+The fast, hot, low-supply crossing (ff, 85 C, 2.375 V) was run once outside CI with `signoff sim signoff/mbagmc.toml distortion --corner fast_hot --at vdd=2.375` and the same for `channel`, both on commit db93110. It gives an HD3 of -64.4 dBc, a tone gain of -0.17 dB, 48.3 dB of blocker rejection and a largest VCE of 1.06 V, all at the searched code 6.
+
+The model rows come from the Verilog-A channel in `model/`, compiled with OpenVAF by `make model`, whose cells take their parameters from a gm_cell bench at the same corner (see `doc/notes/model.md`).
+
+Three planted circuit faults under `tests/faults/` check that the sign-off catches a slip in each guarded part. Each is listed as a `[[fault]]` in `signoff/mbagmc.toml`.
+
+| Fault | Slip | Row that must fail |
+|---|---|---|
+| `re_half_width` | the emitter resistors drawn at half width, which also moves the model's extracted R_E | cutoff_trimmed |
+| `no_loop_zero` | the 2 pF cap across the error amplifier's degeneration left out | loop_margin |
+| `clamp_from_supply` | the tail clamps fed from vdd, as in the first cut | startup_vce |
+
+The parts that are not built yet stand in `signoff/pending`, which CI prints. These are the drawn and extracted biquad_1 with its own analog configuration, the layout fault, and three parts of the model (the model channel's HD3 beside the transistor figure, the compression of each cell, and noise taken from the cell benches).
 
 ## Using the project
 
