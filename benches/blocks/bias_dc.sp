@@ -29,14 +29,14 @@ vshift bot bot_low 0.05
 xrun8 bot_low bot_low bot_low bot_low vdl vbn vclamp vdl 0 gm_cell units=8 re=3390
 xrun5 bot_low bot_low bot_low bot_low vdl vbn vclamp vdl 0 gm_cell units=5 re=3000
 
-* clamp copies, each with its source forced to a tail voltage
-vlk8 dlk8 0 {vdd}
+* clamp copies, each with its source forced to a tail voltage and its drain at a collector
+vlk8 dlk8 0 1.5
 elk8 slk8 0 xrun8.tail 0 1
 xmlk8 dlk8 vclamp slk8 0 sg13_hv_nmos w=80u l=1u ng=8
-vlk5 dlk5 0 {vdd}
+vlk5 dlk5 0 1.5
 elk5 slk5 0 xrun5.tail 0 1
 xmlk5 dlk5 vclamp slk5 0 sg13_hv_nmos w=50u l=1u ng=5
-von8 don8 0 {vdd}
+von8 don8 0 1.5
 elo8 slo8 0 xlow8.tail 0 1
 xmon8 don8 vclamp slo8 0 sg13_hv_nmos w=80u l=1u ng=8
 
@@ -59,7 +59,7 @@ set num_threads=1
 save vdd vbn vcm vcas vclamp tk xcore.rb_hi xcore.rb_lo vdd#branch vrb#branch
 save xlow8.tail xlow5.tail xrun8.tail xrun5.tail sful vlk8#branch vlk5#branch von8#branch sone
 echo "bias_dc: supply ramp and settling"
-tran 50n 60u
+tran 50n 60u uic
 
 * average over the last 10 us
 echo "bias_dc: measuring"

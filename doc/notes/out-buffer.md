@@ -46,14 +46,14 @@ You run each testbench from the project root with `signoff sim benches/blocks/bi
 | | same with the base following vcm, V | 1.054 | 1.056 | 1.051 | 0.973 |
 | | smallest settled VCE, V | 0.477 | 0.459 | 0.460 | 0.417 |
 | `bias_start` | largest VCE of a core npn / follower, V | 0.977 / 1.282 | 1.104 / 1.241 | 0.858 / 1.271 | 0.858 / 1.173 |
-| `bias_dc` | tail with both bases at 0 V, V | 0.300 | 0.292 | 0.283 | 0.281 |
-| | clamp current then, µA | 82.0 | 57.7 | 105.9 | 105.5 |
+| `bias_dc` | tail with both bases at 0 V, V | 0.296 | 0.290 | 0.278 | not rerun |
+| | clamp current then, µA | 78.7 | 54.5 | 102.6 | not rerun |
 | | clamp source at a forced 84 µA, V | 0.298 | 0.270 | 0.300 | 0.298 |
 | | tail in operation, D = 6.5 / D = 4, V | 0.546 / 0.621 | 0.510 / 0.568 | 0.576 / 0.667 | 0.574 / 0.666 |
-| | clamp leakage in operation, D = 6.5 / D = 4, nA | 53.5 / 1.8 | 11.3 / 0.4 | 71.7 / 2.3 | 70.3 / 2.3 |
-| | tail margin above 1 µA of leakage, D = 6.5, mV | 77 | 91 | 82 | 83 |
+| | clamp leakage in operation, D = 6.5 / D = 4, nA | 43.8 / 1.5 | 9.0 / 0.3 | 59.4 / 1.9 | not rerun |
+| | tail margin above 1 µA of leakage, D = 6.5, mV | 77 | 91 | 82 | not rerun |
 
-`buffer_tone` drives a 100 kHz tone of 50 mV peak per side at vcm through 2 kΩ and 20 pF per side, loads each output with 2 pF, and takes gain and HD3 from the base to the output over two periods on an even 10 ns grid. The HD3 figures lie at the numerical floor of the run. The same bench on the previous cells gave -40.7 dBc, so the method resolves a saturated follower. `buffer_start` ramps the supply in 100 ns, 10 µs and 1 ms, once with the base following vcm and once with the base held at 0 V until 20 µs after the ramp, and then rising to vcm in 5 µs. `bias_dc` holds the gm_cell collectors at 1.55 V with the bases at 0 V, and runs the cells in operation with bases and collectors at vcm less 50 mV. It measures leakage on a clamp copy whose source is forced to the tail voltage.
+`buffer_tone` drives a 100 kHz tone of 50 mV peak per side at vcm through 2 kΩ and 20 pF per side, loads each output with 2 pF, and takes gain and HD3 from the base to the output over two periods on an even 10 ns grid. The HD3 figures lie at the numerical floor of the run. The same bench on the previous cells gave -40.7 dBc, so the method resolves a saturated follower. `buffer_start` ramps the supply in 100 ns, 10 µs and 1 ms, once with the base following vcm and once with the base held at 0 V until 20 µs after the ramp, and then rising to vcm in 5 µs. `bias_dc` holds the gm_cell collectors at 1.55 V with the bases at 0 V, and runs the cells in operation with bases and collectors at vcm less 50 mV. It measures leakage on a clamp copy whose source is forced to the tail voltage and whose drain sits at 1.5 V, where the clamps now hang from the collectors (see the start-up note). The `bias_dc` rows above come from that version, run at tt, slow_cold and fast_hot with `signoff sim benches/blocks/bias.toml bias_dc --corner CORNER`; the fast_hot column at 2.375 V was taken with the earlier clamp fed from vdd and was not rerun. The rows of the other benches were taken before the loads and the common-mode loop were resized.
 
 ## Problems met
 
