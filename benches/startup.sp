@@ -32,7 +32,6 @@ CLP outp 0 2p
 CLN outn 0 2p
 
 * reference core at full supply, started from an initial condition
-* Start every run with uic, so all nodes begin at 0 V with the supply.
 VREF vref 0 {vdd}
 XREF rvbn rvcm rvcas rvclamp vref 0 bias_core
 .ic v(xref.pb)={vdd-1.1} v(rvbn)=0.9
@@ -45,6 +44,8 @@ XREF rvbn rvcm rvcas rvclamp vref 0 bias_core
 * HBT self-heating model stalls while the bias core relaxes at 0.88 V of supply on the
 * 1 ms ramp, and just after the 100 ns ramp at fast_hot.
 .option method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-16
+
+* Start every run with uic, so all nodes begin at 0 V with the supply.
 .control
 set num_threads=1
 * saved nodes

@@ -48,10 +48,10 @@ XMk cf vbn ks vss sg13_hv_nmos w=5u l=2u   ; half a tail unit, so XMf keeps a qu
 XRks ks vss vss rppd w=1u l=60u   ; half-unit degeneration
 
 * clamp gate reference
-* The replica runs at the density of a clamp finger that carries a full tail unit, so a clamp
+* The replica runs at the density of the two clamp fingers of one tail unit, so a clamp
 * holds its tail at the replica source voltage with the whole tail current flowing.
 XMpK vclamp pb vdd vdd sg13_hv_pmos w=2.5u l=2u   ; a quarter of the core current
-XMdK vclamp vclamp kx vss sg13_hv_nmos w=2.5u l=1u   ; a quarter of a 10u clamp finger
+XMdK vclamp vclamp kx vss sg13_hv_nmos w=2.5u l=1u   ; a quarter of the 10u of clamp per tail unit
 XRka kx ky vss rppd w=1u l=70u   ; 0.05 V, PTAT
 XRkb ky vss vss rhigh w=0.5u l=28u   ; 0.23 V, nearly flat, so the hot corner keeps its leakage margin
 

@@ -212,7 +212,6 @@ def stability(setup):
     labels = [label for label, _, _ in probes]
     lines = [".param " + " ".join(f"tv_{label}=0 ti_{label}=0" for label in labels), ".control",
              "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    runs = []
     for code in (0, 7):
         for label, node, source in probes:
             for mode in ("v", "i"):
@@ -223,7 +222,6 @@ def stability(setup):
                 lines += ["reset", "ac dec 20 1k 1g", f"let vxr = real(v({node}))", f"let vxi = imag(v({node}))",
                           f"let ivr = real(i({source}))", f"let ivi = imag(i({source}))",
                           f"wrdata {name}.txt vxr vxi ivr ivi", "destroy all"]
-                runs.append(name)
     lines.append(".endc")
     body = circuit("benches/response.sp") + "\n".join(lines) + "\n"
     text = spice.compose(setup, "mbagmc stability", body, levels=False)
