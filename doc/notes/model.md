@@ -60,7 +60,7 @@ Each tone's input level is set from the model channel's own AC gain at that freq
 
 ## Results
 
-Every figure comes from `signoff sim benches/model/model_dev.toml model --corner CORNER` on the schematic.
+Every figure comes from `signoff sim benches/model/model_dev.toml model --corner CORNER` on the schematic, run before the loads, the common-mode loop and the clamps reached their current sizes. The same bench also runs in `signoff/mbagmc.toml`, and its figures from the sign-off run on commit db93110 are in the README (cutoff within 0.31 %, cell HD3 within 0.30 dB).
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
