@@ -13,7 +13,7 @@ XRC sense vcm vss rhigh w=0.5u l=1235u   ; 4 MOhm, 0.2 uS, and 0.86 of the error
 
 * degenerated pair against vcm
 XM1 drain1 sense s1 vss sg13_hv_nmos w=20u l=1u ng=2
-XM2 vcmfb vcm s2 vss sg13_hv_nmos w=20u l=1u ng=2
+XM2 drive vcm s2 vss sg13_hv_nmos w=20u l=1u ng=2
 XRD s1 s2 vss rhigh w=0.5u l={rdeg/3240*1u}
 
 * Short the degeneration above 0.2 MHz. The zero cancels the pole of the large load gates
@@ -29,6 +29,10 @@ XRT2 t2 vss vss rppd w=2u l=120u
 * Make each diode one gm_cell load unit, so the loads mirror the amplifier and stay off until it has current.
 XMD1 drain1 drain1 d1 vdd sg13_hv_pmos w={wl} l={ll} ng=2
 XRD1 vdd d1 vss rppd w=2u l={(rs*8-20)/260*2u}
-XMD2 vcmfb vcmfb d2 vdd sg13_hv_pmos w={wl} l={ll} ng=2
+XMD2 drive drive d2 vdd sg13_hv_pmos w={wl} l={ll} ng=2
 XRD2 vdd d2 vss rppd w=2u l={(rs*8-20)/260*2u}
+
+* Drive the load gates through a small bar, which gives the stability bench its cut in a flat netlist.
+* Against the load gates its pole lies above 30 MHz.
+XRO drive vcmfb vss rppd w=2u l=1u   ; about 150 Ohm with its heads
 .ends cmfb_amp

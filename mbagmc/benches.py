@@ -179,31 +179,63 @@ def startup(setup):
         print(f"vce_max_v = {worst:.4f}")
 
 
+def cut(text, near, far, label):
+    """Put a Tian probe at the far end of the one rppd bar between nets near and far."""
+    bar = re.compile(rf"(?im)^(x\S+\s+)({near}\s+{far}|{far}\s+{near})(\s+\S+\s+rppd\b.*)$")
+    found = bar.findall(text)
+    if len(found) != 1:
+        raise spice.SimulationError(f"found {len(found)} rppd bars between {near} and {far}, not 1")
+    point = f"tian_{label}"
+    probe = [f"Vtian_{label} {point} {far} dc 0 ac {{tv_{label}}}", f"Itian_{label} 0 {point} dc 0 ac {{ti_{label}}}"]
+    return bar.sub(lambda match: "\n".join([f"{match[1]}{near} {point}{match[3]}"] + probe), text), point
+
+
+def subcircuit(text, name):
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b.*?$", text)
+    if not found:
+        raise spice.SimulationError(f"no subcircuit {name}")
+    return found
+
+
 def probed_levels(setup):
-    """Copies of the biquads with a Tian probe between each cmfb_amp and its load gates."""
+    """Copies of the netlist and the biquads with a Tian probe at the output bar of each cmfb_amp"""
     probes, paths = [], []
-    for level in spice.LEVELS:
-        text = (spice.ROOT / level).read_text()
+    text = setup.netlist.read_text()
+    amplifier = subcircuit(text, "cmfb_amp")[0]
+    if re.search(r"(?im)^\.subckt\s+biquad_1\s", text):
+        flat = subcircuit(text, "biquad_1")
+        section = flat[0]
+        # Cut the drawn section's bars in place, since its netlist is flat.
+        for instance, node in (("xcm1", "cm1"), ("xcm2", "cm2")):
+            label = f"biquad_1_{instance}"
+            section, point = cut(section, f"{instance}_drive", node, label)
+            probes.append((label, f"xdut.xb1.{point}", f"v.xdut.xb1.vtian_{label}"))
+        text = text[:flat.start()] + section + text[flat.end():]
+    copies = []
+    for level in spice.missing_levels(setup.netlist):
+        level_text = (spice.ROOT / level).read_text()
         if "biquad" in level:
-            cell = re.search(r"(?im)^\.subckt\s+(\w+)", text)[1].lower()
+            cell = re.search(r"(?im)^\.subckt\s+(\w+)", level_text)[1].lower()
             instance = "xb1" if cell == "biquad_1" else "xb2"
 
-            def insert(match):
-                words = match[0].split()
-                node, label = words[5], f"{cell}_{words[0].lower()}"
-                probes.append((label, f"xdut.{instance}.{node}_amp", f"v.xdut.{instance}.vtian_{words[0].lower()}"))
-                words[5] = f"{node}_amp"
-                return "\n".join([" ".join(words),
-                                  f"Vtian_{words[0]} {node}_amp {node} dc 0 ac {{tv_{label}}}",
-                                  f"Itian_{words[0]} 0 {node}_amp dc 0 ac {{ti_{label}}}"])
+            # Give each schematic instance its own cut copy of cmfb_amp.
+            def rename(match):
+                name = match[1].lower()
+                label = f"{cell}_{name}"
+                copy, point = cut(amplifier, "drive", "vcmfb", label)
+                copies.append(re.sub(r"(?im)^(\.subckt\s+|\.ends\s+)cmfb_amp\b", rf"\g<1>cmfb_amp_{label}", copy))
+                probes.append((label, f"xdut.{instance}.{name}.{point}", f"v.xdut.{instance}.{name}.vtian_{label}"))
+                return f"{match[1]}{match[2]}cmfb_amp_{label}"
 
-            text, count = re.subn(r"(?im)^x\S+(\s+\S+){7}\s+cmfb_amp\b.*$", insert, text)
+            level_text, count = re.subn(r"(?im)^(x\S+)((?:\s+\S+){7}\s+)cmfb_amp\b", rename, level_text)
             if count != 2:
                 raise spice.SimulationError(f"{level}: found {count} cmfb_amp instances, not 2")
         path = setup.folder / Path(level).name
-        path.write_text(text)
+        path.write_text(level_text)
         paths.append(path)
-    return probes, paths
+    netlist_copy = setup.folder / "probed_cells.spice"
+    netlist_copy.write_text(text + "\n" + "\n".join(copies) + "\n")
+    return probes, [netlist_copy] + paths
 
 
 def stability(setup):
@@ -225,8 +257,7 @@ def stability(setup):
     lines.append(".endc")
     body = circuit("benches/response.sp") + "\n".join(lines) + "\n"
     text = spice.compose(setup, "mbagmc stability", body, levels=False)
-    text = text.replace(f'.include "{setup.netlist}"',
-                        "\n".join([f'.include "{setup.netlist}"'] + [f'.include "{path}"' for path in paths]))
+    text = text.replace(f'.include "{setup.netlist}"', "\n".join(f'.include "{path}"' for path in paths))
     spice.run(setup, "stability", text)
 
     def column(table, name):

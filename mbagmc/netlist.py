@@ -53,7 +53,7 @@ def parse(texts):
 
 def npn_probes(netlist, instance="xdut", top="mbagmc", top_nodes=None, levels=None):
     """Every npn13G2 in the channel as (name, collector net, emitter net)."""
-    texts = [Path(netlist).read_text()] + [Path(spice.ROOT, level).read_text() for level in (levels or spice.LEVELS)]
+    texts = [Path(netlist).read_text()] + [Path(spice.ROOT, level).read_text() for level in (levels or spice.missing_levels(netlist))]
     cells = parse(texts)
     if top not in cells:
         raise NetlistError(f"no subcircuit {top}")

@@ -50,12 +50,18 @@ def deck_body(path, params=None):
     return body + "\n" + extra
 
 
+def missing_levels(netlist):
+    """The upper levels that the sign-off netlist lacks. A drawn level comes from its extraction there."""
+    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text().lower()))
+    return [level for level in LEVELS if Path(level).stem not in defined]
+
+
 def compose(setup, title, body, temp=None, vdd=None, levels=True):
     temp = setup.temp if temp is None else temp
     vdd = setup.vdd if vdd is None else vdd
     parts = [title, setup.header_at(temp, vdd), f'.include "{setup.netlist}"']
     if levels:
-        parts += [f'.include "{ROOT / level}"' for level in LEVELS]
+        parts += [f'.include "{ROOT / level}"' for level in missing_levels(setup.netlist)]
     parts += [body, ".end\n"]
     return "\n".join(parts)
 
