@@ -144,3 +144,38 @@ Second round
      - i = (I_T / 2) tanh(v_x / 2VT) per side behind 2 R_E through an internal node.
      - The model cell has this form. Its compression is not compared with transistors yet
        (``model_compression`` in ``signoff/pending``).
+   * - 17
+     - serious
+     - With biquad_1 drawn, its flat extraction comes first in the netlist and ngspice keeps the
+       first definition. A Tian probe placed in the included schematic copy is ignored, a flat
+       netlist has no cmfb_amp line to cut, and the npn probes name ``xgin.ep`` where the
+       extraction has ``xgin_ep``.
+     - Every cmfb_amp drives its ``vcmfb`` port through a 150 Ω rppd bar. ``stability`` finds
+       the bar by its two nets, in the extraction and in a schematic copy of cmfb_amp for each
+       instance, and puts the probe at its far end. The benches read device nets from the
+       netlist that signoff gives and leave a drawn level out of the levels they include.
+     - ``stability``, ``channel`` and ``startup`` on the extracted section at every corner;
+       ``tests/test_cut.py`` places the probes on a small flat netlist.
+   * - 18
+     - serious
+     - In a configuration of kind analog a row fails wherever its bench reaches a listed cell
+       with no layout, so a ``section`` deck that reaches bias_core, trim_driver or a gm_cell
+       load as listed cells fails whatever Q is.
+     - ``signoff/biquad_1.toml`` lists biquad_1 alone, with its leaves' files in its schematic
+       key for LVS. The deck takes the bias, the trim drive and the gm_cell load from their
+       schematics by ``.include``.
+     - ``signoff run signoff/biquad_1.toml``
+   * - 19
+     - moderate
+     - A planted circuit fault that patches only a cell file leaves the drawn section clean, so
+       ``clamp_from_supply`` rests on biquad_2 alone and ``no_loop_zero`` reaches only
+       biquad_2's loops.
+     - Each circuit fault patches the cell file and ``layout/biquad_1.py`` with the same slip,
+       and every fault that touches the layout rebuilds it.
+     - the faults check of ``signoff run signoff/mbagmc.toml`` with the section drawn
+   * - 20
+     - moderate
+     - The area budget left out the dummy rings, and bars drawn straight would stretch the
+       arrays into rows near 1 000 µm long, near 300 000 µm² in all.
+     - Arrays near square, long bars folded to the width of their cell.
+     - the figure ``biquad_1.area_um2`` of ``signoff run signoff/biquad_1.toml``
