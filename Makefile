@@ -1,11 +1,12 @@
 # mbagmc channel
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit signoff clean
+.PHONY: all sim test unit signoff layout picture clean
 
-all: model unit
+all: model layout unit
 
 include model/Makefile.inc
 
@@ -17,7 +18,16 @@ sim:
 unit:
 	$(PYTHON) -m pytest -v tests
 
-signoff: model
+layout: build/layout/biquad_1.gds
+
+build/layout/biquad_1.gds: layout/biquad_1.py
+	mkdir -p $(dir $@)
+	$(LAYOUT_PYTHON) layout/biquad_1.py $@
+
+picture: build/layout/biquad_1.gds
+	$(LAYOUT_PYTHON) layout/picture.py $< doc/biquad_1_layout.png
+
+signoff: model layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: unit signoff

@@ -39,13 +39,19 @@ XR2 mb vss vss rhigh w=0.5u l=400u
 * The replica cascode sits on vcm less one nmos VGS, which tracks the follower emitter, plus a
 * drop that sets the follower VCE. The drop is mostly rhigh, so it changes little with temperature
 * and the collector stays below 1.5 V at 85 C even when the follower base is low.
-XMpC vcas pb vdd vdd sg13_hv_pmos w=2.5u l=2u   ; a quarter of the core current
-XMdC vcas vcas cr vss sg13_hv_nmos w=8u l=1u   ; 1/12 of a follower cascode at 1/13 of its current
+XMpC vraw pb vdd vdd sg13_hv_pmos w=2.5u l=2u   ; a quarter of the core current
+XMdC vraw vraw cr vss sg13_hv_nmos w=8u l=1u   ; 1/12 of a follower cascode at 1/13 of its current
 XRxa cr cx vss rppd w=1u l=290u   ; 0.2 V, PTAT
 XRxb cx cf vss rhigh w=0.5u l=44u   ; 0.38 V, nearly flat, since the rhigh TC offsets the PTAT rise
 XMf vdd vcm cf vss sg13_hv_nmos w=4u l=1u   ; its VGS tracks the follower VBE over process and temperature
 XMk cf vbn ks vss sg13_hv_nmos w=5u l=2u   ; half a tail unit, so XMf keeps a quarter of the core current
 XRks ks vss vss rppd w=1u l=60u   ; half-unit degeneration
+
+* Filter the cascode gate. The start-up kick lifts the replica 0.35 V above its level for about
+* 100 ns while vbn is still low, and on a 100 ns supply ramp that pushed an output follower with
+* its base still at 0 V to 1.47 V of VCE.
+XRcf vraw vcas vss rhigh w=0.5u l=154u   ; 400 kOhm, with 2 pF a time constant of 0.8 us
+XCcf vcas vss cap_cmim w=36.5u l=36.5u
 
 * clamp gate reference
 * The replica runs at the density of the two clamp fingers of one tail unit, so a clamp

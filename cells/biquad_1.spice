@@ -15,11 +15,4 @@ Xcm2 outp outn vcm vbn cm2 vdd vss cmfb_amp
 Xc1 n1p n1n t0 t1 t2 vss cap_array cfix=20.97p
 Xc2 outp outn t0 t1 t2 vss cap_array cfix=12.26p
 
-* wire load estimate, 40 fF per integrating net and 20 fF per bias net
-Cw1 n1p vss 40f
-Cw2 n1n vss 40f
-Cw3 outp vss 40f
-Cw4 outn vss 40f
-Cw5 cm1 vss 20f
-Cw6 cm2 vss 20f
 .ends biquad_1

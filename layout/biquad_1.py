@@ -1,0 +1,146 @@
+# biquad_1 layout
+
+import os
+import sys
+from pathlib import Path
+
+KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
+sys.path += [KIT + "/libs.tech/klayout/python", KIT + "/libs.tech/klayout/python/pycell4klayout-api/source/python",
+             str(Path(__file__).resolve().parent / "parts")]
+
+import pya
+import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+
+from cap_array import draw_cap_array
+from cmfb_amp import draw_cmfb_amp
+from gm_cell import draw_gm_cell
+
+# floorplan
+CELL_GAP = 5.0
+CHANNEL_GAP = 4.0
+DROP = 1.6
+
+# channel tracks on Metal3, from the strip upwards: (net, width)
+TRACKS = [("vss", 3.0), ("vdd", 3.0), ("vbn", 0.8), ("vclamp", 0.8), ("vcm", 0.8), ("inp", 0.8), ("inn", 0.8),
+          ("cm1", 0.8), ("cm2", 0.8), ("outp", 0.8), ("outn", 0.8), ("n1p", 0.8), ("n1n", 0.8),
+          ("t0", 0.8), ("t1", 0.8), ("t2", 0.8)]
+TRACK_SPACE = 1.2
+PORTS = ["inp", "inn", "outp", "outn", "vcm", "vbn", "vclamp", "t0", "t1", "t2", "vdd", "vss"]
+
+METAL2 = (10, 0)
+METAL3 = (30, 0)
+METAL4 = (50, 0)
+METAL3_LABEL = (30, 25)
+
+# instances as (name, cell key, port map); the bottom row faces up, the top row down
+SUPPLY = {"vbn": "vbn", "vclamp": "vclamp", "vdd": "vdd", "vss": "vss"}
+BOTTOM_ROW = [
+    ("xcm2", "cmfb", {"outp": "outp", "outn": "outn", "vcm": "vcm", "vbn": "vbn", "vcmfb": "cm2", "vdd": "vdd", "vss": "vss"}),
+    ("xgin", "gm8", {"inp": "inp", "inn": "inn", "outp": "n1p", "outn": "n1n", "vcmfb": "cm1", **SUPPLY}),
+    ("xgfb", "gm8", {"inp": "outn", "inn": "outp", "outp": "n1p", "outn": "n1n", "vcmfb": "cm1", **SUPPLY}),
+    ("xgq", "gm5", {"inp": "n1n", "inn": "n1p", "outp": "n1p", "outn": "n1n", "vcmfb": "cm1", **SUPPLY}),
+    ("xgfw", "gm5", {"inp": "n1p", "inn": "n1n", "outp": "outp", "outn": "outn", "vcmfb": "cm2", **SUPPLY}),
+]
+TOP_ROW = [
+    ("xc1", "c1", {"p": "n1p", "n": "n1n", "t0": "t0", "t1": "t1", "t2": "t2", "vss": "vss"}),
+    ("xcm1", "cmfb", {"outp": "n1p", "outn": "n1n", "vcm": "vcm", "vbn": "vbn", "vcmfb": "cm1", "vdd": "vdd", "vss": "vss"}),
+    ("xc2", "c2", {"p": "outp", "n": "outn", "t0": "t0", "t1": "t1", "t2": "t2", "vss": "vss"}),
+]
+
+
+def box(cell, layer, left, bottom, right, top):
+    cell.shapes(cell.layout().layer(*layer)).insert(pya.DBox(left, bottom, right, top))
+
+
+def via(cell, bottom, top, x, y, width):
+    """A via stack as wide as the wire that it lands."""
+    columns = max(1, int((width - 0.1) / 0.41))
+    stack = cell.layout().create_cell("via_stack", "SG13_dev", {"b_layer": bottom, "t_layer": top,
+                                                                "vn_columns": columns, "vn_rows": 2})
+    cell.insert(pya.DCellInstArray(stack.cell_index(), pya.DTrans(pya.DVector(x, y))))
+
+
+def place(top, cell, x, y, turned):
+    """Place a cell with its lower left corner at (x, y), turned by 180 degrees if asked."""
+    size = cell.dbbox()
+    if turned:
+        trans = pya.DTrans(pya.DTrans.R180, pya.DVector(x + size.right, y + size.top))
+    else:
+        trans = pya.DTrans(pya.DVector(x - size.left, y - size.bottom))
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    return trans
+
+
+def draw_biquad_1(layout):
+    print("drawing the cells")
+    cells = {"c1": draw_cap_array(layout, "cap_array_c1", 20.97e-12),
+             "c2": draw_cap_array(layout, "cap_array_c2", 12.26e-12),
+             "gm8": draw_gm_cell(layout, "gm_cell_8", 8, 3390),
+             "gm5": draw_gm_cell(layout, "gm_cell_5", 5, 3000),
+             "cmfb": draw_cmfb_amp(layout, "cmfb_amp")}
+    top = layout.create_cell("biquad_1")
+
+    # place the strip, pins up
+    pins = []
+    row_top = max(cells[key][0].dbbox().height() for _, key, _ in BOTTOM_ROW)
+    x = 0.0
+    for name, key, nets in BOTTOM_ROW:
+        cell, cell_pins = cells[key]
+        trans = place(top, cell, x, row_top - cell.dbbox().height(), False)
+        pins += [(nets[net], trans * pin, "up") for net, pin in cell_pins]
+        x += cell.dbbox().width() + CELL_GAP
+    width = x - CELL_GAP
+
+    # lay the channel tracks
+    y = row_top + CHANNEL_GAP
+    tracks = {}
+    for net, track_width in TRACKS:
+        tracks[net] = (y + track_width / 2, track_width)
+        box(top, METAL3, 0, y, width, y + track_width)
+        y += track_width + TRACK_SPACE
+    channel_top = y - TRACK_SPACE + CHANNEL_GAP
+
+    # place the arrays and the first amplifier, pins down
+    x = 0.0
+    for name, key, nets in TOP_ROW:
+        cell, cell_pins = cells[key]
+        turned = key == "cmfb"
+        trans = place(top, cell, x, channel_top, turned)
+        pins += [(nets[net], trans * pin, "down") for net, pin in cell_pins]
+        x += cell.dbbox().width() + CELL_GAP
+    width = max(width, x - CELL_GAP)
+
+    # join every pin to its track
+    print(f"joining {len(pins)} pins to {len(tracks)} tracks")
+    for net, pin, side in pins:
+        centre, track_width = tracks[net]
+        x, wide = pin.center().x, pin.width()
+        if side == "up":
+            box(top, METAL2, pin.left, pin.top, pin.right, centre + track_width / 2)
+            via(top, "Metal2", "Metal3", x, centre, wide)
+        else:
+            # Step down to Metal4 below the cell, so the drops never meet the strip's Metal2 risers.
+            end = pin.bottom - DROP
+            box(top, METAL2, pin.left, end - 0.4, pin.right, pin.bottom)
+            via(top, "Metal2", "Metal4", x, end, wide)
+            box(top, METAL3, pin.left, end - 0.4, pin.right, end + 0.4)
+            box(top, METAL4, pin.left, centre - track_width / 2, pin.right, end + 0.4)
+            via(top, "Metal3", "Metal4", x, centre, wide)
+
+    # label the ports on their tracks
+    label = layout.layer(*METAL3_LABEL)
+    for net in PORTS:
+        centre, _ = tracks[net]
+        top.shapes(label).insert(pya.DText(net, pya.DTrans(pya.DVector(width / 2, centre))))
+
+    area = top.dbbox().width() * top.dbbox().height()
+    print(f"biquad_1 {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um, {area:.0f} um2")
+    return top
+
+
+if __name__ == "__main__":
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    draw_biquad_1(layout)
+    layout.write(sys.argv[1])
+    print(f"wrote {sys.argv[1]}")
