@@ -20,7 +20,7 @@ unit:
 
 layout: build/layout/biquad_1.gds
 
-build/layout/biquad_1.gds: layout/biquad_1.py
+build/layout/biquad_1.gds: layout/biquad_1.py $(wildcard layout/parts/*.py)
 	mkdir -p $(dir $@)
 	$(LAYOUT_PYTHON) layout/biquad_1.py $@
 
