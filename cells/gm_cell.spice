@@ -21,6 +21,8 @@ XMCN outn vclamp tail vss sg13_hv_nmos w={units*5u} l=1u ng={units}
 * degenerated loads, one unit per tail unit
 XMLP outp vcmfb sp vdd sg13_hv_pmos w={units*wl} l={ll} ng={2*units}   ; 240 um2 a unit puts the load flicker below the RE flicker
 XMLN outn vcmfb sn vdd sg13_hv_pmos w={units*wl} l={ll} ng={2*units}   ; 80/3 stays in weak inversion, 0.2 V VDS margin at ff 85 C 2.375 V
-XRSP vdd sp vss rppd w={rsw} l={(rs*8/units-20)/260*rsw}   ; 8 um wide for a quarter of the flicker power of a 4 um bar
-XRSN vdd sn vss rppd w={rsw} l={(rs*8/units-20)/260*rsw}   ; 0.3 V drop at tt, R_d/R_S = 0.56
+* Each RS is one rppd with three bends. The model counts 2/1.85 w + ps of length for each bend,
+* so the four legs share the straight length less three bends.
+XRSP vdd sp vss rppd w={rsw} l={((rs*8/units-20)/260*rsw-3*(2/1.85*rsw+0.18u))/4} b=3   ; 8 um wide for a quarter of the flicker power of a 4 um bar, bent so no joint nets are extracted
+XRSN vdd sn vss rppd w={rsw} l={((rs*8/units-20)/260*rsw-3*(2/1.85*rsw+0.18u))/4} b=3   ; 0.3 V drop at tt, R_d/R_S = 0.56, bent like XRSP and drawn as its mirror image
 .ends gm_cell

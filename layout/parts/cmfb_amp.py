@@ -14,11 +14,11 @@ CMFB_LL = 3.0
 # device sizes, um
 CMFB_RHIGH_W = 0.5
 CMFB_SENSE_L = 400.0                           # XRSP, XRSN
-CMFB_SENSE_BARS = 10
+CMFB_SENSE_BENDS = 9
 CMFB_TIE_L = 1235.0                            # XRC
-CMFB_TIE_BARS = 32
+CMFB_TIE_BENDS = 31
 CMFB_DEGEN_L = CMFB_RDEG / 3240.0              # XRD
-CMFB_DEGEN_BARS = 4
+CMFB_DEGEN_BENDS = 3
 CMFB_PAIR_W = 20.0                             # XM1, XM2
 CMFB_PAIR_L = 1.0
 CMFB_TAIL_W = 5.0                              # XMT1, XMT2
@@ -27,18 +27,21 @@ CMFB_LOAD_W = CMFB_WL                          # XMD1, XMD2
 CMFB_LOAD_L = CMFB_LL
 CMFB_RPPD_W = 2.0
 CMFB_TAIL_RES_L = 120.0                        # XRT1, XRT2
-CMFB_TAIL_RES_BARS = 4
+CMFB_TAIL_RES_BENDS = 3
 CMFB_LOAD_RES_L = (CMFB_RS * 8 - 20) / 260 * 2  # XRD1, XRD2
-CMFB_LOAD_RES_BARS = 10
+CMFB_LOAD_RES_BENDS = 9
 CMFB_OUT_RES_L = 1.0                           # XRO
 CMFB_CAP_SIDE = 36.5                           # XCC
 CMFB_TAP_W = 1.0
 CMFB_PTAP_L = 10.0
 
+# The kit's models count each bend as 2/1.85 weff + ps of length, with weff
+# w - 0.04 um for rhigh and w + 0.006 um for rppd.
+CMFB_KAPPA = 1.85
+CMFB_BEND_PS = 0.18
+CMFB_WEFF_SHIFT = {"rhigh": -0.04, "rppd": 0.006}
+
 # placement, um
-CMFB_RHIGH_PITCH = 0.9
-CMFB_RHIGH_STAGGER = 1.0
-CMFB_RPPD_PITCH = 2.4
 CMFB_DEVICE_GAP = 1.0
 CMFB_TRACK_PITCH = 0.9
 CMFB_TRACK_W = 0.4
@@ -48,6 +51,7 @@ CMFB_SUPPLY_W = 2.0
 CMFB_PIN_LENGTH = 2.0
 CMFB_PIN_CLEAR = 2.6
 CMFB_CAP_GAP = 3.0
+CMFB_VBN_OFFSET = 5.6                          # vbn lane over XRC, clear of the vcmfb stub
 
 CMFB_LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "nSD": (7, 0), "Metal1": (8, 0),
@@ -87,9 +91,11 @@ class CmfbDrawer:
             self.variants[key] = device
         return self.variants[key]
 
-    def place(self, pcell, params, x, y, mirror=False):
+    def place(self, pcell, params, x, y, mirror=False, orient=None):
         device = self.variant(pcell, params)
-        trans = pya.DTrans(pya.DTrans.M0 if mirror else pya.DTrans.R0, pya.DVector(x, y))
+        if orient is None:
+            orient = pya.DTrans.M0 if mirror else pya.DTrans.R0
+        trans = pya.DTrans(orient, pya.DVector(x, y))
         self.cell.insert(pya.DCellInstArray(device.cell_index(), trans))
         return device, trans
 
@@ -163,38 +169,38 @@ def cmfb_connect(drawer, channel, net, x, y, width=CMFB_SIGNAL_W, via=True):
         drawer.via(net, x, y)
 
 
-def cmfb_draw_bars(drawer, pcell, width, length, origin, columns, pitch, first_end, yoffset=0.0):
-    """Draw one resistor as straight bars in series, joined in Metal1 at alternate ends.
+def cmfb_leg(pcell, width, length, bends):
+    bend = 2 / CMFB_KAPPA * (width + CMFB_WEFF_SHIFT[pcell]) + CMFB_BEND_PS
+    return cmfb_snap((length - bends * bend) / (bends + 1))
 
-    Returns the two end heads and every bar's (bottom, top) head.
+
+def cmfb_draw_resistor(drawer, pcell, width, length, bends, left, top, orient=pya.DTrans.R0):
+    """Place one resistor PCell by its outline's top left corner.
+
+    Returns the head where the body starts, the head where it ends, and the outline.
     """
-    heads = []
-    params = {"w": f"{width}u", "l": f"{length:.3f}u", "b": 0}
-    for column in columns:
-        device, trans = drawer.place(pcell, params, origin[0] + column * pitch, origin[1] + yoffset)
-        metal = drawer.shapes_of(device, trans, "Metal1")
-        metal = sorted({(b.left, b.bottom, b.right, b.top): b for b in metal}.values(), key=lambda b: b.bottom)
-        heads.append((metal[0], metal[-1]))
-    side = 0 if first_end == "bottom" else 1
-    ends = [heads[0][side]]
-    for index in range(len(heads) - 1):
-        side = 1 - side
-        a, b = heads[index][side], heads[index + 1][side]
-        drawer.box("Metal1", pya.DBox(min(a.left, b.left), a.bottom, max(a.right, b.right), a.top))
-    ends.append(heads[-1][1 - side])
-    return ends, heads
+    params = {"w": f"{width}u", "l": f"{length:.3f}u", "b": bends}
+    device = drawer.variant(pcell, params)
+    outline = device.dbbox().transformed(pya.DTrans(orient))
+    x, y = left - outline.left, top - outline.top
+    device, trans = drawer.place(pcell, params, x, y, orient=orient)
+    metal = [s.dbox for s in device.shapes(drawer.layer("Metal1")).each() if s.is_box()]
+    metal = sorted({(b.left, b.bottom, b.right, b.top): b for b in metal}.values(), key=lambda b: (b.left, b.bottom))
+    return metal[0].transformed(trans), metal[-1].transformed(trans), device.dbbox().transformed(trans)
 
 
-def cmfb_bar_outline(heads):
-    left = min(h[0].left for h in heads) - 0.22
-    right = max(h[0].right for h in heads) + 0.22
-    return pya.DBox(left, heads[0][0].bottom - 0.2, right, heads[0][1].top + 0.2)
+def cmfb_fill_row(drawer, outlines, layers):
+    """Cover a row of abutting resistors with one implant and EXTBlock region.
 
-
-def cmfb_fill_bars(drawer, boxes, layers):
+    Legs of different length leave steps in the outline, so the gaps are bridged
+    over the height that every device shares.
+    """
     region = pya.Region()
-    for box in boxes:
+    for box in outlines:
         region.insert(box.to_itype(drawer.layout.dbu))
+    shared = pya.DBox(min(b.left for b in outlines), max(b.bottom for b in outlines),
+                      max(b.right for b in outlines), min(b.top for b in outlines))
+    region.insert(shared.to_itype(drawer.layout.dbu))
     region.merge()
     for name in layers:
         drawer.cell.shapes(drawer.layer(name)).insert(region)
@@ -283,36 +289,29 @@ def draw_cmfb_amp(layout, name):
     cell = layout.create_cell(name)
     drawer = CmfbDrawer(layout, cell)
 
-    # draw the rhigh bars: sense pair interleaved, then XRC, then XRD
-    sense_l = cmfb_snap(CMFB_SENSE_L / CMFB_SENSE_BARS)
-    tie_l = cmfb_snap(CMFB_TIE_L / CMFB_TIE_BARS)
-    degen_l = cmfb_snap(CMFB_DEGEN_L / CMFB_DEGEN_BARS)
-    origin = (0.0, 0.0)
-    bars = CMFB_SENSE_BARS
-    sp_ends, sp_heads = cmfb_draw_bars(drawer, "rhigh", CMFB_RHIGH_W, sense_l, origin,
-                                       [2 * k for k in range(bars)], CMFB_RHIGH_PITCH, "top")
-    # The XRSN bars sit one stagger lower, so their Metal1 joints pass the XRSP heads.
-    sn_ends, sn_heads = cmfb_draw_bars(drawer, "rhigh", CMFB_RHIGH_W, sense_l, origin,
-                                       [2 * bars - 1 - 2 * k for k in range(bars)],
-                                       CMFB_RHIGH_PITCH, "top", yoffset=-CMFB_RHIGH_STAGGER)
-    tie_start = 2 * bars
-    tie_ends, tie_heads = cmfb_draw_bars(drawer, "rhigh", CMFB_RHIGH_W, tie_l, origin,
-                                         [tie_start + k for k in range(CMFB_TIE_BARS)], CMFB_RHIGH_PITCH, "top")
-    degen_start = tie_start + CMFB_TIE_BARS
-    degen_ends, degen_heads = cmfb_draw_bars(drawer, "rhigh", CMFB_RHIGH_W, degen_l, origin,
-                                             [degen_start + k for k in range(CMFB_DEGEN_BARS)],
-                                             CMFB_RHIGH_PITCH, "bottom")
+    # draw the rhigh row: sense pair, XRC, then XRD
+    rhigh = []
 
-    # Merge the implants and EXTBlock of all rhigh bars into one region. The staggered
-    # heads otherwise leave gaps below the pSD.b and EXTB.c spacing.
-    fills = [cmfb_bar_outline(heads) for heads in (sp_heads, sn_heads, tie_heads, degen_heads)]
-    cmfb_fill_bars(drawer, fills, ("pSD", "nSD", "EXTBlock"))
-    rhigh_right = max(f.right for f in fills)
-    rhigh_bottom = min(f.bottom for f in fills)
+    def rhigh_device(length, bends, orient):
+        left = rhigh[-1].right if rhigh else -0.2
+        first, last, outline = cmfb_draw_resistor(drawer, "rhigh", CMFB_RHIGH_W,
+                                                  cmfb_leg("rhigh", CMFB_RHIGH_W, length, bends),
+                                                  bends, left, 0.0, orient)
+        rhigh.append(outline)
+        return first, last
 
-    # strap the sense node above the array
-    sense_y = max(h[1].top for h in sp_heads) + 0.8
-    sense_heads = [sp_ends[1], sn_ends[1], tie_ends[0]]
+    # Mirror XRSN about the line between the pair, so both sense heads meet in the middle.
+    outp_head, sp_sense_head = rhigh_device(CMFB_SENSE_L, CMFB_SENSE_BENDS, pya.DTrans.M0)
+    outn_head, sn_sense_head = rhigh_device(CMFB_SENSE_L, CMFB_SENSE_BENDS, pya.DTrans.R180)
+    tie_sense_head, vcm_head = rhigh_device(CMFB_TIE_L, CMFB_TIE_BENDS, pya.DTrans.M0)
+    s1_head, s2_head = rhigh_device(CMFB_DEGEN_L, CMFB_DEGEN_BENDS, pya.DTrans.R0)
+    cmfb_fill_row(drawer, rhigh, ("pSD", "nSD", "EXTBlock"))
+    rhigh_right = max(box.right for box in rhigh)
+    rhigh_bottom = min(box.bottom for box in rhigh)
+
+    # strap the sense node above the row
+    sense_heads = [sp_sense_head, sn_sense_head, tie_sense_head]
+    sense_y = max(head.top for head in sense_heads + [outp_head, outn_head]) + 0.8
     for head in sense_heads:
         drawer.box("Metal1", pya.DBox(head.left, head.top - 0.1, head.right, sense_y + 0.2))
     drawer.box("Metal1", pya.DBox(min(h.left for h in sense_heads), sense_y - 0.2,
@@ -338,11 +337,11 @@ def draw_cmfb_amp(layout, name):
     channel_a = CmfbChannel(drawer, track_top, ["sense", "vcm", "s1", "s2", "vbn", "vss"])
 
     # drop the sense node, XRD ends and cap plates
-    sense_x = sp_heads[5][1].center().x
+    sense_x = (sp_sense_head.center().x + sn_sense_head.center().x) / 2
     drawer.via("sense", sense_x, sense_y)
     cmfb_connect(drawer, channel_a, "sense", sense_x, sense_y, via=False)
-    cmfb_connect(drawer, channel_a, "s1", degen_ends[0].center().x, degen_ends[0].center().y)
-    cmfb_connect(drawer, channel_a, "s2", degen_ends[1].center().x, degen_ends[1].center().y)
+    cmfb_connect(drawer, channel_a, "s1", s1_head.center().x, s1_head.center().y)
+    cmfb_connect(drawer, channel_a, "s2", s2_head.center().x, s2_head.center().y)
     cmfb_connect(drawer, channel_a, "s2", bottom_plate[0], bottom_plate[1], via=False)
     cmfb_connect(drawer, channel_a, "s1", top_plate[0], top_plate[1], via=False)
 
@@ -389,28 +388,28 @@ def draw_cmfb_amp(layout, name):
     drawer.via("t2", tail2["right"], tail_mid, rows=2)
     cmfb_connect(drawer, channel_b, "t2", tail2["right"], tail_mid, via=False)
 
-    # draw XRT1, XRD1 and XRO left of the loads
-    load_l = cmfb_snap(CMFB_LOAD_RES_L / CMFB_LOAD_RES_BARS)
-    tail_l = cmfb_snap(CMFB_TAIL_RES_L / CMFB_TAIL_RES_BARS)
-    yp = channel_b.bottom - 0.6 - load_l - 0.61
-    rppd_fills = []
+    # draw XRT1, XRD1 and XRO left of the loads, heads up
+    row_top = channel_b.bottom - 0.6
+    left_row, right_row = [], []
 
-    def rppd_group(columns, length, first_end, x0=0.0, yoffset=0.0):
-        ends, heads = cmfb_draw_bars(drawer, "rppd", CMFB_RPPD_W, length, (x0, yp), columns,
-                                     CMFB_RPPD_PITCH, first_end, yoffset)
-        rppd_fills.append(cmfb_bar_outline(heads))
-        return ends
+    def rppd_device(row, length, bends, orient, left=None):
+        if row:
+            left = row[-1].right
+        if bends:
+            length = cmfb_leg("rppd", CMFB_RPPD_W, length, bends)
+        first, last, outline = cmfb_draw_resistor(drawer, "rppd", CMFB_RPPD_W, length, bends,
+                                                  left, row_top, orient)
+        row.append(outline)
+        return first, last
 
-    tail_bars = CMFB_TAIL_RES_BARS
-    load_bars = CMFB_LOAD_RES_BARS
-    rt1_ends = rppd_group(range(tail_bars), tail_l, "top")
-    rd1_ends = rppd_group(range(tail_bars, tail_bars + load_bars), load_l, "top")
-    ro_ends = rppd_group([tail_bars + load_bars], CMFB_OUT_RES_L, "top", yoffset=load_l - CMFB_OUT_RES_L)
+    vss_t1_head, t1_head = rppd_device(left_row, CMFB_TAIL_RES_L, CMFB_TAIL_RES_BENDS, pya.DTrans.M0, -0.2)
+    vdd_d1_head, d1_head = rppd_device(left_row, CMFB_LOAD_RES_L, CMFB_LOAD_RES_BENDS, pya.DTrans.M0)
+    vcmfb_head, drive_head = rppd_device(left_row, CMFB_OUT_RES_L, 0, pya.DTrans.R0)
 
     # draw the load diodes in one well, with a tie on each side
-    well_left = rppd_fills[-1].right + 1.5
+    well_left = left_row[-1].right + 1.5
     ntap1_x = well_left + 0.6
-    load_y = yp + 2.6
+    load_y = row_top - CMFB_LOAD_W / 2 - 2.3
     load = cmfb_draw_pair(drawer, "pmosHV", CMFB_LOAD_W / 2, CMFB_LOAD_L,
                           ntap1_x + CMFB_TAP_W + 1.5, load_y, mirror=False)
     ntap2_x = load["outline"].right + 1.5
@@ -418,29 +417,32 @@ def draw_cmfb_amp(layout, name):
     for x in (ntap1_x, ntap2_x):
         drawer.place("ntap1", {"w": f"{CMFB_TAP_W}u", "l": f"{CMFB_LOAD_W / 2}u"}, x, load_y)
         cmfb_connect(drawer, channel_b, "vdd", x + CMFB_TAP_W / 2, load_y + CMFB_LOAD_W / 4)
-    drawer.box("NWell", pya.DBox(well_left, load_y - 2.9, well_right, load_y + CMFB_LOAD_W / 2 + 2.2))
+    well = pya.DBox(well_left, load_y - 2.9, well_right, load_y + CMFB_LOAD_W / 2 + 2.2)
+    drawer.box("NWell", well)
     outline = load["outline"]
     drawer.box("pSD", pya.DBox(outline.left - 0.18, outline.bottom - 0.4, outline.right + 0.18, outline.top + 0.4))
 
-    # draw XRD2 and XRT2 right of the loads
-    right_x = well_right + 1.7
-    rd2_ends = rppd_group(range(load_bars), load_l, "bottom", x0=right_x)
-    rt2_ends = rppd_group(range(load_bars, load_bars + tail_bars), tail_l, "top", x0=right_x)
-    cmfb_fill_bars(drawer, rppd_fills, ("pSD", "EXTBlock"))
-    rppd_right = rppd_fills[-1].right
-    channel_c = CmfbChannel(drawer, min(f.bottom for f in rppd_fills) - 0.6, ["d2", "vdd"])
+    # draw XRD2 with its heads down and XRT2 right of the loads
+    d2_head, vdd_d2_head = rppd_device(right_row, CMFB_LOAD_RES_L, CMFB_LOAD_RES_BENDS, pya.DTrans.R0,
+                                       well_right + 1.5)
+    t2_head, vss_t2_head = rppd_device(right_row, CMFB_TAIL_RES_L, CMFB_TAIL_RES_BENDS, pya.DTrans.M0)
+    for row in (left_row, right_row):
+        cmfb_fill_row(drawer, row, ("pSD", "EXTBlock"))
+    rppd_right = right_row[-1].right
+    rppd_bottom = min(box.bottom for box in left_row + right_row)
+    channel_c = CmfbChannel(drawer, min(rppd_bottom, well.bottom - 0.3) - 0.6, ["d2", "vdd"])
 
-    # wire the rppd ends
-    cmfb_connect(drawer, channel_b, "vss", rt1_ends[0].center().x, rt1_ends[0].center().y)
-    t1_x = min(max(tail1["left"], rt1_ends[1].left + 0.3), rt1_ends[1].right - 0.3)
-    cmfb_connect(drawer, channel_b, "t1", t1_x, rt1_ends[1].center().y)
-    cmfb_connect(drawer, channel_b, "vdd", rd1_ends[0].center().x, rd1_ends[0].center().y)
-    cmfb_connect(drawer, channel_b, "d1", rd1_ends[1].center().x, rd1_ends[1].center().y)
-    cmfb_connect(drawer, channel_b, "drive", ro_ends[0].left + 0.5, ro_ends[0].center().y)
-    cmfb_connect(drawer, channel_c, "d2", rd2_ends[0].center().x, rd2_ends[0].center().y)
-    cmfb_connect(drawer, channel_c, "vdd", rd2_ends[1].center().x, rd2_ends[1].center().y)
-    cmfb_connect(drawer, channel_b, "t2", rt2_ends[0].center().x, rt2_ends[0].center().y)
-    cmfb_connect(drawer, channel_b, "vss", rt2_ends[1].center().x, rt2_ends[1].center().y)
+    # wire the rppd heads
+    cmfb_connect(drawer, channel_b, "vss", vss_t1_head.center().x, vss_t1_head.center().y)
+    t1_x = min(max(tail1["left"], t1_head.left + 0.3), t1_head.right - 0.3)
+    cmfb_connect(drawer, channel_b, "t1", t1_x, t1_head.center().y)
+    cmfb_connect(drawer, channel_b, "vdd", vdd_d1_head.center().x, vdd_d1_head.center().y)
+    cmfb_connect(drawer, channel_b, "d1", d1_head.center().x, d1_head.center().y)
+    cmfb_connect(drawer, channel_b, "drive", drive_head.left + 0.5, drive_head.center().y)
+    cmfb_connect(drawer, channel_c, "d2", d2_head.center().x, d2_head.center().y)
+    cmfb_connect(drawer, channel_c, "vdd", vdd_d2_head.center().x, vdd_d2_head.center().y)
+    cmfb_connect(drawer, channel_b, "t2", t2_head.center().x, t2_head.center().y)
+    cmfb_connect(drawer, channel_b, "vss", vss_t2_head.center().x, vss_t2_head.center().y)
 
     # wire the loads, each gate to its own drain
     drain_a_x, drain_a_y = load["drain_a"]
@@ -460,19 +462,19 @@ def draw_cmfb_amp(layout, name):
         drawer.lane(net, x, y_low, y_top, width)
         pins.append((net, pya.DBox(x - width / 2, y_top - CMFB_PIN_LENGTH, x + width / 2, y_top)))
 
-    for net, end in (("outp", sp_ends[0]), ("outn", sn_ends[0])):
-        drawer.via(net, end.center().x, end.center().y)
-        port(net, end.center().x, end.center().y)
-    vcm_x = tie_ends[1].center().x
-    drawer.via("vcm", vcm_x, tie_ends[1].center().y)
+    for net, head in (("outp", outp_head), ("outn", outn_head)):
+        drawer.via(net, head.center().x, head.center().y)
+        port(net, head.center().x, head.center().y)
+    vcm_x = vcm_head.center().x
+    drawer.via("vcm", vcm_x, vcm_head.center().y)
     port("vcm", vcm_x, channel_a.y("vcm"))
     channel_a.tap("vcm", vcm_x)
-    vbn_x = tie_heads[8][1].center().x
+    vbn_x = tie_sense_head.center().x + CMFB_VBN_OFFSET
     port("vbn", vbn_x, channel_a.y("vbn"))
     channel_a.tap("vbn", vbn_x)
-    vcmfb_x = ro_ends[1].right - 0.5
-    drawer.via("vcmfb", vcmfb_x, ro_ends[1].center().y)
-    port("vcmfb", vcmfb_x, ro_ends[1].center().y)
+    vcmfb_x = vcmfb_head.right - 0.5
+    drawer.via("vcmfb", vcmfb_x, vcmfb_head.center().y)
+    port("vcmfb", vcmfb_x, vcmfb_head.center().y)
     vss_x = -0.2 - 1.5 - CMFB_SUPPLY_W / 2
     port("vss", vss_x, channel_b.y("vss"), CMFB_SUPPLY_W)
     channel_a.tap("vss", vss_x, CMFB_SUPPLY_W)

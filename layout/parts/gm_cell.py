@@ -25,10 +25,11 @@ CLAMP_W_UNIT = 5.0
 CLAMP_L = 1.0
 SHEET_OHMS = 260.0
 HEAD_OHMS = 20.0
+RS_BENDS = 3
+POLY_SPACE = 0.18
 
 # drawing choices
 CLAMP_DRAINS = ("outp", "outn")   # drain nets of XMCP (left) and XMCN (right), any net with a track on that side
-RS_BAR_MAX = 112.0
 LOADS_PER_GROUP = 5
 BAR_GAP = 1.0
 UNIT_GAP = 0.30
@@ -105,6 +106,23 @@ class Sheet:
         self.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
         return cell
 
+    def bent(self, width, length, bends, x_left, y_from, upwards):
+        # Lay a bent rppd with its stripes along x and both heads on the left, the first
+        # stripe next to y_from. Returns the head centres, the first stripe's head first.
+        cell = self.layout.create_cell("rppd", "SG13_dev", {"w": um(width), "l": um(length), "b": bends})
+        drawn = cell.pcell_parameters_by_name()
+        if int(drawn["b"]) != bends or str(drawn["l"]) != um(length):
+            raise ValueError("rppd drawn with l=%s b=%s" % (drawn["l"], drawn["b"]))
+        trans = pya.DCplxTrans(1.0, 90, True, pya.DVector(0, 0)) if upwards \
+            else pya.DCplxTrans(1.0, 270, False, pya.DVector(0, 0))
+        trans = pya.DCplxTrans(pya.DVector(snap(x_left), snap(y_from))) * trans
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        pins = pya.Region(cell.begin_shapes_rec(self.layout.layer(8, 2)))
+        heads = sorted(((box.center().x, box.center().y) for box in
+                        (pin.bbox().to_dtype(self.layout.dbu).transformed(trans) for pin in pins.each())),
+                       key=lambda head: abs(head[1] - y_from))
+        return heads
+
     def bar(self, width, length, x_left, y_bottom):
         # Lay an rppd bar along x, body from x_left; heads sit 0.28 um outside each end.
         x_left, length = snap(x_left), snap(length)
@@ -172,9 +190,9 @@ def draw_gm_cell(layout, name, units, re):
 
     # device sizes from the schematic formulas
     re_length = snap((re - HEAD_OHMS) / SHEET_OHMS * RE_WIDTH)
-    rs_total = (RS_OHMS * 8 / units - HEAD_OHMS) / SHEET_OHMS * RS_WIDTH
-    rs_bars = 2 * math.ceil(rs_total / (2 * RS_BAR_MAX))
-    rs_length = snap(rs_total / rs_bars)
+    rs_straight = (RS_OHMS * 8 / units - HEAD_OHMS) / SHEET_OHMS * RS_WIDTH
+    rs_leg = snap((rs_straight - RS_BENDS * (2 / 1.85 * RS_WIDTH + POLY_SPACE)) / (RS_BENDS + 1))
+    rs_height = (RS_BENDS + 1) * RS_WIDTH + RS_BENDS * POLY_SPACE
     rt_width = units * RT_W_UNIT
     load_pitch = LOAD_L + 0.38
     load_active = 2 * load_pitch + 0.30
@@ -191,10 +209,11 @@ def draw_gm_cell(layout, name, units, re):
         + (group_count + 1) * 1.0 + 2 * group_count * TAP_GAP + 1.24
 
     # widths of the stacked blocks
-    rs_span = rs_length + 0.28 + 3.2 + 0.3 + 0.28 + 1.3
+    # The bent rppd PCell reaches 12.3 um past l at its bend end.
+    rs_span = 3.5 + rs_leg + 12.3
     re_span = re_length + 2 * (0.28 + 2.4 + 1.2 + clamp_active + 1.3)
     tail_span = RT_LENGTH + 0.86 + 2.0 + tail_active + 1.3
-    core = max(row_width, rs_span + 1.0, re_span, tail_span + 2.0)
+    core = max(row_width, rs_span, re_span, tail_span + 2.0)
     width = 2 * snap(core / 2 + CORE_MARGIN)
     xc = width / 2
     core_left, core_right = CORE_MARGIN, width - CORE_MARGIN
@@ -214,7 +233,7 @@ def draw_gm_cell(layout, name, units, re):
     bus_y = {"outp": active_bottom - 1.0, "outn": active_bottom - 2.2,
              "sp": active_bottom - 3.4, "sn": active_bottom - 4.6}
     rs_top = active_bottom - 6.5
-    rs_bottom = rs_top - (2 * rs_bars * RS_WIDTH + (2 * rs_bars - 1) * BAR_GAP)
+    rs_bottom = rs_top - (2 * rs_height + BAR_GAP)
     npn_y = rs_bottom - 5.0
     emitter_y = npn_y - 3.9
     tie_y = emitter_y - 1.1
@@ -284,42 +303,20 @@ def draw_gm_cell(layout, name, units, re):
     sheet.hline("m2", track_x(-1, "outp", bus_y["outp"]), a_drains[-1] + 0.3, bus_y["outp"], 0.6)
     sheet.hline("m2", b_drains[0] - 0.3, track_x(1, "outn", bus_y["outn"]), bus_y["outn"], 0.6)
 
-    # RS bars, ABBA order, series bars joined by Metal1 loops
-    rs_left = snap(xc - rs_span / 2 + 3.2 + 0.3 + 0.28)
-    heads = []
-    for pos in range(2 * rs_bars):
-        y_top = rs_top - pos * (RS_WIDTH + BAR_GAP)
-        heads.append((y_top - RS_WIDTH / 2,) + sheet.bar(RS_WIDTH, rs_length, rs_left, y_top - RS_WIDTH))
-    head_l, head_r = heads[0][1], heads[0][2]
+    # RS pair, one bent device each, RSN the mirror image of RSP below it
+    rs_left = snap(xc - core / 2 + 3.5)
+    rs_axis = rs_bottom + rs_height + BAR_GAP / 2
+    rsp_heads = sheet.bent(RS_WIDTH, rs_leg, RS_BENDS, rs_left, rs_axis + BAR_GAP / 2, True)
+    rsn_heads = sheet.bent(RS_WIDTH, rs_leg, RS_BENDS, rs_left, rs_axis - BAR_GAP / 2, False)
+    head_l = min(x for x, _ in rsp_heads + rsn_heads)
 
-    def bar_position(resistor, index):
-        if resistor == "a":
-            return 2 * index if index % 2 == 0 else 2 * index + 1
-        return 2 * index + 1 if index % 2 == 0 else 2 * index
-
-    for resistor in ("a", "b"):
-        for index in range(rs_bars - 1):
-            p, q = bar_position(resistor, index), bar_position(resistor, index + 1)
-            side = 1 if index % 2 == 0 else -1
-            hx = head_r if side > 0 else head_l
-            y1, y2 = heads[min(p, q)][0], heads[max(p, q)][0]
-            depth = (abs(q - p) - 1) // 2
-            if depth == 0:
-                sheet.vline("m1", hx, y2, y1, 0.3)
-            else:
-                out = hx + side * 1.0 * depth
-                sheet.hline("m1", hx, out + side * 0.3, y1, 0.6)
-                sheet.hline("m1", hx, out + side * 0.3, y2, 0.6)
-                sheet.vline("m1", out, y2 - 0.3, y1 + 0.3, 0.6)
-
-    # RS ends: vdd to the left track, sp and sn dropped from their buses
+    # RS ends: outer heads to the left vdd track, inner heads dropped from the sp and sn buses
     drop_sn = head_l - 2.0
     drop_sp = drop_sn - 1.2
-    for resistor in ("a", "b"):
-        y_first = heads[bar_position(resistor, 0)][0]
-        sheet.jumper(y_first, head_l, track_x(-1, "vdd", y_first), via_from=False)
-    y_sp = heads[bar_position("a", rs_bars - 1)][0]
-    y_sn = heads[bar_position("b", rs_bars - 1)][0]
+    for x, y in (rsp_heads[-1], rsn_heads[-1]):
+        sheet.jumper(y, x, track_x(-1, "vdd", y), via_from=False)
+    y_sp = rsp_heads[0][1]
+    y_sn = rsn_heads[0][1]
     sheet.hline("m1", drop_sp - 0.17, head_l, y_sp, 0.6)
     sheet.hline("m1", drop_sn - 0.17, head_l, y_sn, 0.6)
     sheet.via1(drop_sp, y_sp)
