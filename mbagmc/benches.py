@@ -197,39 +197,47 @@ def subcircuit(text, name):
     return found
 
 
+def probed_section(section, probes, copies, amplifier):
+    """One biquad with a Tian probe at the output bar of each of its two cmfb_amp."""
+    cell = re.search(r"(?im)^\.subckt\s+(\w+)", section)[1].lower()
+    instance = "xb1" if cell == "biquad_1" else "xb2"
+    amplifiers = re.compile(r"(?im)^(x\S+)((?:\s+\S+){7}\s+)cmfb_amp\b")
+    count = len(amplifiers.findall(section))
+
+    # Cut a drawn section's bars in place, since its netlist is flat.
+    if count == 0:
+        for name, node in (("xcm1", "cm1"), ("xcm2", "cm2")):
+            label = f"{cell}_{name}"
+            section, point = cut(section, f"{name}_drive", node, label)
+            probes.append((label, f"xdut.{instance}.{point}", f"v.xdut.{instance}.vtian_{label}"))
+        return section
+    if count != 2:
+        raise spice.SimulationError(f"{cell}: found {count} cmfb_amp instances, not 2")
+
+    # Give each schematic instance its own cut copy of cmfb_amp.
+    def rename(match):
+        name = match[1].lower()
+        label = f"{cell}_{name}"
+        copy, point = cut(amplifier, "drive", "vcmfb", label)
+        copies.append(re.sub(r"(?im)^(\.subckt\s+|\.ends\s+)cmfb_amp\b", rf"\g<1>cmfb_amp_{label}", copy))
+        probes.append((label, f"xdut.{instance}.{name}.{point}", f"v.xdut.{instance}.{name}.vtian_{label}"))
+        return f"{match[1]}{match[2]}cmfb_amp_{label}"
+
+    return amplifiers.sub(rename, section)
+
+
 def probed_levels(setup):
-    """Copies of the netlist and the biquads with a Tian probe at the output bar of each cmfb_amp"""
-    probes, paths = [], []
+    """Copies of the netlist and the upper levels with a Tian probe in every common-mode loop"""
+    probes, copies, paths = [], [], []
     text = setup.netlist.read_text()
     amplifier = subcircuit(text, "cmfb_amp")[0]
     if re.search(r"(?im)^\.subckt\s+biquad_1\s", text):
-        flat = subcircuit(text, "biquad_1")
-        section = flat[0]
-        # Cut the drawn section's bars in place, since its netlist is flat.
-        for instance, node in (("xcm1", "cm1"), ("xcm2", "cm2")):
-            label = f"biquad_1_{instance}"
-            section, point = cut(section, f"{instance}_drive", node, label)
-            probes.append((label, f"xdut.xb1.{point}", f"v.xdut.xb1.vtian_{label}"))
-        text = text[:flat.start()] + section + text[flat.end():]
-    copies = []
+        found = subcircuit(text, "biquad_1")
+        text = text[:found.start()] + probed_section(found[0], probes, copies, amplifier) + text[found.end():]
     for level in spice.missing_levels(setup.netlist):
         level_text = (spice.ROOT / level).read_text()
         if "biquad" in level:
-            cell = re.search(r"(?im)^\.subckt\s+(\w+)", level_text)[1].lower()
-            instance = "xb1" if cell == "biquad_1" else "xb2"
-
-            # Give each schematic instance its own cut copy of cmfb_amp.
-            def rename(match):
-                name = match[1].lower()
-                label = f"{cell}_{name}"
-                copy, point = cut(amplifier, "drive", "vcmfb", label)
-                copies.append(re.sub(r"(?im)^(\.subckt\s+|\.ends\s+)cmfb_amp\b", rf"\g<1>cmfb_amp_{label}", copy))
-                probes.append((label, f"xdut.{instance}.{name}.{point}", f"v.xdut.{instance}.{name}.vtian_{label}"))
-                return f"{match[1]}{match[2]}cmfb_amp_{label}"
-
-            level_text, count = re.subn(r"(?im)^(x\S+)((?:\s+\S+){7}\s+)cmfb_amp\b", rename, level_text)
-            if count != 2:
-                raise spice.SimulationError(f"{level}: found {count} cmfb_amp instances, not 2")
+            level_text = probed_section(level_text, probes, copies, amplifier)
         path = setup.folder / Path(level).name
         path.write_text(level_text)
         paths.append(path)

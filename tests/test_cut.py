@@ -50,3 +50,17 @@ def test_probes_on_flat_section_and_schematic_biquad(tmp_path):
     assert len(re.findall(r"(?m)^\.subckt cmfb_amp_biquad_2_xcm\d ", cells)) == 2
     assert re.search(r"(?im)^xcm1\s.*\scmfb_amp_biquad_2_xcm1\s*$", biquad_2)
     assert not re.search(r"(?im)\scmfb_amp\s*$", biquad_2)
+
+
+def test_probes_on_schematic_section_in_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    amplifier = CASE.read_text().split(".ends biquad_1\n")[1]
+    netlist.write_text((spice.ROOT / "cells" / "biquad_1.spice").read_text() + amplifier)
+    setup = spice.Setup(header=tmp_path / "header.spice", netlist=netlist, folder=tmp_path)
+    probes, paths = benches.probed_levels(setup)
+    print(probes)
+    assert probes[0][1:] == ("xdut.xb1.xcm1.tian_biquad_1_xcm1", "v.xdut.xb1.xcm1.vtian_biquad_1_xcm1")
+    assert len(probes) == 4
+    cells = paths[0].read_text()
+    assert re.search(r"(?im)^xcm2\s.*\scmfb_amp_biquad_1_xcm2\s*$", cells)
+    assert len(re.findall(r"(?m)^\.subckt cmfb_amp_", cells)) == 4
