@@ -1,7 +1,9 @@
 """Verilog-A channel model against transistors"""
 
 import math
+import re
 import sys
+from pathlib import Path
 
 import numpy
 from numpy.polynomial import chebyshev
@@ -167,7 +169,36 @@ def extract(setup):
         if not (math.isfinite(found.get(name, math.nan)) and found[name] > 0):
             raise spice.SimulationError(f"cells_transistor: no positive {name} printed")
     print(f"r_sense {found['r_sense'] / 1e6:.3f} Mohm, capacitor scale {found['cap_scale']:.4f}", flush=True)
-    return cells, {"r_sense": found["r_sense"], "cap_scale": found["cap_scale"]}
+    channel = {"r_sense": found["r_sense"], "cap_scale": found["cap_scale"]}
+    return cells, channel | section_wiring(setup.netlist)
+
+
+def section_wiring(netlist):
+    """Wiring capacitance of the drawn section's integrating nodes, or {} when the section is a schematic.
+
+    A capacitor from a node to any net but its partner counts to ground, and one between the
+    partners counts across the pair."""
+    found = re.search(r"(?ims)^\.subckt\s+biquad_1\s.*?^\.ends\b", Path(netlist).read_text())
+    if not found:
+        raise spice.SimulationError(f"{netlist}: no subcircuit biquad_1")
+    capacitors = re.findall(r"(?im)^c\S*\s+(\S+)\s+(\S+)\s+(\S+)", found[0])
+    if not capacitors:
+        return {}
+    wiring = {}
+    for index, (plus, minus) in enumerate((("n1p", "n1n"), ("outp", "outn")), 1):
+        ground, across = [0.0, 0.0], 0.0
+        for first, second, value in capacitors:
+            farads = spice.number(value)
+            for side, node in enumerate((plus, minus)):
+                other = minus if node == plus else plus
+                if node in (first.lower(), second.lower()) and other not in (first.lower(), second.lower()):
+                    ground[side] += farads
+            if {first.lower(), second.lower()} == {plus, minus}:
+                across += farads
+        wiring[f"wire{index}"], wiring[f"across{index}"] = sum(ground) / 2, across
+        print(f"section wiring on {plus}/{minus}: {ground[0] * 1e15:.1f} and {ground[1] * 1e15:.1f} fF to ground, "
+              f"{across * 1e15:.1f} fF across", flush=True)
+    return wiring
 
 
 # model decks

@@ -17,8 +17,20 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abor
                    r"no such vector|unable to open|could not find|doanalyses: ", re.I | re.M)
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*")
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def number(word):
+    """A SPICE number with its scale suffix (2.2f, 1meg, 3e-15)."""
+    found = NUMBER.fullmatch(word.lower())
+    if not found:
+        raise SimulationError(f"{word!r} is not a number")
+    return float(found[1]) * SCALE.get(found[2], 1.0)
 
 
 class Setup:

@@ -4,6 +4,7 @@
 * are written by the deck that includes this file. vcm is an ideal source in the deck.
 
 .subckt biquad_model inp inn outp outn vcm cfix1=20.97p cfix2=12.26p code=3 r_sense=1.3meg gcm=1m
++ wire1=40f across1=0 wire2=40f across2=0
 * input, feedback, damping and forward transconductors
 Ngin inp inn n1p n1n vcm gm_units8
 Ngfb outn outp n1p n1n vcm gm_units8
@@ -31,15 +32,19 @@ B1n n1n 0 i={gcm}*((v(n1p)+v(n1n))/2-v(vcm))
 B2p outp 0 i={gcm}*((v(outp)+v(outn))/2-v(vcm))
 B2n outn 0 i={gcm}*((v(outp)+v(outn))/2-v(vcm))
 
-* wire load estimate
-Cw1 n1p 0 40f
-Cw2 n1n 0 40f
-Cw3 outp 0 40f
-Cw4 outn 0 40f
+* wire loads, to ground on each side and across each node pair
+Cw1 n1p 0 {wire1}
+Cw2 n1n 0 {wire1}
+Cw3 outp 0 {wire2}
+Cw4 outn 0 {wire2}
+Cx1 n1p n1n {across1}
+Cx2 outp outn {across2}
 .ends biquad_model
 
 .subckt mbagmc_model inp inn outp outn vcm code=3 cap_scale=1 r_sense=1.3meg follower_gain=1 follower_drop=0.75 follower_r=800
++ wire1=40f across1=0 wire2=40f across2=0
 Xb1 inp inn m1p m1n vcm biquad_model cfix1={cap_scale*20.97p} cfix2={cap_scale*12.26p} code={code} r_sense={r_sense}
++ wire1={wire1} across1={across1} wire2={wire2} across2={across2}
 Xb2 m1p m1n m2p m2n vcm biquad_model cfix1={cap_scale*8.71p} cfix2={cap_scale*29.6p} code={code} r_sense={r_sense}
 Cw7 m1p 0 50f
 Cw8 m1n 0 50f

@@ -13,6 +13,8 @@ Two parts shape the loop:
 
 All rppd that carry DC are at least 2 µm wide, including the amplifier's tail resistors.
 
+The amplifier's output node (`drive`) reaches the load gates on `vcmfb` through a 150 Ω rppd bar. Its pole against the load gates lies above 30 MHz. The bar is the loop's cut point in `stability`, which finds it by its two nets, in the schematic and in the flat extraction of the drawn section alike, and places the Tian probe between the bar and the load gates.
+
 | Parameter | Cell | Default | Use |
 |---|---|---|---|
 | `wl`, `ll` | both | 80u, 3u | one load unit, the same in the loads and the amplifier's diodes |
