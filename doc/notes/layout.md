@@ -41,6 +41,40 @@ Note that the RS pair is no longer interdigitated. Bent devices of one topology 
 
 The integrating nodes see nearly equal wiring. In the extraction of commit 12e7229, n1p and n1n carry 372 and 380 fF to vss (2%), and outp and outn 257 and 263 fF (2%).
 
+## Schematic against extraction
+
+The extracted figures come from the CI run on commit 12e7229 (`bash .ci/run` in a fresh clone). The schematic figures come from the same benches with `--schematic` on that tree, where biquad_1 has no wire loads (`signoff sim signoff/mbagmc.toml BENCH --corner CORNER --schematic --samples 0`, and `signoff sim signoff/biquad_1.toml section --corner CORNER --schematic`).
+
+| Code | tt schematic | tt extracted | slow_cold schematic | slow_cold extracted | fast_hot schematic | fast_hot extracted |
+|---|---|---|---|---|---|---|
+| 0 | 1.2072 | 1.1774 | 0.9955 | 0.9720 | 1.4926 | 1.4498 |
+| 1 | 1.1185 | 1.0934 | 0.9207 | 0.9034 | 1.3804 | 1.3488 |
+| 2 | 1.0404 | 1.0202 | 0.8574 | 0.8433 | 1.2855 | 1.2594 |
+| 3 | 0.9732 | 0.9573 | 0.8026 | 0.7905 | 1.2033 | 1.1811 |
+| 4 | 0.9143 | 0.9007 | 0.7543 | 0.7432 | 1.1309 | 1.1110 |
+| 5 | 0.8622 | 0.8512 | 0.7113 | 0.7023 | 1.0666 | 1.0504 |
+| 6 | 0.8156 | 0.8060 | 0.6728 | 0.6652 | 1.0089 | 0.9953 |
+| 7 | 0.7739 | 0.7660 | 0.6381 | 0.6326 | 0.9570 | 0.9468 |
+
+The cutoff at each code, in MHz, at 27 C and 2.5 V at the corner's process. The extraction lowers it by 2.5 to 2.9% at code 0 and by 0.9 to 1.1% at code 7, because the wiring adds a fixed capacitance, which weighs most where the trim units are off. At tt the search now holds code 2 (1.020 MHz) in place of code 3 (0.973 MHz). At slow_cold code 0 gives 0.972 MHz, and the worst mismatch sample 0.962 MHz, which leaves 1.2% to the 0.95 MHz limit at the top of the trim range.
+
+| Figure | Corner | Schematic | Extracted |
+|---|---|---|---|
+| Q of biquad_1 alone, code 3 | tt | 1.2907 | 1.2860 |
+| | slow_cold | 1.2934 | 1.2891 |
+| | fast_hot | 1.2890 | 1.2838 |
+| input-referred noise at 10 kHz, nV/√Hz | tt | 39.41 | 39.41 |
+| | slow_cold | 36.06 | 36.06 |
+| | fast_hot | 40.93 | 40.92 |
+| worst common-mode loop margin, degrees | tt | 78.7 | 73.6 |
+| | slow_cold | 80.3 | 81.3 |
+| | fast_hot | 68.3 | 62.8 |
+| largest start-up VCE, V | tt | 1.262 | 1.273 |
+| | slow_cold | 1.257 | 1.266 |
+| | fast_hot | 1.344 | 1.364 |
+
+The start-up figures on the schematic come from the runs that checked the filtered cascode reference, before the layout's resistor changes (see the start-up note). The worst loop is n1 of biquad_1 at code 7 on both.
+
 ## Schematic changes for the layout
 
 - `biquad_1.spice` lost its estimated wire loads, because the extraction gives them and an ideal capacitor fails LVS.

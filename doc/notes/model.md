@@ -26,7 +26,7 @@ Each output has r_out and c_out per side to the `ref` pin, and each input has c_
 | `outp`, `outn` | current outputs, +i into outp for a positive input |
 | `ref` | return of r_out and of the capacitances (vcm in the channel) |
 
-`model/channel.spice` holds `biquad_model` and `mbagmc_model`. Each biquad has gin, gfb, gq and gfw wired as in `biquad_1` and `biquad_2`, the integrating capacitors as 0.9 C_fix floating plus (0.2 + 0.16 k) C_fix grounded per side (so C(k) = C_fix (1 + 0.08 k) differentially), the cmfb_amp sense resistors and the 40 fF wire loads. The common mode of each node pair is held at vcm by an ideal 1 mS transconductance, which carries no differential current. This hold exists in the model only. The output followers are a gain, a VBE drop and an 800 Ω output resistance. The deck that includes `channel.spice` must define the model cards `gm_units8` (gin and gfb, D = 6.5) and `gm_units5` (gq and gfw, D = 4).
+`model/channel.spice` holds `biquad_model` and `mbagmc_model`. Each biquad has gin, gfb, gq and gfw wired as in `biquad_1` and `biquad_2`, the integrating capacitors as 0.9 C_fix floating plus (0.2 + 0.16 k) C_fix grounded per side (so C(k) = C_fix (1 + 0.08 k) differentially), the cmfb_amp sense resistors and the wire loads. biquad_2 keeps the 40 fF estimate. biquad_1 takes its wiring from the extraction in the netlist that signoff gives: the bench sums every capacitor on n1p, n1n, outp and outn, counts one between the two nodes of a pair as across the pair and any other as to ground, and passes the mean per side (`wire1`, `wire2`) and the across value (`across1`, `across2`). With the section on its schematic these keep their defaults. The common mode of each node pair is held at vcm by an ideal 1 mS transconductance, which carries no differential current. This hold exists in the model only. The output followers are a gain, a VBE drop and an 800 Ω output resistance. The deck that includes `channel.spice` must define the model cards `gm_units8` (gin and gfb, D = 6.5) and `gm_units5` (gq and gfw, D = 4).
 
 ## Parameters
 
@@ -96,6 +96,9 @@ The model's HD3 lies 0.0 to 0.3 dB below the transistors' at both amplitudes and
 - Mismatch is not modelled.
 
 ## Problems met
+
+With biquad_1 first drawn and extracted, the model kept the 40 fF estimate while the extraction put about 660 fF to ground on each n1 node and 313 fF across the pair. The model's cutoff came out 2.66% above the transistors' at slow_cold, against a 3% limit (CI run on commit 12e7229). With the extracted wiring in the model the same corner gives 1.11% (`signoff sim signoff/mbagmc.toml model --corner slow_cold` on the tree of commit d3bd4c4).
+
 
 The first cut used nominal capacitors and compared the model at the corner's temperature with the transistor cutoff from the search at 27 C. It was within 0.15 % at tt but off by 11.4 % at slow_cold and 11.1 % at fast_hot, because the kit's cap_cmim corner moves C by ±10 % and the search runs at 27 C. The bench now scales every array by a cap_array measured at the corner, and reruns the transistor AC at the held code at the corner's own temperature and supply.
 
