@@ -21,8 +21,11 @@ XMCN outn vclamp tail vss sg13_hv_nmos w={units*5u} l=1u ng={units}
 * degenerated loads, one unit per tail unit
 XMLP outp vcmfb sp vdd sg13_hv_pmos w={units*wl} l={ll} ng={2*units}   ; 240 um2 a unit puts the load flicker below the RE flicker
 XMLN outn vcmfb sn vdd sg13_hv_pmos w={units*wl} l={ll} ng={2*units}   ; 80/3 stays in weak inversion, 0.2 V VDS margin at ff 85 C 2.375 V
-* Each RS is one rppd with three bends. The model counts 2/1.85 w + ps of length for each bend,
-* so the four legs share the straight length less three bends.
-XRSP vdd sp vss rppd w={rsw} l={((rs*8/units-20)/260*rsw-3*(2/1.85*rsw+0.18u))/4} b=3   ; 8 um wide for a quarter of the flicker power of a 4 um bar, bent so no joint nets are extracted
-XRSN vdd sn vss rppd w={rsw} l={((rs*8/units-20)/260*rsw-3*(2/1.85*rsw+0.18u))/4} b=3   ; 0.3 V drop at tt, R_d/R_S = 0.56, bent like XRSP and drawn as its mirror image
+* Each RS is two bent rppd halves in series, drawn in one column as RSPa RSNa | RSNb RSPb so
+* both sides share one centroid. The kit model gives each pair of heads about 9 ohms against the
+* 20 assumed in l, so a side simulates 7167 ohms at units=8 (rs*8/units 7200) and 11481 at units=5 (11520).
+XRSPa vdd spm vss rppd w={rsw} l={((rs*4/units-20)/260*rsw-(2/1.85*rsw+0.18u))/2} b=1   ; 8 um wide for a quarter of the flicker power of a 4 um bar, one bend keeps the column of four 67.4 um tall
+XRSPb spm sp vss rppd w={rsw} l={((rs*4/units-20)/260*rsw-(2/1.85*rsw+0.18u))/2} b=1    ; bottom of the column, so the RSP halves straddle the RSN halves
+XRSNa vdd snm vss rppd w={rsw} l={((rs*4/units-20)/260*rsw-(2/1.85*rsw+0.18u))/2} b=1   ; 0.3 V drop at tt, R_d/R_S = 0.56, halves sized like XRSP
+XRSNb snm sn vss rppd w={rsw} l={((rs*4/units-20)/260*rsw-(2/1.85*rsw+0.18u))/2} b=1    ; below the axis, mirror image of XRSNa
 .ends gm_cell

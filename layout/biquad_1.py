@@ -16,15 +16,15 @@ from cmfb_amp import draw_cmfb_amp
 from gm_cell import draw_gm_cell
 
 # floorplan
-CELL_GAP = 5.0
-CHANNEL_GAP = 4.0
+CELL_GAP = 3.0
+CHANNEL_GAP = 3.0
 DROP = 1.6
 
 # channel tracks on Metal3, from the strip upwards: (net, width)
-TRACKS = [("vss", 3.0), ("vdd", 3.0), ("vbn", 0.8), ("vclamp", 0.8), ("vcm", 0.8), ("inp", 0.8), ("inn", 0.8),
+TRACKS = [("vss", 2.0), ("vdd", 2.0), ("vbn", 0.8), ("vclamp", 0.8), ("vcm", 0.8), ("inp", 0.8), ("inn", 0.8),
           ("cm1", 0.8), ("cm2", 0.8), ("outp", 0.8), ("outn", 0.8), ("n1p", 0.8), ("n1n", 0.8),
           ("t0", 0.8), ("t1", 0.8), ("t2", 0.8)]
-TRACK_SPACE = 1.2
+TRACK_SPACE = 0.8
 PORTS = ["inp", "inn", "outp", "outn", "vcm", "vbn", "vclamp", "t0", "t1", "t2", "vdd", "vss"]
 
 METAL2 = (10, 0)

@@ -25,13 +25,15 @@ CLAMP_W_UNIT = 5.0
 CLAMP_L = 1.0
 SHEET_OHMS = 260.0
 HEAD_OHMS = 20.0
-RS_BENDS = 3
+RS_BENDS = 1
 POLY_SPACE = 0.18
 
 # drawing choices
 CLAMP_DRAINS = ("outp", "outn")   # drain nets of XMCP (left) and XMCN (right), any net with a track on that side
 LOADS_PER_GROUP = 5
 BAR_GAP = 1.0
+RS_GAP = 0.9     # poly gap between RS halves, SalBlock 0.5 apart
+RS_INSET = 4.7   # room left of the RS heads for the spm, sn and sp drops
 UNIT_GAP = 0.30
 TAP_GAP = 0.80
 CORE_MARGIN = 12.4
@@ -190,7 +192,7 @@ def draw_gm_cell(layout, name, units, re):
 
     # device sizes from the schematic formulas
     re_length = snap((re - HEAD_OHMS) / SHEET_OHMS * RE_WIDTH)
-    rs_straight = (RS_OHMS * 8 / units - HEAD_OHMS) / SHEET_OHMS * RS_WIDTH
+    rs_straight = (RS_OHMS * 4 / units - HEAD_OHMS) / SHEET_OHMS * RS_WIDTH
     rs_leg = snap((rs_straight - RS_BENDS * (2 / 1.85 * RS_WIDTH + POLY_SPACE)) / (RS_BENDS + 1))
     rs_height = (RS_BENDS + 1) * RS_WIDTH + RS_BENDS * POLY_SPACE
     rt_width = units * RT_W_UNIT
@@ -209,8 +211,8 @@ def draw_gm_cell(layout, name, units, re):
         + (group_count + 1) * 1.0 + 2 * group_count * TAP_GAP + 1.24
 
     # widths of the stacked blocks
-    # The bent rppd PCell reaches 12.3 um past l at its bend end.
-    rs_span = 3.5 + rs_leg + 12.3
+    # The bent rppd PCell reaches w + 0.2 um past l at its bend end.
+    rs_span = RS_INSET + rs_leg + RS_WIDTH + 0.2
     re_span = re_length + 2 * (0.28 + 2.4 + 1.2 + clamp_active + 1.3)
     tail_span = RT_LENGTH + 0.86 + 2.0 + tail_active + 1.3
     core = max(row_width, rs_span, re_span, tail_span + 2.0)
@@ -232,9 +234,9 @@ def draw_gm_cell(layout, name, units, re):
     active_bottom = active_top - LOAD_W_UNIT / 2
     bus_y = {"outp": active_bottom - 1.0, "outn": active_bottom - 2.2,
              "sp": active_bottom - 3.4, "sn": active_bottom - 4.6}
-    rs_top = active_bottom - 6.5
-    rs_bottom = rs_top - (2 * rs_height + BAR_GAP)
-    npn_y = rs_bottom - 5.0
+    rs_top = active_bottom - 5.5
+    rs_bottom = rs_top - (4 * rs_height + 3 * RS_GAP)
+    npn_y = rs_bottom - 4.5
     emitter_y = npn_y - 3.9
     tie_y = emitter_y - 1.1
     stack_height = 4 * RE_WIDTH + 3 * BAR_GAP
@@ -303,20 +305,33 @@ def draw_gm_cell(layout, name, units, re):
     sheet.hline("m2", track_x(-1, "outp", bus_y["outp"]), a_drains[-1] + 0.3, bus_y["outp"], 0.6)
     sheet.hline("m2", b_drains[0] - 0.3, track_x(1, "outn", bus_y["outn"]), bus_y["outn"], 0.6)
 
-    # RS pair, one bent device each, RSN the mirror image of RSP below it
-    rs_left = snap(xc - core / 2 + 3.5)
-    rs_axis = rs_bottom + rs_height + BAR_GAP / 2
-    rsp_heads = sheet.bent(RS_WIDTH, rs_leg, RS_BENDS, rs_left, rs_axis + BAR_GAP / 2, True)
-    rsn_heads = sheet.bent(RS_WIDTH, rs_leg, RS_BENDS, rs_left, rs_axis - BAR_GAP / 2, False)
-    head_l = min(x for x, _ in rsp_heads + rsn_heads)
+    # stack the RS halves A B B A, the lower two mirrored from the upper two
+    rs_left = snap(xc - core / 2 + RS_INSET)
+    rs_axis = rs_bottom + 2 * rs_height + 1.5 * RS_GAP
+    near, far = rs_axis + RS_GAP / 2, rs_axis + RS_GAP / 2 + rs_height + RS_GAP
+    rsp_a = sheet.bent(RS_WIDTH, rs_leg, RS_BENDS, rs_left, far, True)
+    rsn_a = sheet.bent(RS_WIDTH, rs_leg, RS_BENDS, rs_left, near, True)
+    rsn_b = sheet.bent(RS_WIDTH, rs_leg, RS_BENDS, rs_left, 2 * rs_axis - near, False)
+    rsp_b = sheet.bent(RS_WIDTH, rs_leg, RS_BENDS, rs_left, 2 * rs_axis - far, False)
+    head_l = min(x for x, _ in rsp_a + rsn_a + rsn_b + rsp_b)
 
-    # RS ends: outer heads to the left vdd track, inner heads dropped from the sp and sn buses
-    drop_sn = head_l - 2.0
-    drop_sp = drop_sn - 1.2
-    for x, y in (rsp_heads[-1], rsn_heads[-1]):
+    # take vdd on the outer heads of the upper halves
+    for x, y in (rsp_a[-1], rsn_a[-1]):
         sheet.jumper(y, x, track_x(-1, "vdd", y), via_from=False)
-    y_sp = rsp_heads[0][1]
-    y_sn = rsn_heads[0][1]
+
+    # join the inner heads, snm across the axis and spm around the RSN halves
+    sheet.vline("m1", head_l, rsn_b[0][1], rsn_a[0][1], 0.3)
+    drop_spm = head_l - 2.0
+    for x, y in (rsp_a[0], rsp_b[0]):
+        sheet.hline("m1", drop_spm - 0.17, x, y, 0.6)
+        sheet.via1(drop_spm, y)
+    sheet.vline("m2", drop_spm, rsp_b[0][1] - 0.3, rsp_a[0][1] + 0.3, 0.6)
+
+    # drop the outer heads of the lower halves to the sp and sn buses
+    drop_sn = drop_spm - 1.2
+    drop_sp = drop_sn - 1.2
+    y_sn = rsn_b[-1][1]
+    y_sp = rsp_b[-1][1]
     sheet.hline("m1", drop_sp - 0.17, head_l, y_sp, 0.6)
     sheet.hline("m1", drop_sn - 0.17, head_l, y_sn, 0.6)
     sheet.via1(drop_sp, y_sp)
