@@ -18,12 +18,12 @@ The picture is written by `make picture` (`layout/picture.py`) from the GDS.
 |---|---|
 | C1 array (cfix 20.97 pF) | 314.7 × 256.6 |
 | C2 array (cfix 12.26 pF) | 252.5 × 204.3 |
-| gm_cell, 8 units | 154.0 × 169.6 |
-| gm_cell, 5 units | 122.4 × 164.7 |
+| gm_cell, 8 units | 154.0 × 169.5 |
+| gm_cell, 5 units | 121.6 × 164.6 |
 | cmfb_amp | 96.4 × 124.7 |
-| biquad_1 | 673.6 × 469.4 (316 234 µm²) |
+| biquad_1 | 669.6 × 459.3 (307 552 µm²) |
 
-The section is 5% over the plan's ceiling of 300 000 µm² and 32% over its budget of 240 000 µm². The two rows are filled to within 1% of each other, so the excess is the channel (about 40 µm high) and the free space beside the lower cells of each row. By the cell sizes, one strip under both arrays side by side would be about 14% larger.
+The section is 2.5% over the plan's ceiling of 300 000 µm² and 28% over its budget of 240 000 µm². The two rows are filled to within 1% of each other, so the excess is the channel (about 32 µm high) and the free space above the lower cells of each row. By the cell sizes, one strip under both arrays side by side would be about 14% larger.
 
 ### Matching
 
@@ -33,13 +33,11 @@ The section is 5% over the plan's ceiling of 300 000 µm² and 32% over its budg
 | npn pair | side by side in one orientation, a substrate tie between them |
 | RE pair | stacked dummy, REN, REP, dummy |
 | load pmos pair | two-finger devices alternating A and B |
-| RS pair | one bent rppd each, RSN drawn as the mirror of RSP below it |
+| RS pair | each resistor split into two equal bent halves in series, placed A B B A with mirrored wiring |
 | cmfb_amp nmos pair, pmos diodes | A B B A |
 | cmfb_amp sense pair | one bent rhigh each, side by side and mirrored |
 
-Note that the RS pair is no longer interdigitated. Bent devices of one topology must serve both cell sizes, and two bent bars can only be interleaved leg by leg with a single bend, which needs 168 µm legs at 5 units. The RS pair sets the load current of each side and so adds to the output offset, which is reported and not bound.
-
-The integrating nodes see nearly equal wiring. In the extraction of commit 12e7229, n1p and n1n carry 372 and 380 fF to vss (2%), and outp and outn 257 and 263 fF (2%).
+The integrating nodes see nearly equal wiring. In the extraction of commit 12e7229, before the RS pair was split, n1p and n1n carry 372 and 380 fF to vss (2%), and outp and outn 257 and 263 fF (2%).
 
 ## Schematic against extraction
 
@@ -78,12 +76,12 @@ The start-up figures on the schematic come from the runs that checked the filter
 ## Schematic changes for the layout
 
 - `biquad_1.spice` lost its estimated wire loads, because the extraction gives them and an ideal capacitor fails LVS.
-- Every long resistor of `gm_cell` (RS) and `cmfb_amp` (sense, common-mode load, degeneration, tail and diode resistors) is one PCell with bends. Each leg is set so the kit's model gives the length of the former straight bar, and `l` and `b` in the cell files are the PCell's.
+- RS of `gm_cell` is two bent halves in series on each side (through `spm` and `snm`), so the pair can be drawn A B B A. Every long resistor of `cmfb_amp` (sense, common-mode load, degeneration, tail and diode resistors) is one PCell with bends. Each leg is set so the kit's model gives the length of the former straight bar, and `l` and `b` in the cell files are the PCell's.
 - `cmfb_amp` drives its `vcmfb` port through a 150 Ω rppd bar, which is where `stability` cuts the loop in the flat extraction.
 
 ## Problems met
 
-The first drawing folded every long resistor into straight bars in series, joined in Metal1. LVS merged the bars, but each joint stayed a net of its own in the extraction, 386 of them in the section. Magic gave each joint a coupling capacitor to the global nets beside it (vcm, vbn, vdd, cm1), and the fill-in of the channel's sparse matrix grew from about 4 500 entries (with those capacitors taken to ground in a test copy) to 55 000. One operating point took 15 s against 0.43 s on the schematic, and the held-code grid of `response` at -40 C did not finish in 20 minutes on half of the mismatch samples. With the resistors bent, the section has no joint nets, and the operating point takes 1.2 s.
+The first drawing folded every long resistor into straight bars in series, joined in Metal1. LVS merged the bars, but each joint stayed a net of its own in the extraction, 386 of them in the section. Magic gave each joint a coupling capacitor to the global nets beside it (vcm, vbn, vdd, cm1), and the fill-in of the channel's sparse matrix grew from about 4 500 entries (with those capacitors taken to ground in a test copy) to 55 000. One operating point took 15 s against 0.43 s on the schematic, and the held-code grid of `response` at -40 C did not finish in 20 minutes on half of the mismatch samples. With the resistors bent, the only joint nets left are the two of each split RS pair, and the operating point takes 1.2 s.
 
 The first join failed DRC on 19 via stacks from Metal2 to Metal4, whose Metal3 pad of 0.14 µm² is under the 0.144 µm² minimum area. Each drop now carries a 0.6 × 0.8 µm Metal3 pad.
 
