@@ -1,12 +1,19 @@
 # biquad_1 layout
 
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
 sys.path += [KIT + "/libs.tech/klayout/python", KIT + "/libs.tech/klayout/python/pycell4klayout-api/source/python",
              str(Path(__file__).resolve().parent / "parts")]
+
+# Give the kit's PCell library a private temporary folder before it loads. It writes its
+# preprocessed modules there under fixed names and deletes them, so two layouts built at
+# once (the planted faults are built side by side) broke each other in the shared /tmp.
+tempfile.tempdir = tempfile.mkdtemp(prefix="biquad_1_pcells_")
 
 import pya
 import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
@@ -144,3 +151,4 @@ if __name__ == "__main__":
     draw_biquad_1(layout)
     layout.write(sys.argv[1])
     print(f"wrote {sys.argv[1]}")
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)

@@ -86,3 +86,5 @@ The first drawing folded every long resistor into straight bars in series, joine
 The first join failed DRC on 19 via stacks from Metal2 to Metal4, whose Metal3 pad of 0.14 µm² is under the 0.144 µm² minimum area. Each drop now carries a 0.6 × 0.8 µm Metal3 pad.
 
 The planted fault `re_half_width` first halved the RE bars about their lower edge, which left the heads of the narrow bars off their contacts, so LVS failed before any row could. The patch now halves each bar about its centre line.
+
+A CI run on commit ce07b5c failed the faults check, because the build of `clamp_from_supply` stopped on a missing file in the kit's PCell library. The library writes each preprocessed PCell module to the temporary folder under a fixed name, loads it and deletes it, and the three faults rebuild the layout side by side, so one build deleted a file that another was loading. Six builds started at once reproduced it once. `layout/biquad_1.py` now gives the library a private temporary folder before it loads, and eight builds at once all passed.
