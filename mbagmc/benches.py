@@ -190,13 +190,6 @@ def cut(text, near, far, label):
     return bar.sub(lambda match: "\n".join([f"{match[1]}{near} {point}{match[3]}"] + probe), text), point
 
 
-def subcircuit(text, name):
-    found = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b.*?$", text)
-    if not found:
-        raise spice.SimulationError(f"no subcircuit {name}")
-    return found
-
-
 def probed_section(section, probes, copies, amplifier):
     """One biquad with a Tian probe at the output bar of each of its two cmfb_amp."""
     cell = re.search(r"(?im)^\.subckt\s+(\w+)", section)[1].lower()
@@ -230,9 +223,9 @@ def probed_levels(setup):
     """Copies of the netlist and the upper levels with a Tian probe in every common-mode loop"""
     probes, copies, paths = [], [], []
     text = setup.netlist.read_text()
-    amplifier = subcircuit(text, "cmfb_amp")[0]
+    amplifier = spice.subcircuit(text, "cmfb_amp")[0]
     if re.search(r"(?im)^\.subckt\s+biquad_1\s", text):
-        found = subcircuit(text, "biquad_1")
+        found = spice.subcircuit(text, "biquad_1")
         text = text[:found.start()] + probed_section(found[0], probes, copies, amplifier) + text[found.end():]
     for level in spice.missing_levels(setup.netlist):
         level_text = (spice.ROOT / level).read_text()

@@ -178,25 +178,24 @@ def section_wiring(netlist):
 
     A capacitor from a node to any net but its partner counts to ground, and one between the
     partners counts across the pair."""
-    found = re.search(r"(?ims)^\.subckt\s+biquad_1\s.*?^\.ends\b", Path(netlist).read_text())
-    if not found:
-        raise spice.SimulationError(f"{netlist}: no subcircuit biquad_1")
-    capacitors = re.findall(r"(?im)^c\S*\s+(\S+)\s+(\S+)\s+(\S+)", found[0])
+    section = spice.subcircuit(Path(netlist).read_text(), "biquad_1")[0]
+    capacitors = [(first.lower(), second.lower(), spice.number(value))
+                  for first, second, value in re.findall(r"(?im)^c\S*\s+(\S+)\s+(\S+)\s+(\S+)", section)]
     if not capacitors:
         return {}
     wiring = {}
-    for index, (plus, minus) in enumerate((("n1p", "n1n"), ("outp", "outn")), 1):
+    for index, pair in enumerate((("n1p", "n1n"), ("outp", "outn")), 1):
         ground, across = [0.0, 0.0], 0.0
-        for first, second, value in capacitors:
-            farads = spice.number(value)
-            for side, node in enumerate((plus, minus)):
-                other = minus if node == plus else plus
-                if node in (first.lower(), second.lower()) and other not in (first.lower(), second.lower()):
-                    ground[side] += farads
-            if {first.lower(), second.lower()} == {plus, minus}:
+        for first, second, farads in capacitors:
+            ends = {first, second}
+            if ends == set(pair):
                 across += farads
+                continue
+            for side, node in enumerate(pair):
+                if node in ends:
+                    ground[side] += farads
         wiring[f"wire{index}"], wiring[f"across{index}"] = sum(ground) / 2, across
-        print(f"section wiring on {plus}/{minus}: {ground[0] * 1e15:.1f} and {ground[1] * 1e15:.1f} fF to ground, "
+        print(f"section wiring on {pair[0]}/{pair[1]}: {ground[0] * 1e15:.1f} and {ground[1] * 1e15:.1f} fF to ground, "
               f"{across * 1e15:.1f} fF across", flush=True)
     return wiring
 

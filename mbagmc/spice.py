@@ -62,6 +62,14 @@ def deck_body(path, params=None):
     return body + "\n" + extra
 
 
+def subcircuit(text, name):
+    """The match of one .subckt block in a netlist text."""
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b.*?$", text)
+    if not found:
+        raise SimulationError(f"no subcircuit {name}")
+    return found
+
+
 def missing_levels(netlist):
     """The upper levels that the sign-off netlist lacks. A drawn level comes from its extraction there."""
     defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text().lower()))

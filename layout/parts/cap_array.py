@@ -237,22 +237,19 @@ def draw_cap_array(layout, name, cfix):
             box("Metal5", ring_left, row_y[row] - PLATE_MARGIN, left, row_y[row] + side + PLATE_MARGIN, mirror=True)
             box("TopMetal1", ring_left, row_y[row], left + 1.0, row_y[row] + side, mirror=True)
 
-    # tap a line onto a bottom or middle track, on both halves
-    def bottom_track(net, x1, x2):
-        bottom_taps[net].append((x1, x2))
-        bottom_taps[swap_net(net)].append((-x2, -x1))
-        y = track_y[net]
-        vias("Via3", x1, y, x2, y + TRACK_WIDTH)
-        mirror_y = track_y[swap_net(net)]
-        vias("Via3", -x2, mirror_y, -x1, mirror_y + TRACK_WIDTH)
+    # tap a line onto a row of tracks, on both halves
+    def tap_onto(taps, heights):
+        def tap(net, x1, x2):
+            taps[net].append((x1, x2))
+            taps[swap_net(net)].append((-x2, -x1))
+            y = heights[net]
+            vias("Via3", x1, y, x2, y + TRACK_WIDTH)
+            mirror_y = heights[swap_net(net)]
+            vias("Via3", -x2, mirror_y, -x1, mirror_y + TRACK_WIDTH)
+        return tap
 
-    def middle_track(net, x1, x2):
-        middle_taps[net].append((x1, x2))
-        middle_taps[swap_net(net)].append((-x2, -x1))
-        y = middle_y[net]
-        vias("Via3", x1, y, x2, y + TRACK_WIDTH)
-        mirror_y = middle_y[swap_net(net)]
-        vias("Via3", -x2, mirror_y, -x1, mirror_y + TRACK_WIDTH)
+    bottom_track = tap_onto(bottom_taps, track_y)
+    middle_track = tap_onto(middle_taps, middle_y)
 
     draw_group(TRIM_UNITS, TRIM_DUMMIES, TRIM_COLUMNS, TRIM_ROWS, trim_side, trim_y,
                bottom_track, lambda net: min(track_y[net], track_y[swap_net(net)]))
