@@ -26,7 +26,7 @@ The channel runs from 2.375 to 2.625 V over -40 to 85 C. Every block is a hand-w
 
 ## Results
 
-Each figure comes from `bash .ci/run` (`make test`, which runs `signoff run` on both configurations) in a fresh clone of commit 2869687, at the three sign-off corners: tt (2.5 V, 27 C), slow_cold (ss, 2.375 V, -40 C, resistor, capacitor and HBT corners wcs) and fast_hot (ff, 2.625 V, 85 C, bcs). The worst corner is given, and mismatch rows take the worst of 10 samples at each corner. In the column "From", "extracted" means biquad_1 as extracted from its layout by signoff (Magic, capacitance only) with every other block on its schematic and estimated wire loads.
+Each figure comes from `bash .ci/run` (`make test`, which runs `signoff run` on both configurations) in a fresh clone of commit cd72dfb, at the three sign-off corners: tt (2.5 V, 27 C), slow_cold (ss, 2.375 V, -40 C, resistor, capacitor and HBT corners wcs) and fast_hot (ff, 2.625 V, 85 C, bcs). The worst corner is given, and mismatch rows take the worst of 10 samples at each corner. In the column "From", "extracted" means biquad_1 as extracted from its layout by signoff (Magic, capacitance only) with every other block on its schematic and estimated wire loads.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
@@ -81,7 +81,7 @@ Four planted faults under `tests/faults/` check that the sign-off catches a slip
 | `clamp_from_supply` | mbagmc | the tail clamps fed from vdd, as in the first cut | startup_vce |
 | `gq_drawn_straight` | biquad_1 | the damping cell gq drawn with its inputs straight, layout only | LVS |
 
-The parts that are not built yet stand in `signoff/pending`, which CI prints. These are three parts of the model: the model channel's HD3 beside the transistor figure, the compression of each cell, and noise taken from the cell benches.
+The parts that are not built yet stand in `signoff/pending`, which CI prints. These are three parts of the model (the model channel's HD3 beside the transistor figure, the compression of each cell, and noise taken from the cell benches), the datasheet, the records too long for CI (`make long`), and the crossings on the extracted section.
 
 ## Using the project
 

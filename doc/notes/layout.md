@@ -14,7 +14,7 @@ The sub-cells are drawn by one function each under `layout/parts/`: `draw_cap_ar
 
 The picture is written by `make picture` (`layout/picture.py`) from the GDS.
 
-| Cell | Width × height (µm) |
+| Cell | Width × height (µm), from `make layout` on commit cd72dfb |
 |---|---|
 | C1 array (cfix 20.97 pF) | 314.7 × 256.6 |
 | C2 array (cfix 12.26 pF) | 252.5 × 204.3 |
