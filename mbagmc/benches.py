@@ -73,36 +73,56 @@ def response(setup):
     print(f"attenuation_4m_db = {passband - measure.gain_db(*own, 4e6):.3f}")
 
 
-def noise(setup):
-    code, _ = search(setup)
+def noise_figures(setup, code):
+    """Input-referred noise at one code, and the spectra behind it."""
     body = spice.deck_body("benches/noise.sp", {"code": code})
     spice.run(setup, "noise", spice.compose(setup, "mbagmc noise", body))
     table = spice.read_table(setup.folder / "noise.txt")
     frequency = table["frequency"]
     density, output = table["inoise_spectrum"], table["onoise_spectrum"]
-    at_10k = measure.value_at(frequency, density, 10e3)
     ratio = measure.value_at(frequency, density, 1e3) / measure.value_at(frequency, density, 100e3)
-    print(f"trim_code = {code}")
-    print(f"input_10k_nv = {at_10k * 1e9:.3f}")
-    print(f"ratio_1k_100k = {ratio:.4f}")
-    print(f"output_integrated_uv = {measure.integrated_rms(frequency, output, 10e3, 1e6) * 1e6:.3f}")
+    return {"input_10k_nv": measure.value_at(frequency, density, 10e3) * 1e9, "ratio_1k_100k": ratio,
+            "output_integrated_uv": measure.integrated_rms(frequency, output, 10e3, 1e6) * 1e6}
 
 
-def distortion(setup):
+def noise(setup):
     code, _ = search(setup)
-    frequency, magnitude = sweep(setup, "gain", setup.temp, setup.vdd, [("code", code)])[0]
-    gain = 10 ** (measure.gain_db(frequency, magnitude, 100e3) / 20)
-    amplitude = 0.1 / gain
+    figures = noise_figures(setup, code)
+    print(f"trim_code = {code}")
+    print(f"input_10k_nv = {figures['input_10k_nv']:.3f}")
+    print(f"ratio_1k_100k = {figures['ratio_1k_100k']:.4f}")
+    print(f"output_integrated_uv = {figures['output_integrated_uv']:.3f}")
+
+
+DISTORTION_WINDOW = (40e-6, 60e-6)
+
+
+def distortion_drive(response):
+    """Input amplitude that gives 200 mVpp differential at the output at 100 kHz."""
+    return 0.1 / 10 ** (measure.gain_db(*response, 100e3) / 20)
+
+
+def distortion_figures(setup, code, response):
+    """HD2 and HD3 of the 100 kHz tone at 200 mVpp differential output, at one code."""
+    amplitude = distortion_drive(response)
     body = spice.deck_body("benches/distortion.sp", {"code": code, "amplitude": f"{amplitude:.6g}"})
     spice.run(setup, "distortion", spice.compose(setup, "mbagmc distortion", body))
     table = spice.read_table(setup.folder / "distortion.txt")
     time, out = table["time"], table["out"]
-    start, stop = 40e-6, 60e-6
-    level = measure.tone_amplitude(time, out, 100e3, start, stop)
+    return {"input_amplitude_mv": amplitude * 1e3,
+            "output_amplitude_mv": measure.tone_amplitude(time, out, 100e3, *DISTORTION_WINDOW) * 1e3,
+            "hd3_dbc": measure.harmonic_dbc(time, out, 100e3, 3, *DISTORTION_WINDOW),
+            "hd2_dbc": measure.harmonic_dbc(time, out, 100e3, 2, *DISTORTION_WINDOW)}
+
+
+def distortion(setup):
+    code, _ = search(setup)
+    response = sweep(setup, "gain", setup.temp, setup.vdd, [("code", code)])[0]
+    figures = distortion_figures(setup, code, response)
     print(f"trim_code = {code}")
-    print(f"output_amplitude_mv = {level * 1e3:.3f}")
-    print(f"hd3_dbc = {measure.harmonic_dbc(time, out, 100e3, 3, start, stop):.3f}")
-    print(f"hd2_dbc = {measure.harmonic_dbc(time, out, 100e3, 2, start, stop):.3f}")
+    print(f"output_amplitude_mv = {figures['output_amplitude_mv']:.3f}")
+    print(f"hd3_dbc = {figures['hd3_dbc']:.3f}")
+    print(f"hd2_dbc = {figures['hd2_dbc']:.3f}")
 
 
 def channel(setup):

@@ -14,15 +14,14 @@ BOLTZMANN_OVER_CHARGE = 8.617333e-5
 OSDI = spice.ROOT / "build/model/gm_cell.osdi"
 SOURCE = spice.ROOT / "model/gm_cell.va"
 CHANNEL = spice.ROOT / "model/channel.spice"
+CELLS = "benches/model/cells.sp"
 
 # cell kinds of the biquads: gin and gfb, then gq and gfw
 KINDS = {"units8": {"units": 8, "re": 3390}, "units5": {"units": 5, "re": 3000}}
 
-SWEEP_PEAK = 0.2
+SWEEP_PEAK = 0.5
 SWEEP_STEP = 1e-3
 AMPLITUDES = ((0.05, "50mv"), (0.2, "200mv"))
-PROBE_FREQUENCY = 1e6
-CAP_REFERENCE = 20.97e-12
 TONES = (200e3, 250e3)
 TONE_PEAK = 0.05
 WINDOW = (60e-6, 100e-6)
@@ -71,6 +70,34 @@ def hd3_dbc(voltage, current, peak, degree=15):
     return 20.0 * math.log10(max(abs(coefficients[3]), 1e-30) / abs(coefficients[1]))
 
 
+def fundamental_gain(voltage, current, peak, degree=15):
+    """Fundamental output over the peak of a sine through a swept static transfer."""
+    voltage, current = measure._checked(voltage, current, "fundamental")
+    tolerance = 1e-6 * peak
+    inside = numpy.abs(voltage) <= peak + tolerance
+    if voltage[0] > -peak + tolerance or voltage[-1] < peak - tolerance or numpy.count_nonzero(inside) < 4 * degree:
+        raise measure.MeasureError(f"fundamental: the sweep does not cover {peak:g} V peak with enough points")
+    return chebyshev.chebfit(voltage[inside] / peak, current[inside], degree)[1] / peak
+
+
+def compression_peak(voltage, current, drop_db=1.0, steps=40):
+    """Input peak at which the fundamental gain has fallen drop_db below the small-signal slope."""
+    voltage, current = measure._checked(voltage, current, "compression")
+    target = slope_at_zero(voltage, current) * 10 ** (-drop_db / 20)
+    low, high = 0.1 * min(-voltage[0], voltage[-1]), (1 - 1e-6) * min(-voltage[0], voltage[-1])
+    if not fundamental_gain(voltage, current, low) > target > fundamental_gain(voltage, current, high):
+        raise measure.MeasureError(f"compression: the gain does not fall {drop_db:g} dB inside the sweep")
+
+    # bisect on the peak by a fixed count
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if fundamental_gain(voltage, current, middle) > target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 # two-tone intermodulation
 
 def im3_dbc(time, signal, low, high, start, stop):
@@ -87,64 +114,28 @@ def im3_dbc(time, signal, low, high, start, stop):
 
 # transistor cells
 
-def cell_deck():
-    lines = ["* bias: PTAT unit current into a diode-connected tail unit",
-             "vrep rep 0 1", "xrep rep 0 0 rppd w=2u l=40u",
-             "biu vdd vbn i = 8.617333e-5*(temper+273.15)*ln(8)*(-i(vrep))",
-             "xmbias vbn vbn sbias 0 sg13_hv_nmos w=10u l=2u", "xrbias sbias 0 0 rppd w=2u l=60u", "",
-             "* supply and references", "vdd vdd 0 {vdd}", "vcm vcm 0 1.5", "vdif dif 0 dc 0 ac 1", "",
-             "* sense resistor replica", "vsense sense 0 0.1", "xsense sense 0 0 rhigh w=0.5u l=400u", "",
-             "* capacitor corner from one array at code 0",
-             "vcapp capp 0 dc 1.5 ac 0.5", "vcapn capn 0 dc 1.5 ac -0.5",
-             f"xcap capp capn 0 0 0 0 cap_array cfix={CAP_REFERENCE * 1e12:g}p", ""]
-    for kind, sizes in KINDS.items():
-        units, re = sizes["units"], sizes["re"]
-        lines += [f"* {kind} cell with outputs held at vcm",
-                  f"e{kind}p i{kind}p vcm dif 0 0.5", f"e{kind}n i{kind}n vcm dif 0 -0.5",
-                  f"x{kind} i{kind}p i{kind}n o{kind}p o{kind}n cm{kind} vbn 0 vdd 0 gm_cell units={units} re={re}",
-                  f"vo{kind}p o{kind}p 0 dc 1.5 ac 0", f"vo{kind}n o{kind}n 0 dc 1.5",
-                  f"xa{kind} s{kind}p s{kind}n vcm vbn cm{kind} vdd 0 cmfb_amp",
-                  f"vs{kind}p s{kind}p 0 1.5", f"vs{kind}n s{kind}n 0 1.5",
-                  "* emitter resistor replica near its working drop",
-                  f"vre{kind} re{kind} 0 0.15", f"xre{kind} re{kind} 0 0 rppd w=4u l={(re - 20) / 260 * 4}u", ""]
+def fit_noise(frequency, density, low=100.0, high=1e6):
+    """White level and flicker corner of an input-referred density, from S = S_w (1 + f_c / f).
 
-    # Tighten reltol well below the header's, so the 1 mV sweep resolves HD3 near -75 dBc.
-    omega = 2 * math.pi * PROBE_FREQUENCY
-    control = [".option reltol=1e-7 abstol=1e-15", ".control", "set num_threads=1", "set wr_singlescale",
-               "set wr_vecnames", "op", "let r_sense = 0.1/(-i(vsense))", "print r_sense"]
-
-    # read tails at the operating point
-    for kind in KINDS:
-        control += [f"let re_{kind} = 0.15/(-i(vre{kind}))",
-                    f"let tail_{kind} = (v(x{kind}.ep)+v(x{kind}.en)-2*v(x{kind}.tail))/re_{kind}",
-                    f"print tail_{kind}"]
-
-    # sweep the input for G and HD3
-    control += [f"dc vdif {-SWEEP_PEAK} {SWEEP_PEAK} {SWEEP_STEP}"]
-    control += [f"let i_{kind} = (i(vo{kind}p)-i(vo{kind}n))/2" for kind in KINDS]
-    control += ["wrdata cells_transistor.txt " + " ".join(f"i_{kind}" for kind in KINDS)]
-
-    # step one collector for r_out
-    for kind in KINDS:
-        control += [f"dc vo{kind}p 1.45 1.55 0.1",
-                    f"let rout_{kind} = -0.1/(i(vo{kind}p)[1]-i(vo{kind}p)[0])", f"print rout_{kind}"]
-
-    # probe input and array capacitance, then output capacitance
-    control += [f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}"]
-    control += [f"let cin_{kind} = abs(imag(i(e{kind}p)))/(0.5*{omega:.9g})" for kind in KINDS]
-    control += [f"print cin_{kind}" for kind in KINDS]
-    control += [f"let cap_scale = -imag(i(vcapp))/{omega:.9g}/{CAP_REFERENCE:g}", "print cap_scale"]
-    control += ["alter vdif acmag=0"] + [f"alter vo{kind}p acmag=1" for kind in KINDS]
-    control += [f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}"]
-    control += [f"let cout_{kind} = -imag(i(vo{kind}p))/{omega:.9g}" for kind in KINDS]
-    control += [f"print cout_{kind}" for kind in KINDS]
-    control += [".endc"]
-    return "\n".join(lines + control) + "\n"
+    The least-squares fit weighs each point by its own level, so the white floor and the
+    flicker slope count alike over the decades."""
+    frequency, density = measure._checked(frequency, density, "noise fit")
+    inside = (frequency >= low) & (frequency <= high)
+    if numpy.count_nonzero(inside) < 8:
+        raise measure.MeasureError(f"noise fit: too few points from {low:g} to {high:g} Hz")
+    power = density[inside] ** 2
+    if numpy.any(power <= 0):
+        raise measure.MeasureError("noise fit: a density is not positive")
+    basis = numpy.column_stack((numpy.ones_like(power), 1.0 / frequency[inside])) / power[:, None]
+    (white, flicker), *_ = numpy.linalg.lstsq(basis, numpy.ones_like(power), rcond=None)
+    if not (white > 0 and flicker >= 0):
+        raise measure.MeasureError(f"noise fit: no white floor with flicker above it ({white:g}, {flicker:g})")
+    return math.sqrt(white), flicker / white
 
 
 def extract(setup):
     """Model parameters of each cell kind at the corner, and the transistor sweeps."""
-    text = spice.compose(setup, "mbagmc model cells", cell_deck(), levels=False)
+    text = spice.compose(setup, "mbagmc model cells", spice.deck_body(CELLS), levels=False)
     found = spice.values(spice.run(setup, "cells_transistor", text))
     sweep = spice.read_table(setup.folder / "cells_transistor.txt")
     cells = {}
@@ -155,16 +146,21 @@ def extract(setup):
             raise spice.SimulationError(f"cells_transistor: {', '.join(missing)} not printed")
         transconductance = slope_at_zero(sweep["v-sweep"], sweep[f"i_{kind}"])
         tail = found[f"tail_{kind}"]
+        noise = spice.read_table(setup.folder / f"noise_{kind}.txt")
+        noise_input, flicker_corner = fit_noise(noise["frequency"], noise["inoise_spectrum"])
         parameters = {"I_T": tail, "R_E": degeneration(transconductance, tail, setup.temp),
-                      "r_out": found[f"rout_{kind}"], "c_in": found[f"cin_{kind}"], "c_out": found[f"cout_{kind}"]}
+                      "r_out": found[f"rout_{kind}"], "c_in": found[f"cin_{kind}"], "c_out": found[f"cout_{kind}"],
+                      "noise_input": noise_input, "flicker_corner": flicker_corner}
         for name, value in parameters.items():
             if not (math.isfinite(value) and value > 0):
                 raise measure.MeasureError(f"{kind}: {name} = {value!r} is not a positive value")
         cells[kind] = {"parameters": parameters, "transconductance": transconductance,
-                       "sweep": (sweep["v-sweep"], sweep[f"i_{kind}"])}
+                       "sweep": (sweep["v-sweep"], sweep[f"i_{kind}"]),
+                       "noise": (noise["frequency"], noise["inoise_spectrum"])}
         print(f"{kind}: G {transconductance * 1e6:.3f} uS, I_T {tail * 1e6:.3f} uA, R_E {parameters['R_E']:.1f} ohm, "
               f"r_out {parameters['r_out'] / 1e6:.3f} Mohm, c_in {parameters['c_in'] * 1e15:.1f} fF, "
-              f"c_out {parameters['c_out'] * 1e15:.1f} fF", flush=True)
+              f"c_out {parameters['c_out'] * 1e15:.1f} fF, noise {noise_input * 1e9:.2f} nV/rtHz, "
+              f"flicker corner {flicker_corner:.0f} Hz", flush=True)
     for name in ("r_sense", "cap_scale"):
         if not (math.isfinite(found.get(name, math.nan)) and found[name] > 0):
             raise spice.SimulationError(f"cells_transistor: no positive {name} printed")
@@ -220,18 +216,23 @@ def channel_parameters(channel):
     return " ".join(f"{name}={value:.6g}" for name, value in channel.items())
 
 
+MIXER = ["* mixer output, 500 ohm per side at 1.50 V", "vcm vcm 0 1.5"]
+LOAD = ["* ADC sampling capacitance", "clp outp 0 2p", "cln outn 0 2p", ""]
+CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+
+
+def dut(code, channel):
+    return f"xdut inp inn outp outn vcm mbagmc_model code={code} {channel_parameters(channel)}"
+
+
 def model_ac(setup, cells, channel, code):
-    lines = ["* the cells alone, outputs held at vcm", "vcm vcm 0 1.5", "vdif dif 0 0"]
+    lines = ["* the cells alone, outputs held at vcm", "vdif dif 0 0"]
     for kind in KINDS:
         lines += [f"e{kind}p i{kind}p vcm dif 0 0.5", f"e{kind}n i{kind}n vcm dif 0 -0.5",
                   f"n{kind} i{kind}p i{kind}n o{kind}p o{kind}n vcm gm_{kind}",
                   f"vo{kind}p o{kind}p 0 1.5", f"vo{kind}n o{kind}n 0 1.5"]
-    lines += ["", "* mixer output, 500 ohm per side at 1.50 V", "vsp sp vcm dc 0 ac 0.5", "vsn sn vcm dc 0 ac -0.5",
-              "rsp sp inp 500", "rsn sn inn 500",
-              f"xdut inp inn outp outn vcm mbagmc_model code={code} {channel_parameters(channel)}",
-              "clp outp 0 2p", "cln outn 0 2p", "",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"dc vdif {-SWEEP_PEAK} {SWEEP_PEAK} {SWEEP_STEP}"]
+    lines += ["", *MIXER, "vsp sp vcm dc 0 ac 0.5", "vsn sn vcm dc 0 ac -0.5", "rsp sp inp 500", "rsn sn inn 500",
+              dut(code, channel), *LOAD, *CONTROL, f"dc vdif {-SWEEP_PEAK} {SWEEP_PEAK} {SWEEP_STEP}"]
     lines += [f"let i_{kind} = (i(vo{kind}p)-i(vo{kind}n))/2" for kind in KINDS]
     lines += ["wrdata cells_model.txt " + " ".join(f"i_{kind}" for kind in KINDS),
               "ac dec 40 1k 20meg", "let mag = abs(v(outp)-v(outn))", "wrdata channel_model.txt mag", ".endc"]
@@ -243,22 +244,43 @@ def model_ac(setup, cells, channel, code):
             (response["frequency"], response["mag"]))
 
 
+def model_noise(setup, cells, channel, code):
+    """Input-referred noise density of the model channel, with the source resistors noiseless as on transistors."""
+    lines = [*MIXER, "vsig sp vcm dc 0 ac 1", "rsp sp inp 500 noisy=0", "rsn vcm inn 500 noisy=0",
+             dut(code, channel), *LOAD, *CONTROL, "noise v(outp,outn) vsig dec 20 100 10meg",
+             "setplot previous", "wrdata noise_model.txt inoise_spectrum", ".endc"]
+    spice.run(setup, "noise_model", model_deck(setup, "mbagmc model noise", cells, "\n".join(lines)))
+    table = spice.read_table(setup.folder / "noise_model.txt")
+    return table["frequency"], table["inoise_spectrum"]
+
+
+def model_tone(setup, cells, channel, code, amplitude):
+    """The 100 kHz tone of the distortion bench through the model channel."""
+    lines = [*MIXER, f"vsp sp vcm sin(0 {amplitude / 2:.6g} 100k)", f"vsn sn vcm sin(0 {-amplitude / 2:.6g} 100k)",
+             "rsp sp inp 500", "rsn sn inn 500", dut(code, channel), *LOAD, *CONTROL,
+             f"tran 5n {benches.DISTORTION_WINDOW[1]:g} 0 5n", "let out = v(outp)-v(outn)", "linearize out",
+             "wrdata tone_model.txt out", ".endc"]
+    spice.run(setup, "tone_model", model_deck(setup, "mbagmc model tone", cells, "\n".join(lines)))
+    table = spice.read_table(setup.folder / "tone_model.txt")
+    return table["time"], table["out"]
+
+
 def model_two_tone(setup, cells, channel, code, response):
     peaks = [TONE_PEAK / 10 ** (measure.gain_db(*response, tone) / 20) for tone in TONES]
-    stop = WINDOW[1]
-    lines = ["vcm vcm 0 1.5",
+    lines = [*MIXER,
              f"vsp1 sp x sin(0 {peaks[0] / 2:.6g} {TONES[0]:g})", f"vsp2 x vcm sin(0 {peaks[1] / 2:.6g} {TONES[1]:g})",
              f"vsn1 sn y sin(0 {-peaks[0] / 2:.6g} {TONES[0]:g})", f"vsn2 y vcm sin(0 {-peaks[1] / 2:.6g} {TONES[1]:g})",
-             "rsp sp inp 500", "rsn sn inn 500",
-             f"xdut inp inn outp outn vcm mbagmc_model code={code} {channel_parameters(channel)}",
-             "clp outp 0 2p", "cln outn 0 2p", "",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             f"tran 2n {stop:g} 0 2n", "let out = v(outp)-v(outn)", "linearize out",
+             "rsp sp inp 500", "rsn sn inn 500", dut(code, channel), *LOAD, *CONTROL,
+             f"tran 2n {WINDOW[1]:g} 0 2n", "let out = v(outp)-v(outn)", "linearize out",
              "wrdata two_tone_model.txt out", ".endc"]
     text = model_deck(setup, "mbagmc model two tones", cells, "\n".join(lines))
     spice.run(setup, "two_tone_model", text)
     table = spice.read_table(setup.folder / "two_tone_model.txt")
     return table["time"], table["out"]
+
+
+def error_db(model, transistor):
+    return 20.0 * math.log10(model / transistor)
 
 
 # bench
@@ -267,13 +289,10 @@ def compare(setup):
     # extract the cells
     cells, channel = extract(setup)
 
-    # find the held code, then the transistor cutoff at the corner's own temperature and supply
-    code, cutoffs = benches.search(setup)
-    if math.isclose(setup.temp, benches.SEARCH_TEMP) and math.isclose(setup.vdd, benches.SEARCH_VDD):
-        transistor_cutoff = cutoffs[code]
-    else:
-        own = benches.sweep(setup, "own", setup.temp, setup.vdd, [("code", code)])[0]
-        transistor_cutoff = measure.cutoff_hz(*own)
+    # find the held code, then the transistor response at the corner's own temperature and supply
+    code, _ = benches.search(setup)
+    own = benches.sweep(setup, "own", setup.temp, setup.vdd, [("code", code)])[0]
+    transistor_cutoff = measure.cutoff_hz(*own)
 
     # compare cutoffs
     sweeps, response = model_ac(setup, cells, channel, code)
@@ -285,7 +304,7 @@ def compare(setup):
     print(f"signed cutoff error {error:+.3f} %")
     print(f"cutoff_error_pct = {abs(error):.4f}")
 
-    # compare each cell's HD3 away from the fit
+    # compare each cell's HD3 away from the fit, and its compression
     for kind in KINDS:
         model_transconductance = slope_at_zero(*sweeps[kind])
         print(f"{kind}: model G {model_transconductance * 1e6:.3f} uS against {cells[kind]['transconductance'] * 1e6:.3f} uS")
@@ -295,6 +314,34 @@ def compare(setup):
             print(f"cell_hd3_{kind}_{label}_transistor_dbc = {transistor:.3f}")
             print(f"cell_hd3_{kind}_{label}_model_dbc = {behavioural:.3f}")
             print(f"cell_hd3_{kind}_{label}_error_db = {behavioural - transistor:.3f}")
+        transistor = compression_peak(*cells[kind]["sweep"])
+        behavioural = compression_peak(*sweeps[kind])
+        print(f"cell_compression_{kind}_transistor_mv = {transistor * 1e3:.2f}")
+        print(f"cell_compression_{kind}_model_mv = {behavioural * 1e3:.2f}")
+        print(f"cell_compression_{kind}_error_db = {error_db(behavioural, transistor):.3f}")
+
+    # compare the channel noise
+    transistor = benches.noise_figures(setup, code)
+    frequency, density = model_noise(setup, cells, channel, code)
+    at_10k = measure.value_at(frequency, density, 10e3) * 1e9
+    ratio = measure.value_at(frequency, density, 1e3) / measure.value_at(frequency, density, 100e3)
+    print(f"noise_10k_transistor_nv = {transistor['input_10k_nv']:.3f}")
+    print(f"noise_10k_model_nv = {at_10k:.3f}")
+    print(f"noise_10k_error_db = {error_db(at_10k, transistor['input_10k_nv']):.3f}")
+    print(f"noise_ratio_transistor = {transistor['ratio_1k_100k']:.4f}")
+    print(f"noise_ratio_model = {ratio:.4f}")
+    print(f"noise_ratio_error_db = {error_db(ratio, transistor['ratio_1k_100k']):.3f}")
+
+    # compare the channel HD3 at the distortion bench's drive
+    transistor = benches.distortion_figures(setup, code, own)
+    time, out = model_tone(setup, cells, channel, code, transistor["input_amplitude_mv"] / 1e3)
+    behavioural = measure.harmonic_dbc(time, out, 100e3, 3, *benches.DISTORTION_WINDOW)
+    level = measure.tone_amplitude(time, out, 100e3, *benches.DISTORTION_WINDOW)
+    print(f"tone at 100 kHz: {transistor['output_amplitude_mv']:.3f} mV peak on transistors, "
+          f"{level * 1e3:.3f} mV in the model")
+    print(f"channel_hd3_transistor_dbc = {transistor['hd3_dbc']:.3f}")
+    print(f"channel_hd3_model_dbc = {behavioural:.3f}")
+    print(f"channel_hd3_error_db = {behavioural - transistor['hd3_dbc']:.3f}")
 
     # run two tones through the model
     time, out = model_two_tone(setup, cells, channel, code, response)

@@ -142,6 +142,47 @@ def test_im3_refuses_missing_tone_or_bad_pair():
         model.im3_dbc(TIME[::-1], two_tone(0.05, 0.05, 1e-5, 1e-5), 200e3, 250e3, 60e-6, 100e-6)
 
 
+# compression of a swept transfer
+
+WIDE = numpy.round(numpy.arange(-500, 501) * 1e-3, 9)
+
+
+def test_compression_of_a_cubic_matches_closed_form():
+    # i = v - a v^3 gives a fundamental of v (1 - 3 a v^2 / 4)
+    cubic = 1.0
+    current = WIDE - cubic * WIDE ** 3
+    expected = math.sqrt((1 - 10 ** (-1 / 20)) * 4 / (3 * cubic))
+    assert model.compression_peak(WIDE, current) == pytest.approx(expected, rel=1e-3)
+
+
+def test_compression_of_degenerated_pair_beats_bare_pair():
+    fine = numpy.round(numpy.arange(-2000, 2001) * 1e-4, 9)
+    bare = model.compression_peak(fine, pair_current(fine, 84e-6, 0.0))
+    degenerated = model.compression_peak(WIDE, pair_current(WIDE, 84e-6, 3390))
+    assert degenerated > 4 * bare
+
+
+def test_compression_refuses_a_line():
+    with pytest.raises(measure.MeasureError):
+        model.compression_peak(WIDE, 1e-4 * WIDE)
+
+
+# noise fit
+
+def test_noise_fit_recovers_white_level_and_corner():
+    frequency = 10 ** numpy.arange(2, 7.01, 0.1)
+    density = 13.8e-9 * numpy.sqrt(1 + 630 / frequency)
+    white, corner = model.fit_noise(frequency, density)
+    assert white == pytest.approx(13.8e-9, rel=1e-6)
+    assert corner == pytest.approx(630, rel=1e-6)
+
+
+def test_noise_fit_refuses_falling_floor():
+    frequency = 10 ** numpy.arange(2, 7.01, 0.1)
+    with pytest.raises(measure.MeasureError):
+        model.fit_noise(frequency, 1e-9 * numpy.sqrt(frequency))
+
+
 # model decks
 
 def test_model_deck_needs_compiled_model(tmp_path, monkeypatch):

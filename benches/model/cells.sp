@@ -1,0 +1,114 @@
+mbagmc model cells
+* gm_cell of each kind biased by bias_core, outputs held at the common mode
+
+* supply and bias
+VDD vdd 0 {vdd}
+Xbias vbn vcm vcas vclamp vdd 0 bias_core
+
+* differential input about the bias common mode
+VDIF dif 0 dc 0 ac 1
+EU8P iu8p vcm dif 0 0.5
+EU8N iu8n vcm dif 0 -0.5
+EU5P iu5p vcm dif 0 0.5
+EU5N iu5n vcm dif 0 -0.5
+
+* D = 6.5 cell of gin and gfb, with its cmfb_amp on held sense nodes
+Xunits8 iu8p iu8n ou8p ou8n cmu8 vbn vclamp vdd 0 gm_cell units=8 re=3390
+VOU8P ou8p 0 1.5
+VOU8N ou8n 0 1.5
+Xamp8 su8p su8n vcm vbn cmu8 vdd 0 cmfb_amp
+VSU8P su8p 0 1.5
+VSU8N su8n 0 1.5
+
+* D = 4 cell of gq and gfw
+Xunits5 iu5p iu5n ou5p ou5n cmu5 vbn vclamp vdd 0 gm_cell units=5 re=3000
+VOU5P ou5p 0 1.5
+VOU5N ou5n 0 1.5
+Xamp5 su5p su5n vcm vbn cmu5 vdd 0 cmfb_amp
+VSU5P su5p 0 1.5
+VSU5N su5n 0 1.5
+
+* output currents as voltages for the noise runs, 1 V per A
+HU8P nu8p 0 VOU8P 1
+HU8N nu8n 0 VOU8N 1
+HU5P nu5p 0 VOU5P 1
+HU5N nu5n 0 VOU5N 1
+
+* sense resistor replica
+VSENSE sense 0 0.1
+XSENSE sense 0 0 rhigh w=0.5u l=400u
+
+* capacitor corner from one array at code 0
+VCAPP capp 0 dc 1.5 ac 0.5
+VCAPN capn 0 dc 1.5 ac -0.5
+XCAP capp capn 0 0 0 0 cap_array cfix=20.97p
+
+* emitter resistor replicas near their working drop
+VREU8 reu8 0 0.15
+XREU8 reu8 0 0 rppd w=4u l={(3390-20)/260*4u}
+VREU5 reu5 0 0.15
+XREU5 reu5 0 0 rppd w=4u l={(3000-20)/260*4u}
+
+* Tighten reltol well below the header's, so the 1 mV sweep resolves HD3 near -75 dBc.
+.option reltol=1e-7 abstol=1e-15
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* operating point: sense resistor and tails
+op
+let r_sense = 0.1/(-i(vsense))
+print r_sense
+let re_units8 = 0.15/(-i(vreu8))
+let tail_units8 = (v(xunits8.ep)+v(xunits8.en)-2*v(xunits8.tail))/re_units8
+print tail_units8
+let re_units5 = 0.15/(-i(vreu5))
+let tail_units5 = (v(xunits5.ep)+v(xunits5.en)-2*v(xunits5.tail))/re_units5
+print tail_units5
+
+* input sweep for G, HD3 and compression
+dc vdif -0.5 0.5 1e-3
+let i_units8 = (i(vou8p)-i(vou8n))/2
+let i_units5 = (i(vou5p)-i(vou5n))/2
+wrdata cells_transistor.txt i_units8 i_units5
+
+* one collector stepped for r_out
+dc vou8p 1.45 1.55 0.1
+let rout_units8 = -0.1/(i(vou8p)[1]-i(vou8p)[0])
+print rout_units8
+dc vou5p 1.45 1.55 0.1
+let rout_units5 = -0.1/(i(vou5p)[1]-i(vou5p)[0])
+print rout_units5
+
+* input and array capacitance at 1 MHz
+ac lin 1 1meg 1meg
+let cin_units8 = abs(imag(i(eu8p)))/(0.5*6.283185307e6)
+let cin_units5 = abs(imag(i(eu5p)))/(0.5*6.283185307e6)
+print cin_units8
+print cin_units5
+let cap_scale = -imag(i(vcapp))/6.283185307e6/20.97e-12
+print cap_scale
+
+* output capacitance at 1 MHz
+alter vdif acmag=0
+alter vou8p acmag=1
+alter vou5p acmag=1
+ac lin 1 1meg 1meg
+let cout_units8 = -imag(i(vou8p))/6.283185307e6
+let cout_units5 = -imag(i(vou5p))/6.283185307e6
+print cout_units8
+print cout_units5
+
+* input-referred noise of each kind; the spectrum plot is the one before the integrated one
+alter vou8p acmag=0
+alter vou5p acmag=0
+alter vdif acmag=1
+noise v(nu8p,nu8n) vdif dec 10 100 10meg
+setplot previous
+wrdata noise_units8.txt inoise_spectrum
+noise v(nu5p,nu5n) vdif dec 10 100 10meg
+setplot previous
+wrdata noise_units5.txt inoise_spectrum
+.endc
+.end
