@@ -53,24 +53,15 @@ You run each testbench from the project root with `signoff sim benches/blocks/ca
 | | current against a pull-up / the pull-down, µA | 1.19 / 1.01 | 1.16 / 0.96 | 1.25 / 1.06 |
 | `trim_threshold` | input threshold as a fraction of vdd | 0.496 | 0.488 | 0.504 |
 
-The same sweep at tt with `--at cfix=` set to 8.71, 12.26 and 29.6 pF lands within +0.023 %, -0.037 % and -0.031 % of the formula at every code.
-
-The ±10 % at the process corners is the kit's cap_cmim corner (0.9 and 1.1 times 1.5 fF/µm²), which the trim search absorbs. The truth table is correct at every corner: floating pins give code 3, pins driven high give code 7 and pins driven low give code 0. A pin swept slowly through its threshold draws a peak of 23 to 53 µA from vdd.
-
-The operating point converges with every bank off, and the floating bottom plates settle at 0 V. After a ramp of the node to 1.5 V they follow it to 1.495 V and then discharge through the switch leakage, which is the displacement current the node sees. At code 7 the switches dominate the node's real impedance at 100 MHz, and the output noise matches Nyquist within 1 %, so the switch noise is positive and sensible.
+The same sweep at tt with `--at cfix=` 8.71, 12.26 and 29.6 pF lands within 0.04 % of the formula at every code. The ±10 % at the process corners is the kit's cap_cmim corner, which the trim search absorbs. Floating pins give code 3 at every corner, and a pin swept slowly through its threshold draws at most 53 µA from vdd.
 
 ## Interface
 
-- t_i carries the gates of both sides of four arrays. The gate width on each line is 71.6 µm (t0), 143 µm (t1) and 286 µm (t2), all at l = 0.45 µm.
-- The node has no DC path. The only DC current is the off leakage above, common mode and below 1 nA per side.
-- The layout will add the Metal5 bottom-plate capacitance to substrate, which the kit's extraction table gives as about 7.1 aF/µm². This was estimated and not simulated. It adds about 0.5 % of a unit to each off bank and about 49 fF per side from the floating halves of the 20.97 pF array. You refit `junction_share` from the extracted netlist once the array is drawn.
+The t_i lines carry 71.6, 143 and 286 µm of gate (l = 0.45 µm) for the four arrays. The node has no DC path, and the off leakage is common mode and below 1 nA per side.
 
 ## Problems met
 
-The first cut set `junction_share` to zero. The code sweep then read 0.12 % high at code 0 with steps 0.16 % short, because every off bank adds its switch junction in series. Fitting `junction_share` to 0.0016 brought every code within 0.035 % of the formula at tt.
-
-The first trim_driver had a 3:1 input inverter at l = 1 µm and an output stage at l = 0.45 µm. Its threshold was 0.46 vdd at slow_cold, and a slow pin sweep drew 109 µA at tt. A 4:1 input inverter at l = 2 µm and an output stage at l = 1 µm gave 0.488 to 0.504 vdd and 35 µA.
-
-ngspice makes a new current plot for every analysis, so vectors made with `let` before an `ac` or `noise` run are gone afterwards. The testbenches carry values across analyses in `set` variables. A noise run leaves its integrated plot current, so the testbenches select the spectrum plot by name. A single-frequency `.noise` returns a scalar that cannot be indexed, so the reference run uses two points. The `if` statement compares numbers, not words, so loops over states use a numeric index.
-
-The sign-off reader cut figure names that ended in a voltage such as `1v5`, so the figures now end in words (`_vss`, `_cm`).
+- With `junction_share` at zero the code sweep read 0.12 % high at code 0 with steps 0.16 % short, because each off bank puts its switch junction in series. Fitting it to 0.0016 brought every code within 0.035 % at tt.
+- The first trim_driver (3:1 input inverter at l = 1 µm) had a threshold of 0.46 vdd at slow_cold and drew 109 µA on a slow pin sweep. A 4:1 input inverter at l = 2 µm and an output stage at l = 1 µm gave 0.488 to 0.504 vdd and 35 µA.
+- Vectors made with `let` die with the next analysis, and a noise run leaves its integrated plot current, so the benches carry values in `set` variables and select the spectrum plot explicitly.
+- The sign-off reader cut figure names that ended in a voltage such as `1v5`, so figures end in words (`_vss`, `_cm`).

@@ -66,6 +66,4 @@ At tt and 1 kHz the input-referred flicker splits as follows: npn13G2 base curre
 
 ## Caveats
 
-The loads' gate area is about six times larger than before, and the amplifier can sink only its 10 µA tail into it. After the bias starts, a node therefore takes about 8 µs at tt (10 µs at slow_cold) to reach vcm, against 1.6 µs before. The loads stay off until the amplifier has current, as required. The `startup` and `channel` testbenches measure well after this, but you should rerun both.
-
-The loads add about 60 fF per side to each 8-unit cell's node, which is about 1% of C1 in biquad_2. This moves the cutoff and Q slightly, and the trim search absorbs the cutoff.
+The amplifier sinks only its 10 µA tail into the large load gates, so after the bias starts a node takes about 8 µs at tt (10 µs at slow_cold) to reach vcm. The loads add about 60 fF per side to each 8-unit cell's node, which the trim search absorbs.

@@ -81,10 +81,7 @@ The start-up figures on the schematic come from the runs that checked the filter
 
 ## Problems met
 
-The first drawing folded every long resistor into straight bars in series, joined in Metal1. LVS merged the bars, but each joint stayed a net of its own in the extraction, 386 of them in the section. Magic gave each joint a coupling capacitor to the global nets beside it (vcm, vbn, vdd, cm1), and the fill-in of the channel's sparse matrix grew from about 4 500 entries (with those capacitors taken to ground in a test copy) to 55 000. One operating point took 15 s against 0.43 s on the schematic, and the held-code grid of `response` at -40 C did not finish in 20 minutes on half of the mismatch samples. With the resistors bent, the only joint nets left are the two of each split RS pair, and the operating point takes 1.2 s.
-
-The first join failed DRC on 19 via stacks from Metal2 to Metal4, whose Metal3 pad of 0.14 µm² is under the 0.144 µm² minimum area. Each drop now carries a 0.6 × 0.8 µm Metal3 pad.
-
-The planted fault `re_half_width` first halved the RE bars about their lower edge, which left the heads of the narrow bars off their contacts, so LVS failed before any row could. The patch now halves each bar about its centre line.
-
-A CI run on commit ce07b5c failed the faults check, because the build of `clamp_from_supply` stopped on a missing file in the kit's PCell library. The library writes each preprocessed PCell module to the temporary folder under a fixed name, loads it and deletes it, and the three faults rebuild the layout side by side, so one build deleted a file that another was loading. Six builds started at once reproduced it once. `layout/biquad_1.py` now gives the library a private temporary folder before it loads, and eight builds at once all passed.
+- Long resistors first folded into straight bars in series left 386 joint nets in the extraction, each with coupling capacitors to vcm, vbn, vdd and cm1. The fill-in of the sparse matrix grew from about 4 500 entries to 55 000, one operating point took 15 s, and `response` at -40 C did not finish on half of the mismatch samples. Bent PCells leave only the two joints of each split RS pair, and the operating point takes 1.2 s.
+- The first join failed DRC on 19 via stacks from Metal2 to Metal4, whose Metal3 pad was under the minimum area. Each drop now carries a 0.6 × 0.8 µm Metal3 pad.
+- The planted fault `re_half_width` first halved the RE bars about their lower edge, which left the heads off their contacts, so LVS failed before any row could. The patch halves each bar about its centre line.
+- A CI run on commit ce07b5c failed the faults check, because three fault builds ran side by side and the kit's PCell library deletes its preprocessed module from the shared temporary folder under a fixed name. `layout/biquad_1.py` gives the library a private temporary folder, and eight builds at once passed.

@@ -53,19 +53,14 @@ You run each testbench from the project root with `signoff sim benches/blocks/bi
 | | clamp leakage in operation, D = 6.5 / D = 4, nA | 43.8 / 1.5 | 9.0 / 0.3 | 59.4 / 1.9 | not rerun |
 | | tail margin above 1 µA of leakage, D = 6.5, mV | 77 | 91 | 82 | not rerun |
 
-`buffer_tone` drives a 100 kHz tone of 50 mV peak per side at vcm through 2 kΩ and 20 pF per side, loads each output with 2 pF, and takes gain and HD3 from the base to the output over two periods on an even 10 ns grid. The HD3 figures lie at the numerical floor of the run. The same bench on the previous cells gave -40.7 dBc, so the method resolves a saturated follower. `buffer_start` ramps the supply in 100 ns, 10 µs and 1 ms, once with the base following vcm and once with the base held at 0 V until 20 µs after the ramp, and then rising to vcm in 5 µs. `bias_dc` holds the gm_cell collectors at 1.55 V with the bases at 0 V, and runs the cells in operation with bases and collectors at vcm less 50 mV. It measures leakage on a clamp copy whose source is forced to the tail voltage and whose drain sits at 1.5 V, where the clamps now hang from the collectors (see the start-up note). The `bias_dc` rows above come from that version, run at tt, slow_cold and fast_hot with `signoff sim benches/blocks/bias.toml bias_dc --corner CORNER`; the fast_hot column at 2.375 V was taken with the earlier clamp fed from vdd and was not rerun. The rows of the other benches were taken before the loads and the common-mode loop were resized.
+`buffer_tone` drives 50 mV peak per side at 100 kHz through 2 kΩ and 20 pF per side into the followers with 2 pF loads. Its HD3 lies at the run's numerical floor, and the previous cells gave -40.7 dBc on the same bench. `buffer_start` ramps the supply in 100 ns, 10 µs and 1 ms, with the base following vcm or held at 0 V until after the ramp. `bias_dc` holds the gm_cell collectors at 1.55 V with the bases at 0 V, and measures clamp leakage in operation with bases and collectors at vcm less 50 mV. Its fast_hot column at 2.375 V was taken with the earlier clamp fed from vdd and was not rerun. The other benches' rows were taken before the loads and the common-mode loop were resized.
 
 ## Problems met
 
-The previous vcas reference stacked an npn VBE, 0.07 V of rppd and a narrow replica, so the collector sat at 0.82 V. On `buffer_tone` at tt the follower had 0.04 to 0.13 V of VCE, a gain of -0.84 dB and HD3 of -40.7 dBc, which matches what the channel showed. On `bias_start` at tt the follower also saw 1.75 V of VCE during the 100 ns ramp. The cause was that the replica source followed VBE of a diode, while the emitter follows vcm less VBE. Referring the replica to vcm less one nmos VGS fixed both problems.
-
-A drop of rppd alone rises with the PTAT current, by about 1.9 mV/K for 0.58 V. Scaled from the simulated cf and drop, one set high enough for slow_cold puts the collector near 1.38 V at fast_hot and the base-low collector above 1.5 V. Moving most of the drop into rhigh flattened it. With a 48 µm cascode the base-low collector still reached 1.41 to 1.43 V at fast_hot and the vcas leg lost current at fast_hot and 2.375 V. Doubling the cascode and the replica to 96 µm and 8 µm lowered vcas by about 60 mV and reduced the base-low rise to about 0.1 V.
-
-The first clamp reference split its drop equally between rppd and rhigh. The hot corner then had only 33 mV of tail margin above 1 µA of leakage, while slow_cold had 100 mV. A drop made mostly of rhigh balanced the margins at 77 to 91 mV and still holds the tail at 0.28 V or more with the bases low.
-
-On the 1 ms ramp the HBT thermal model received NaN while the core started, at about 0.96 V of supply, and the run stopped with 'timestep too small'. The previous cells fail in the same way. With 20000 steps per ramp in `buffer_start` and `bias_start` the runs complete, although ngspice still prints the NaN warning once.
-
-A base driven ahead of the supply (an ideal min(vdd, 1.55 V)) stopped the 1 ms ramp in the follower's thermal model. That case is not part of `buffer_start`. The integrating nodes start low, because every cmfb_amp holds its loads off until its own tail current flows.
+- The previous vcas reference stacked an npn VBE on rppd, so the collector sat at 0.82 V and the follower saturated (gain -0.84 dB, HD3 -40.7 dBc on `buffer_tone`), while a 100 ns ramp gave 1.75 V of VCE. The replica followed a diode's VBE where the emitter follows vcm less VBE. Referring the replica to vcm less one nmos VGS fixed both.
+- A drop of rppd alone rises by about 1.9 mV/K, which put the base-low collector above 1.5 V at fast_hot. Most of the drop moved into rhigh, and the cascode and replica doubled to 96 and 8 µm, which lowered vcas by 60 mV.
+- A clamp reference split equally between rppd and rhigh left 33 mV of tail margin above 1 µA of leakage at fast_hot. A drop made mostly of rhigh balanced the margins at 77 to 91 mV.
+- On the 1 ms ramp the HBT thermal model received NaN at about 0.96 V of supply and the run stopped with 'timestep too small'. With 20000 steps per ramp the runs complete.
 
 ## Limits
 
