@@ -179,3 +179,40 @@ Second round
        arrays into rows near 1 000 µm long, near 300 000 µm² in all.
      - Arrays near square, long bars folded to the width of their cell.
      - the figure ``biquad_1.area_um2`` of ``signoff run signoff/biquad_1.toml``
+
+Model completion
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 32 25 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 21
+     - moderate
+     - The model cells were fitted to a gm_cell biased by an ideal PTAT current into a tail
+       unit, so a fault in bias_core or in the vclamp reference could never move the model, and
+       the model's I_T differed from the channel's.
+     - ``benches/model/cells.sp`` biases both cells from bias_core, with vclamp and vcm from it,
+       as in the channel.
+     - ``model`` at every corner; the cutoff error moved from 0.31 % to at most 1.38 %.
+   * - 22
+     - moderate
+     - The model's noise was a default of 13.8 nV/√Hz with a 1 kHz flicker corner, so the
+       model channel could not stand in for transistors in a noise budget.
+     - Each cell's white level and flicker corner are fitted to a ``.noise`` of the transistor
+       cell at the corner. The channel's noise at 10 kHz and its 1 kHz over 100 kHz ratio are
+       compared with the ``noise`` deck on transistors.
+     - rows ``model_noise_10k`` and ``model_noise_ratio`` (±1 dB). The ratio reads 0.7 to
+       0.8 dB low, because the model carries no follower, cmfb_amp or bias noise.
+   * - 23
+     - moderate
+     - A slip in the model's pair equation (tanh over VT in place of 2VT) moved the model
+       cutoff by 9 % with nothing planted to show that the sign-off would see it.
+     - The planted fault ``model_tanh_over_vt`` patches the Verilog-A source and rebuilds
+       the model.
+     - the faults check of ``signoff run signoff/mbagmc.toml`` (row ``model_cutoff``)

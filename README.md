@@ -72,7 +72,7 @@ biquad_1 is drawn whole by `layout/biquad_1.py`, which places the cells drawn by
 
 ## Planted faults
 
-Four planted faults under `tests/faults/` check that the sign-off catches a slip in each guarded part. Each circuit fault patches the cell file and the layout with the same slip and rebuilds the layout.
+Five planted faults under `tests/faults/` check that the sign-off catches a slip in each guarded part. Each circuit fault patches the cell file and the layout with the same slip and rebuilds the layout. The model fault patches the Verilog-A source and rebuilds the model.
 
 | Fault | Configuration | Slip | Check that must fail |
 |---|---|---|---|
@@ -80,6 +80,7 @@ Four planted faults under `tests/faults/` check that the sign-off catches a slip
 | `no_loop_zero` | mbagmc | the 2 pF cap across the error amplifier's degeneration left out | loop_margin |
 | `clamp_from_supply` | mbagmc | the tail clamps fed from vdd, as in the first cut | startup_vce |
 | `gq_drawn_straight` | biquad_1 | the damping cell gq drawn with its inputs straight, layout only | LVS |
+| `model_tanh_over_vt` | mbagmc | the model pair's tanh argument taken over VT in place of 2VT | model_cutoff |
 
 The parts that are not built yet stand in `signoff/pending`, which CI prints. These are three parts of the model (the model channel's HD3 beside the transistor figure, the compression of each cell, and noise taken from the cell benches), the datasheet, the records too long for CI (`make long`), and the crossings on the extracted section.
 
@@ -107,6 +108,7 @@ which runs the unit tests of the measurement code (`make unit`), builds the mode
 | `stability` | Tian probe between each cmfb_amp's output bar and its load gates, codes 0 and 7 | phase margin of every common-mode loop |
 | `startup` | codes 0 and 7, supply ramps of 100 ns, 10 µs and 1 ms with the input rising before or after the supply, then the input falling to 0 V in 10 ns | core current over its value when started from an initial condition, largest VCE of every npn13G2 in each run |
 | `offset` | operating point at code 3 over 30 mismatch samples | differential output offset |
+| `model` | the model cells fitted to a gm_cell of each kind biased by bias_core, then the model channel against transistors at the searched code | cutoff error, each cell's HD3 and 1 dB compression error, the channel's noise and HD3 errors, two-tone IM3 |
 | `section` | biquad_1 alone at code 3 in `signoff/biquad_1.toml`, biased from the bias_core and trim_driver schematics and loaded by a gm_cell | Q where the phase has turned by 90° |
 
 The trim search and the trimmed benches are in `mbagmc/benches.py`. The search sweeps the code at 27 C and 2.5 V at the corner's process, keeps the code whose cutoff lies nearest 1.00 MHz, and holds it for every other condition.
