@@ -148,9 +148,12 @@ def extract(setup):
         tail = found[f"tail_{kind}"]
         noise = spice.read_table(setup.folder / f"noise_{kind}.txt")
         noise_input, flicker_corner = fit_noise(noise["frequency"], noise["inoise_spectrum"])
+        current = spice.read_table(setup.folder / f"current_{kind}.txt")
+        noise_current, current_corner = fit_noise(current["frequency"], current["inoise_spectrum"])
         parameters = {"I_T": tail, "R_E": degeneration(transconductance, tail, setup.temp),
                       "r_out": found[f"rout_{kind}"], "c_in": found[f"cin_{kind}"], "c_out": found[f"cout_{kind}"],
-                      "noise_input": noise_input, "flicker_corner": flicker_corner}
+                      "noise_input": noise_input, "flicker_corner": flicker_corner,
+                      "noise_current": noise_current, "current_corner": current_corner}
         for name, value in parameters.items():
             if not (math.isfinite(value) and value > 0):
                 raise measure.MeasureError(f"{kind}: {name} = {value!r} is not a positive value")
@@ -160,7 +163,8 @@ def extract(setup):
         print(f"{kind}: G {transconductance * 1e6:.3f} uS, I_T {tail * 1e6:.3f} uA, R_E {parameters['R_E']:.1f} ohm, "
               f"r_out {parameters['r_out'] / 1e6:.3f} Mohm, c_in {parameters['c_in'] * 1e15:.1f} fF, "
               f"c_out {parameters['c_out'] * 1e15:.1f} fF, noise {noise_input * 1e9:.2f} nV/rtHz, "
-              f"flicker corner {flicker_corner:.0f} Hz", flush=True)
+              f"flicker corner {flicker_corner:.0f} Hz, input current noise {noise_current * 1e15:.1f} fA/rtHz "
+              f"with its corner at {current_corner / 1e3:.1f} kHz", flush=True)
     for name in ("r_sense", "cap_scale"):
         if not (math.isfinite(found.get(name, math.nan)) and found[name] > 0):
             raise spice.SimulationError(f"cells_transistor: no positive {name} printed")

@@ -15,6 +15,8 @@ module gm_cell_va(inp, inn, outp, outn, ref);
     parameter real c_out = 0 from [0:inf);
     parameter real noise_input = 13.8e-9 from [0:inf);
     parameter real flicker_corner = 1e3 from [0:inf);
+    parameter real noise_current = 0 from [0:inf);
+    parameter real current_corner = 0 from [0:inf);
 
     real i, g;
 
@@ -40,5 +42,9 @@ module gm_cell_va(inp, inn, outp, outn, ref);
         // input-referred noise carried to the output by G
         I(outn, outp) <+ white_noise(pow(g * noise_input, 2), "white");
         I(outn, outp) <+ flicker_noise(pow(g * noise_input, 2) * flicker_corner, 1, "flicker");
+
+        // input current noise, mostly base current, between the bases
+        I(inn, inp) <+ white_noise(pow(noise_current, 2), "base");
+        I(inn, inp) <+ flicker_noise(pow(noise_current, 2) * current_corner, 1, "base_flicker");
     end
 endmodule

@@ -28,11 +28,36 @@ Xamp5 su5p su5n vcm vbn cmu5 vdd 0 cmfb_amp
 VSU5P su5p 0 1.5
 VSU5N su5n 0 1.5
 
+* The same cells fed through inductors that are open at the noise frequencies, so a floating
+* current source between the bases sees the input current noise.
+LJ8P vcm ju8p 1e6
+LJ8N vcm ju8n 1e6
+IJ8 ju8n ju8p dc 0 ac 0
+Xcurrent8 ju8p ju8n pu8p pu8n cpu8 vbn vclamp vdd 0 gm_cell units=8 re=3390
+VPU8P pu8p 0 1.5
+VPU8N pu8n 0 1.5
+Xcamp8 qu8p qu8n vcm vbn cpu8 vdd 0 cmfb_amp
+VQU8P qu8p 0 1.5
+VQU8N qu8n 0 1.5
+LJ5P vcm ju5p 1e6
+LJ5N vcm ju5n 1e6
+IJ5 ju5n ju5p dc 0 ac 0
+Xcurrent5 ju5p ju5n pu5p pu5n cpu5 vbn vclamp vdd 0 gm_cell units=5 re=3000
+VPU5P pu5p 0 1.5
+VPU5N pu5n 0 1.5
+Xcamp5 qu5p qu5n vcm vbn cpu5 vdd 0 cmfb_amp
+VQU5P qu5p 0 1.5
+VQU5N qu5n 0 1.5
+
 * output currents as voltages for the noise runs, 1 V per A
 HU8P nu8p 0 VOU8P 1
 HU8N nu8n 0 VOU8N 1
 HU5P nu5p 0 VOU5P 1
 HU5N nu5n 0 VOU5N 1
+HP8P mu8p 0 VPU8P 1
+HP8N mu8n 0 VPU8N 1
+HP5P mu5p 0 VPU5P 1
+HP5N mu5n 0 VPU5N 1
 
 * sense resistor replica
 VSENSE sense 0 0.1
@@ -110,5 +135,17 @@ wrdata noise_units8.txt inoise_spectrum
 noise v(nu5p,nu5n) vdif dec 10 100 10meg
 setplot previous
 wrdata noise_units5.txt inoise_spectrum
+
+* input current noise of each kind
+alter vdif acmag=0
+alter ij8 acmag=1
+noise v(mu8p,mu8n) ij8 dec 10 100 10meg
+setplot previous
+wrdata current_units8.txt inoise_spectrum
+alter ij8 acmag=0
+alter ij5 acmag=1
+noise v(mu5p,mu5n) ij5 dec 10 100 10meg
+setplot previous
+wrdata current_units5.txt inoise_spectrum
 .endc
 .end
