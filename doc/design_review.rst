@@ -207,8 +207,9 @@ Model completion
      - Each cell's white level and flicker corner are fitted to a ``.noise`` of the transistor
        cell at the corner. The channel's noise at 10 kHz and its 1 kHz over 100 kHz ratio are
        compared with the ``noise`` deck on transistors.
-     - rows ``model_noise_10k`` and ``model_noise_ratio`` (±1 dB). The ratio reads 0.7 to
-       0.8 dB low, because the model carries no follower, cmfb_amp or bias noise.
+     - rows ``model_noise_10k`` and ``model_noise_ratio`` (±1 dB). With the voltage noise
+       alone the ratio read 0.8 dB low. A fitted input current noise (base current flicker on
+       the cells whose bases sit on integrating nodes) brought it to 0.3 dB.
    * - 23
      - moderate
      - A slip in the model's pair equation (tanh over VT in place of 2VT) moved the model

@@ -7,7 +7,7 @@ The model channel replaces every gm_cell by one Verilog-A device, `gm_cell_va` i
     i = (I_T / 2) tanh(v_x / 2VT)
     v_in = v_x + 2 R_E i
 
-so the small-signal transconductance is G = 1 / (2 R_E + 4 VT / I_T) and the current limit is I_T/2. HD3 and compression follow from the same two parameters. A bare tanh with the same G and limit would overstate HD3 by the degeneration factor, which is why the pair and its resistor are kept apart. VT is the simulator's `$vt`, so the model must run at the temperature it was extracted at. Each output has r_out and c_out per side to `ref`, each input c_in. The noise is an input-referred density S = noise_input² (1 + flicker_corner / f), carried to the output by G.
+so the small-signal transconductance is G = 1 / (2 R_E + 4 VT / I_T) and the current limit is I_T/2. HD3 and compression follow from the same two parameters. A bare tanh with the same G and limit would overstate HD3 by the degeneration factor, which is why the pair and its resistor are kept apart. VT is the simulator's `$vt`, so the model must run at the temperature it was extracted at. Each output has r_out and c_out per side to `ref`, each input c_in. The noise is an input-referred voltage density noise_input² (1 + flicker_corner / f), carried to the output by G, and a current density noise_current² (1 + current_corner / f) between the bases. The current term is mostly base current, and it matters on the cells whose bases sit on an integrating node.
 
 `model/channel.spice` holds `biquad_model` and `mbagmc_model`, wired as `biquad_1` and `biquad_2`. The integrating capacitors are 0.9 C_fix floating plus (0.2 + 0.16 k) C_fix grounded per side. biquad_1 takes its wiring capacitance from the extraction (`wire1`, `across1`, `wire2`, `across2`), and biquad_2 keeps the 40 fF estimate. The common mode of each node pair is held at vcm by an ideal 1 mS transconductance that exists in the model only. The output followers are a gain, a VBE drop and 800 Ω.
 
@@ -22,29 +22,37 @@ The `model` bench of `signoff/mbagmc.toml` takes every parameter from transistor
 | R_E | 1/G = 2 R_E + 4 VT / I_T |
 | r_out | one collector stepped from 1.45 to 1.55 V |
 | c_in, c_out | base and collector currents at 1 MHz |
-| noise_input, flicker_corner | least-squares fit of S (1 + f_c/f) to the cell's `.noise`, 100 Hz to 1 MHz, each point weighted by its own level |
+| noise_input, flicker_corner | least-squares fit of S (1 + f_c/f) to the cell's input-referred `.noise` with its bases driven from a source, 100 Hz to 1 MHz, each point weighted by its own level |
+| noise_current, current_corner | the same fit to a copy of the cell fed through 1 MH inductors, with a floating current source between its bases as the input |
 | r_sense, cap_scale | an rhigh replica of the sense resistor, and one cap_array at code 0 |
 
 A cell's HD3 at amplitude A is c3/c1 of a degree-15 Chebyshev fit of the swept current over ±A. Its 1 dB compression point is the input peak where c1/A has fallen 1 dB below G, found by 40 bisection steps. The deck tightens reltol to 1e-7 to resolve HD3 near -75 dBc.
 
 ## Comparison
 
-You compile the model with `make model` and run the bench with `signoff sim signoff/mbagmc.toml model --corner CORNER`. It searches the trim code on transistors, and compares the model channel with transistors at that code: cutoff, each cell's HD3 at 50 and 200 mV peak and its compression point, the channel's input-referred noise at 10 kHz and its 1 kHz over 100 kHz ratio (against the `noise` bench's deck), and the channel's HD3 at the drive of the `distortion` bench. Every error has a row. The figures below come from runs of that command on the tree of commit 6fd5df6, tt on the schematic (`--schematic`) and the other corners on the extracted biquad_1.
+You compile the model with `make model` and run the bench with `signoff sim signoff/mbagmc.toml model --corner CORNER`. It searches the trim code on transistors, and compares the model channel with transistors at that code: cutoff, each cell's HD3 at 50 and 200 mV peak and its compression point, the channel's input-referred noise at 10 kHz and its 1 kHz over 100 kHz ratio (against the `noise` bench's deck), and the channel's HD3 at the drive of the `distortion` bench. Every error has a row. The figures below come from runs of that command on the tree of commit 76c6697, tt on the schematic (`--schematic`) and the other corners on the extracted biquad_1.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| cutoff error, % (row at most 3) | +0.57 | +1.38 | +0.62 |
+| cutoff error, % (row at most 3) | +0.55 | +1.35 | +0.61 |
 | cell HD3 errors, dB (rows ±1.5) | -0.22 to -0.13 | -0.12 to -0.01 | -0.30 to -0.23 |
-| compression, units8, transistor / model, mV | 397.7 / 398.5 | 304.4 / 304.7 | 480.7 / 482.0 |
-| compression, units5, transistor / model, mV | 231.1 / 232.2 | 176.9 / 177.4 | 279.2 / 281.0 |
-| compression errors, dB (rows ±1) | 0.02, 0.04 | 0.01, 0.02 | 0.02, 0.06 |
-| noise at 10 kHz, transistor / model, nV/√Hz | 39.42 / 38.76 | 36.07 / 35.52 | 40.93 / 40.39 |
-| noise ratio, transistor / model | 1.328 / 1.210 | 1.262 / 1.165 | 1.323 / 1.218 |
-| noise ratio error, dB (row ±1) | -0.80 | -0.69 | -0.72 |
-| channel HD3, transistor / model, dBc | -60.76 / -60.89 | -55.84 / -55.92 | -64.33 / -64.55 |
-| two-tone IM3 from the model, dBc | -62.94 | -58.10 | -66.57 |
+| compression, units8, transistor / model, mV | 397.2 / 397.8 | 304.1 / 304.4 | 480.3 / 481.4 |
+| compression, units5, transistor / model, mV | 230.8 / 232.0 | 176.7 / 177.2 | 279.0 / 280.8 |
+| compression errors, dB (rows ±1) | 0.01, 0.04 | 0.01, 0.02 | 0.02, 0.06 |
+| noise at 10 kHz, transistor / model, nV/√Hz | 39.42 / 39.20 | 36.07 / 35.80 | 40.93 / 40.73 |
+| noise ratio, transistor / model | 1.328 / 1.292 | 1.262 / 1.225 | 1.323 / 1.280 |
+| noise ratio error, dB (row ±1) | -0.24 | -0.26 | -0.29 |
+| channel HD3, transistor / model, dBc | -60.76 / -60.83 | -55.84 / -55.89 | -64.33 / -64.51 |
+| two-tone IM3 from the model, dBc | -62.89 | -58.06 | -66.54 |
 
-The noise ratio has the least margin. The model carries the gm cells' noise only, so the flicker noise of the output followers, the cmfb_amp loops and the bias is missing from it, and the model reads about 0.8 dB low at 1 kHz while it agrees within 0.15 dB at 10 kHz.
+| Fitted at the corner | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| units8 noise_input, nV/√Hz, and flicker corner, Hz | 13.77, 611 | 12.69, 461 | 14.29, 636 |
+| units5 noise_input, nV/√Hz, and flicker corner, Hz | 12.63, 311 | 11.66, 243 | 13.11, 328 |
+| units8 noise_current, fA/√Hz, and its corner, kHz | 92.0, 112.7 | 75.7, 82.5 | 92.0, 112.6 |
+| units5 noise_current, fA/√Hz, and its corner, kHz | 73.4, 78.5 | 60.5, 57.7 | 73.1, 78.0 |
+
+The model's noise ratio still reads about 0.25 dB low, because it carries no noise of the output followers, the cmfb_amp loops or the bias.
 
 ## Limits
 
@@ -56,5 +64,6 @@ The noise ratio has the least margin. The model carries the gm cells' noise only
 
 - With biquad_1 first drawn, the model kept the 40 fF wiring estimate against about 660 fF per side in the extraction, and its cutoff came out 2.66% high at slow_cold (CI run on commit 12e7229). Taking the wiring from the extraction gave 1.11%.
 - The first cut used nominal capacitors and compared the model at the corner's temperature with the transistor cutoff from the search at 27 C, and missed by 11% at the extreme corners. Every array is now scaled by a cap_array measured at the corner, and the transistors are rerun at the corner's own temperature and supply.
+- With the voltage noise alone the model's noise ratio read 0.7 to 0.8 dB low against a 1 dB row. The base current flicker of gq, gfw and gfb flows into integrating nodes and was missing. The input current noise term brought it to 0.24 to 0.29 dB.
 - The first noise run of the cells deck wrote no spectrum, because the spectrum plot is not named noise1 when earlier analyses ran. The deck selects it with `setplot previous` after each `noise`.
 - A missing tone does not read as zero, so the IM3 measurement rejects a run whose weaker tone lies more than 40 dB below the stronger.
