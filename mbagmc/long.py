@@ -44,7 +44,12 @@ HD3_WINDOW = (40e-6, 60e-6)
 HD3_STEP = 2e-9
 
 # files that a run reads, for the record of the tree
-READ_PATHS = ["benches", "cells", "layout", "mbagmc", "model", "signoff"]
+READ_PATHS = ["benches/long.toml", "benches/response.sp", "benches/model", "cells", "layout", "mbagmc", "model",
+              "signoff"]
+
+# plots for the datasheet
+PLOTS = spice.ROOT / "doc"
+PLOT_LIMIT = 100_000
 
 
 # spectrum of a uniform record
@@ -101,7 +106,8 @@ def spectrum_figures(frequency, power, fundamental, band=NOISE_BAND, harmonics=H
         raise measure.MeasureError("spectrum: no fundamental")
 
     # sum each harmonic below Nyquist
-    orders = [order for order in range(2, harmonics + 1) if order * fundamental < frequency[-1] - (LOBE_BINS + 1) * step]
+    top = frequency[-1] - (LOBE_BINS + 1) * step
+    orders = [order for order in range(2, harmonics + 1) if order * fundamental < top]
     levels = {order: tone_power(frequency, power, order * fundamental) for order in orders}
     figures = {"fundamental_v": math.sqrt(2 * carrier)}
     for order, level in levels.items():
@@ -225,7 +231,8 @@ def drive(setup, cells, channel, code, title, tones, control, noise_file=None):
         bottom = f"n{side}" if noise_file else "vcm"
         nodes = [f"s{side}"] + [f"{side}{index}" for index in range(1, len(tones))] + [bottom]
         for index, (peak, frequency) in enumerate(tones):
-            lines.append(f"v{side}{index} {nodes[index]} {nodes[index + 1]} sin(0 {sign * peak / 2:.9g} {frequency:.9g})")
+            lines.append(f"v{side}{index} {nodes[index]} {nodes[index + 1]} "
+                         f"sin(0 {sign * peak / 2:.9g} {frequency:.9g})")
     lines += ["rsp sp inp 500", "rsn sn inn 500",
               f"xdut inp inn outp outn vcm mbagmc_model code={code} {model.channel_parameters(channel)}",
               "clp outp 0 2p", "cln outn 0 2p", "",
@@ -280,15 +287,16 @@ def two_tone_sweep(setup, cells, channel, code, response):
         time, out = transient(setup, cells, channel, code, f"two_tone_{label(peak)}", tones, TWO_TONE_STEP, stop)
         levels = [measure.tone_amplitude(time, out, tone, start, stop) for tone in model.TONES]
         im3 = model.im3_dbc(time, out, low, high, start, stop)
-        rows.append({"target_peak_v": peak, "output_peak_v": levels, "input_peak_v": sum(peak for peak, _ in tones) / 2,
-                     "im3_dbc": im3})
         print(f"two tones at {peak * 1e3:g} mV peak each: {levels[0] * 1e3:.3f} and {levels[1] * 1e3:.3f} mV out",
               flush=True)
 
         # flag a run whose tones no longer come out at their own level
-        if abs(20 * math.log10(min(levels) / peak)) > 1.0:
+        overloaded = max(abs(20 * math.log10(level / peak)) for level in levels) > 1.0
+        if overloaded:
             print(f"two tones at {peak * 1e3:g} mV peak each: a tone is more than 1 dB off its level, "
                   "so the channel is overloaded here", flush=True)
+        rows.append({"target_peak_v": peak, "output_peak_v": levels,
+                     "input_peak_v": sum(source for source, _ in tones) / 2, "im3_dbc": im3, "overloaded": overloaded})
         figure(f"im3_{label(peak)}_dbc", im3)
 
     # extrapolate where IM3 rises 2 dB per dB
@@ -343,7 +351,7 @@ def long_spectrum(setup, cells, channel, code, response, noise):
 
     # write the seeded noise record from the model's input-referred density
     frequency, inoise, onoise = noise
-    held = frequency <= NOISE_HOLD
+    held = frequency <= NOISE_HOLD * (1 + 1e-9)
     samples = shaped_noise(frequency[held], inoise[held], rate, SETTLE_POINTS + SPECTRUM_POINTS + 8, NOISE_SEED)
     record = numpy.column_stack([numpy.arange(samples.size) * step, samples])
     numpy.savetxt(setup.folder / "noise_source.txt", record, fmt="%.12e")
@@ -352,8 +360,9 @@ def long_spectrum(setup, cells, channel, code, response, noise):
     # run the tone and the noise together
     tone = (input_peak(response, WANTED, SPECTRUM_PEAK), WANTED)
     time, out = transient(setup, cells, channel, code, "spectrum", [tone], step, stop, start, "noise_source.txt")
-    if time.size < SPECTRUM_POINTS or not numpy.allclose(numpy.diff(time[:SPECTRUM_POINTS]), step, rtol=1e-6):
-        raise measure.MeasureError(f"spectrum: {time.size} points, or not on a {step:g} s grid")
+    if (time.size < SPECTRUM_POINTS or abs(time[0] - start) > 1e-3 * step
+            or not numpy.allclose(numpy.diff(time[:SPECTRUM_POINTS]), step, rtol=1e-6)):
+        raise measure.MeasureError(f"spectrum: {time.size} points, or not on a {step:g} s grid from {start:g} s")
     bins, power = power_spectrum(out[:SPECTRUM_POINTS], rate)
     found = spectrum_figures(bins, power, WANTED)
 
@@ -440,7 +449,8 @@ TABLE = [("trim code", lambda r: f"{r['trim_code']}"),
          ("cell noise parameters", lambda r: r["cell_noise"]),
          ("IM3 at 10 mV peak per tone, dBc", lambda r: f"{r['two_tone']['levels'][0]['im3_dbc']:.1f}"),
          ("IM3 at 100 mV peak per tone, dBc", lambda r: f"{_level(r, 0.1)['im3_dbc']:.1f}"),
-         ("IM3 at 300 mV peak per tone, dBc", lambda r: f"{r['two_tone']['levels'][-1]['im3_dbc']:.1f}"),
+         ("IM3 at 300 mV peak per tone, dBc", lambda r: f"{r['two_tone']['levels'][-1]['im3_dbc']:.1f}"
+          + (" (overloaded)" if r["two_tone"]["levels"][-1]["overloaded"] else "")),
          ("IIP3, mV peak per tone", lambda r: "none" if r["two_tone"]["iip3_v"] is None
           else f"{r['two_tone']['iip3_v'] * 1e3:.0f}"),
          ("4 MHz blocker for 1 dB, mVpp at the input", lambda r: f"{r['blocker']['blocker_1db_peak_v'] * 2e3:.0f}"),
@@ -464,25 +474,25 @@ def _hd3(found, amplitude):
 
 
 def collect(folder, corners):
-    """Copy each corner's records beside its run and write the table and plot data."""
+    """Copy each corner's records beside its run, and write the table, the plot data and the plots."""
     folder = Path(folder)
     gathered = {}
     for corner in corners:
         found = sorted((folder / corner / "signoff").rglob("records.json"))
         if len(found) != 1:
-            raise measure.MeasureError(f"{corner}: expected one records.json under {folder / corner}, found {len(found)}")
+            raise measure.MeasureError(f"{corner}: expected one records.json under {folder / corner}, "
+                                       f"found {len(found)}")
         shutil.copy(found[0], folder / corner / "records.json")
         shutil.copy(found[0].parent / "spectrum_power.txt", folder / corner / "spectrum_power.txt")
-        gathered[corner] = json.loads(found[0].read_text())
+        record = gathered[corner] = json.loads(found[0].read_text())
         print(f"{corner}: records from {found[0]}", flush=True)
 
         # write the sweeps as columns for plotting
-        found_here = gathered[corner]
         rows = [f"{row['input_peak_v'] * 1e3:.4f} " + " ".join(f"{level * 1e3:.4f}" for level in row["output_peak_v"])
-                + f" {row['im3_dbc']:.3f}" for row in found_here["two_tone"]["levels"]]
+                + f" {row['im3_dbc']:.3f}" for row in record["two_tone"]["levels"]]
         (folder / corner / "im3.txt").write_text("input_mv_peak low_tone_mv_peak high_tone_mv_peak im3_dbc\n"
                                                  + "\n".join(rows) + "\n")
-        rows = [f"{row['output_vpp'] * 1e3:.3f} {row['hd3_dbc']:.3f}" for row in found_here["hd3"]["levels"]]
+        rows = [f"{row['output_vpp'] * 1e3:.3f} {row['hd3_dbc']:.3f}" for row in record["hd3"]["levels"]]
         (folder / corner / "hd3.txt").write_text("output_mvpp hd3_dbc\n" + "\n".join(rows) + "\n")
 
     lines = ["<!-- generated by python3 -m mbagmc.long collect from build/long/CORNER/records.json -->", "",
@@ -494,12 +504,106 @@ def collect(folder, corners):
     lines += ["", f"Commit {', '.join(commits)}; files differing from it: {', '.join(changed) or 'none'}."]
     (folder / "table.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines), flush=True)
-    print("no plots drawn: matplotlib is not installed" if _missing("matplotlib") else
-          "plot data in im3.txt, hd3.txt and spectrum_power.txt of each corner", flush=True)
+
+    # draw the plots where matplotlib is at hand
+    if importlib.util.find_spec("matplotlib") is None:
+        print("no plots drawn: matplotlib is not installed", flush=True)
+        return
+    stamp = f"generated by python3 -m mbagmc.long collect from make long on commit {', '.join(commits)}, model channel"
+    for name, draw in (("long_im3", plot_im3), ("long_blocker", plot_blocker), ("long_spectrum", plot_spectrum),
+                       ("long_hd3", plot_hd3)):
+        path = PLOTS / f"{name}.png"
+        draw(gathered, folder, path, stamp)
+        size = path.stat().st_size
+        print(f"{path.relative_to(spice.ROOT)}: {size / 1e3:.0f} kB", flush=True)
+        if size > PLOT_LIMIT:
+            raise measure.MeasureError(f"{path}: {size} bytes, above {PLOT_LIMIT}")
 
 
-def _missing(name):
-    return importlib.util.find_spec(name) is None
+# plots
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def save(figure, path, stamp):
+    plt = pyplot()
+    figure.text(0.995, 0.005, stamp, ha="right", va="bottom", fontsize=6, color="0.4")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=90, metadata={"Description": stamp, "Software": "mbagmc.long"})
+    plt.close(figure)
+
+
+def plot_im3(gathered, folder, path, stamp):
+    figure, axes = pyplot().subplots(figsize=(6.4, 3.8))
+    for corner, found in gathered.items():
+        levels = found["two_tone"]["levels"]
+        peaks = [row["target_peak_v"] * 1e3 for row in levels]
+        lines = axes.semilogx(peaks, [row["im3_dbc"] for row in levels], "-o", ms=3, lw=1, label=corner)
+        over = [(peak, row["im3_dbc"]) for peak, row in zip(peaks, levels) if row["overloaded"]]
+        if over:
+            axes.plot(*zip(*over), "o", ms=7, mfc="none", color=lines[0].get_color())
+    axes.set_xlabel("output per tone (mV differential peak), 200 and 250 kHz")
+    axes.set_ylabel("IM3 (dBc)")
+    axes.set_title("two-tone IM3, open circles: channel overloaded", fontsize=9)
+    axes.grid(True, which="both", lw=0.3)
+    axes.legend(fontsize=8)
+    save(figure, path, stamp)
+
+
+def plot_blocker(gathered, folder, path, stamp):
+    figure, axes = pyplot().subplots(figsize=(6.4, 3.6))
+    for corner, found in gathered.items():
+        tried = sorted((row["blocker_peak_v"] * 2e3, row["drop_db"]) for row in found["blocker"]["tried"])
+        lines = axes.semilogx(*zip(*tried), "-o", ms=3, lw=1, label=corner)
+        axes.axvline(found["blocker"]["blocker_1db_peak_v"] * 2e3, lw=0.6, ls="--", color=lines[0].get_color())
+    axes.axhline(BLOCKER_DROP_DB, lw=0.6, color="0.3")
+    axes.set_ylim(-0.5, 10)
+    axes.set_xlabel("4 MHz blocker at the input (mVpp differential)")
+    axes.set_ylabel("100 kHz tone drop (dB)")
+    axes.set_title("desensitisation of a 20 mV peak wanted tone, bisection points", fontsize=9)
+    axes.grid(True, which="both", lw=0.3)
+    axes.legend(fontsize=8)
+    save(figure, path, stamp)
+
+
+def plot_spectrum(gathered, folder, path, stamp):
+    figure, rows = pyplot().subplots(len(gathered), 1, figsize=(6.4, 2.0 * len(gathered) + 0.6), sharex=True)
+    for axes, (corner, found) in zip(numpy.atleast_1d(rows), gathered.items()):
+        table = numpy.loadtxt(folder / corner / "spectrum_power.txt")
+        frequency, power = table[1:, 0], table[1:, 1]
+
+        # Keep the largest bin of each group of eight, so the harmonics survive the thinning.
+        groups = frequency.size // 8
+        frequency = frequency[:groups * 8].reshape(groups, 8)[:, 0]
+        power = power[:groups * 8].reshape(groups, 8).max(axis=1)
+        axes.semilogx(frequency, 10 * numpy.log10(power), lw=0.4, color="0.2")
+        spectrum = found["spectrum"]
+        axes.set_title(f"{corner}: HD3 {spectrum['hd3_dbc']:.1f} dBc, "
+                       f"floor {spectrum['floor_v_rthz'] * 1e9:.1f} nV/rtHz, "
+                       f"SNR {spectrum['snr_db']:.1f} dB (10 kHz to 1 MHz)", fontsize=8)
+        axes.set_ylabel("dBV² per bin", fontsize=8)
+        axes.grid(True, which="both", lw=0.3)
+    axes.set_xlabel(f"frequency (Hz); {SPECTRUM_POINTS} points, Blackman-Harris window\n"
+                    "noise from a seeded source at the input, sized from the model's .noise and held flat above "
+                    f"{NOISE_HOLD / 1e6:g} MHz", fontsize=8)
+    save(figure, path, stamp)
+
+
+def plot_hd3(gathered, folder, path, stamp):
+    figure, axes = pyplot().subplots(figsize=(6.4, 3.6))
+    for corner, found in gathered.items():
+        levels = found["hd3"]["levels"]
+        axes.plot([row["output_vpp"] * 1e3 for row in levels], [row["hd3_dbc"] for row in levels], "-o", ms=3, lw=1,
+                  label=corner)
+    axes.set_xlabel("100 kHz output (mVpp differential)")
+    axes.set_ylabel("HD3 (dBc)")
+    axes.grid(True, lw=0.3)
+    axes.legend(fontsize=8)
+    save(figure, path, stamp)
 
 
 def main(arguments):

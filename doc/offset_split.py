@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+"""Output offset split by block"""
+
+import argparse
+import csv
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "npn13g2",
+               "rppd", "rhigh", "rsil", "cap_cmim"}
+OUTPUT = re.compile(r"^\s*output_mv\s*=\s*(\S+)", re.M)
+SUBCKT = re.compile(r"(?im)^\.subckt\s+(\S+)")
+
+
+class SplitError(RuntimeError):
+    pass
+
+
+def device_model(line):
+    """The subcircuit a device line instantiates, or None for other lines."""
+    words = line.split(";")[0].split()
+    if not words or words[0][0] not in "xX":
+        return None
+    nodes = [word for word in words[1:] if "=" not in word]
+    return nodes[-1].lower() if nodes else None
+
+
+def only_in(cells, keep):
+    """The cells text with the kit's mismatch turned off in every subcircuit but keep."""
+    lines = []
+    inside = None
+    for line in cells.splitlines():
+        opened = SUBCKT.match(line)
+        if opened:
+            inside = opened.group(1).lower()
+        elif re.match(r"(?i)^\.ends\b", line):
+            inside = None
+        if inside != keep and device_model(line) in KIT_DEVICES:
+            code, _, comment = line.partition(";")
+            line = code.rstrip() + " mm_ok=0" + (" ;" + comment if comment else "")
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def run_one(source, folder, cells):
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(source / "run.sp", folder / "run.sp")
+
+    # Carry the sign-off's own .spiceinit, because the kit's resistors and MOS devices are OSDI
+    # models that it loads.
+    shutil.copy(source.parents[2] / "spice/.spiceinit", folder / ".spiceinit")
+    (folder / "cells.spice").write_text(cells)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    found = OUTPUT.search(done.stdout)
+    if done.returncode != 0 or not found:
+        raise SplitError(f"{folder}: ngspice gave no output_mv (exit {done.returncode})")
+    return float(found.group(1))
+
+
+def sigma(values):
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="offset with mismatch on one block at a time")
+    parser.add_argument("signoff", type=Path, help="sign-off folder of mbagmc")
+    parser.add_argument("out", type=Path, help="folder for the runs and offset_split.csv")
+    parser.add_argument("--corner", default="tt")
+    options = parser.parse_args(arguments)
+
+    # find the sign-off samples
+    samples = sorted((options.signoff / "spec/offset").glob(f"{options.corner}_sample_*"),
+                     key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if len(samples) < 2:
+        raise SplitError(f"no offset samples at {options.corner} under {options.signoff}")
+    cells = (samples[0] / "cells.spice").read_text()
+    groups = [name.lower() for name in SUBCKT.findall(cells)]
+    print(f"{len(samples)} samples at {options.corner}, blocks {', '.join(groups)}", flush=True)
+
+    # check the switch against one sample as signed off
+    reference = OUTPUT.search((samples[0] / "run.log").read_text())
+    if not reference:
+        raise SplitError(f"{samples[0]}: no output_mv in run.log")
+    again = run_one(samples[0], options.out / "all" / samples[0].name, cells)
+    if abs(again - float(reference.group(1))) > 1e-3 * max(1.0, abs(again)):
+        raise SplitError(f"rerun of {samples[0].name} gives {again} mV against {reference.group(1)} mV")
+    nominal = run_one(samples[0], options.out / "none", only_in(cells, None))
+    print(f"rerun {again:.4f} mV as signed off, {nominal:.4f} mV with no mismatch", flush=True)
+
+    # run each block alone
+    rows = []
+    for group in groups:
+        values = []
+        for sample in samples:
+            text = (sample / "cells.spice").read_text()
+            values.append(run_one(sample, options.out / group / sample.name, only_in(text, group)))
+        rows.append((group, sigma(values), len(values)))
+        print(f"{group}: sigma {rows[-1][1]:.3f} mV over {len(values)} samples", flush=True)
+
+    # write the table
+    signed = []
+    for sample in samples:
+        found = OUTPUT.search((sample / "run.log").read_text())
+        if not found:
+            raise SplitError(f"{sample}: no output_mv in run.log")
+        signed.append(float(found.group(1)))
+    with open(options.out / "offset_split.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["block", "sigma_mv", "samples", "corner"])
+        for group, value, count in rows:
+            writer.writerow([group, f"{value:.5g}", count, options.corner])
+        writer.writerow(["every block", f"{sigma(signed):.5g}", len(signed), options.corner])
+        writer.writerow(["no mismatch", f"{nominal:.5g}", 1, options.corner])
+    total = math.sqrt(sum(value ** 2 for _, value, _ in rows))
+    print(f"root sum of squares {total:.3f} mV against {sigma(signed):.3f} mV with every block", flush=True)
+    print(f"wrote {options.out / 'offset_split.csv'}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (SplitError, OSError, subprocess.SubprocessError) as error:
+        print(f"offset_split: {error}", file=sys.stderr)
+        sys.exit(1)

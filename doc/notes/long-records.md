@@ -1,0 +1,82 @@
+# Long records on the model channel
+
+## Design
+
+The records that are too long for CI run on the Verilog-A model channel described in "Behavioural channel model" (section Design), at the corners tt, slow_cold and fast_hot of the specification. Each corner is one run of the command bench `long` in `benches/long.toml`, which includes the locked corners and rows and holds the same library, drawn section and simulator options as the sign-off configuration. The bench runs `python3 -m mbagmc.long`, which works as follows:
+
+1. The model cells are extracted from transistors at the corner (`model.extract`), including their noise parameters and the wiring of the extracted biquad_1.
+2. The trim code is searched on transistors at 27 C and 2.5 V (`benches.search`), as in every trimmed bench, and held.
+3. The model channel's AC response at that code sets every drive level, so each record is stated at the output. A `.noise` of the model channel at the same corner and code gives the input-referred density for the spectrum.
+4. The four records below are run, one ngspice at a time with one thread each.
+
+Every deck drives the channel through 500 Ω per side from a 1.50 V common mode and loads each output with 2 pF, as the model bench does. The model decks run at reltol 1e-7. Step counts, windows and the noise seed are fixed constants at the top of `mbagmc/long.py`, and no run is limited by time.
+
+| Record | Stimulus | Measurement | Printed figures |
+|---|---|---|---|
+| two-tone IM3 | 200 and 250 kHz at equal output levels of 10, 20, 40, 70, 100, 150, 200 and 300 mV differential peak per tone, 100 µs at a 2 ns step | worse of 2f1 - f2 and 2f2 - f1 against the weaker tone over 60 to 100 µs | `im3_<level>_dbc`, `im3_<level>_iip3_mv`, `iip3_mv` |
+| blocker desensitisation | 100 kHz wanted tone at 20 mV differential peak out, 4 MHz blocker at the input, 30 µs at a 2 ns step | fall of the wanted tone over 10 to 30 µs against its level with no blocker | `wanted_reference_mv`, `blocker_1db_mvpp` |
+| long spectrum | 100 kHz tone at 200 mVpp differential out, with seeded noise at the input | 2^16 points, 4-term Blackman-Harris window | `spectrum_*` |
+| HD3 against amplitude | 100 kHz tone at 50, 100, 150, 200, 300 and 400 mVpp differential out, 60 µs at a 2 ns step | third harmonic over 40 to 60 µs | `hd3_<amplitude>pp_dbc` |
+
+The input-referred intercept is A_in 10^(-IM3/40), with A_in the differential source peak per tone. It is given only at levels where IM3 rises 2 ± 0.25 dB per dB of input on every segment to a neighbouring level, and `iip3_mv` is the median of those levels. A two-tone run whose tones come out more than 1 dB off their level is marked as overloaded.
+
+The blocker level is found by bisection on a log scale between 40 mVpp and 8 Vpp differential at the input. After the two ends, exactly 10 halvings are run (12 transients), and the result is the geometric middle of the last bracket, which is within ±0.26%. The run fails if the ends do not bracket a 1 dB fall.
+
+The spectrum is sampled at 20.04 MS/s, so the record of 65 536 points holds 327 whole periods of the tone, and the tone and its harmonics fall on bins. It starts after 4096 points (204 µs) of settling. Each harmonic up to the ninth is summed over ±4 bins. The floor is the mean power of the bins from 10 kHz to 1 MHz outside the lobes of the tone and its harmonics, and the SNR is taken over the same band.
+
+## Noise in the spectrum
+
+Devices are silent in a transient, so the noise in the spectrum comes from one seeded source at the input, sized from the model channel's own `.noise` at the same corner and code. The `.noise` has noiseless source resistors, so the source is excluded as in the `noise` bench. The script draws Gaussian samples with numpy's `default_rng` and seed 7, shapes them in frequency to the input-referred density (interpolated on log scales from 100 Hz to 1 MHz, and held flat outside that range), and writes them as a piecewise-linear file that an XSPICE `filesource` plays at the spectrum's sample rate. The record is split into equal halves of opposite sign at the two inputs, so the noise is purely differential. `trnoise` is not used, because it cannot be seeded.
+
+Above 1 MHz the input-referred density rises steeply, because the output stage's own noise is referred back through the filter's stopband. Fed at the input, that density would put tens of millivolts into gin, so it is held at its 1 MHz value instead. From 1 MHz up the record's floor therefore lies below the model's `.noise` output density, by 1 dB at 1 MHz, 5 dB at 1.5 MHz and 11 dB at 2 MHz (slow_cold). From 10 kHz to 1 MHz the record's floor agrees with the `.noise` output density within 0.2 dB at every corner (`spectrum_floor_error_db`). Narrower bands scatter by a few dB, as expected from one record of Gaussian noise.
+
+## Running the records
+
+You run all three corners side by side with
+
+    make long
+
+which builds the model and the layout if needed, runs `signoff sim benches/long.toml long --corner C --out build/long/C/signoff` for each corner (`make long-tt` runs one), and then `python3 -m mbagmc.long collect build/long tt slow_cold fast_hot`. The make target exits non-zero when any corner's run fails, and the collect step fails when a corner's records are missing. Each corner's run log is `build/long/C/run.log`, and its decks and logs are under `build/long/C/signoff/spec/long/C/`.
+
+| Output | Contents |
+|---|---|
+| `build/long/C/records.json` | every figure and sweep point of the corner, the cell parameters, the commit and the files that differed from it |
+| `build/long/C/im3.txt`, `hd3.txt`, `spectrum_power.txt` | the sweeps and the spectrum (V² per bin) as columns |
+| `build/long/table.md` | the table below, generated by the collect step |
+| `doc/long_im3.png`, `doc/long_blocker.png`, `doc/long_spectrum.png`, `doc/long_hd3.png` | plots generated by the collect step, each stamped with that and the commit |
+
+The plots need matplotlib under `python3`. It was present on this machine, but the project's own install step does not install it. Without it the collect step prints that no plots were drawn and writes everything else.
+
+## Results
+
+The figures come from `make long` on commit 747b284. Of the files that the run reads, only `benches/long.toml` and `mbagmc/long.py` differed from that commit, and both belong to these records. biquad_1 was simulated from its extraction, and the cells' noise parameters were extracted at each corner. One corner took about 75 s, and `make long` took 83 s with the three corners side by side. The table is copied from `build/long/table.md`.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| trim code | 2 | 0 | 6 |
+| IM3 at 10 mV peak per tone, dBc | -91.8 | -86.7 | -94.8 |
+| IM3 at 100 mV peak per tone, dBc | -50.0 | -43.5 | -53.6 |
+| IM3 at 300 mV peak per tone, dBc | -4.2 (overloaded) | 14.6 (overloaded) | -21.7 |
+| IIP3, mV differential peak per tone | 1973 | 1467 | 2344 |
+| levels used for IIP3, mV peak per tone | 10 to 40 | 10 to 40 | 10 to 70 |
+| 4 MHz blocker for 1 dB, mVpp differential at the input | 607 | 461 | 735 |
+| spectrum HD3, dBc | -61.4 | -56.0 | -64.7 |
+| spectrum THD, dBc | -61.4 | -56.0 | -64.6 |
+| spectrum SFDR, dB | 61.4 | 56.0 | 64.6 |
+| output floor, 10 kHz to 1 MHz, nV/√Hz | 36.3 | 33.2 | 37.4 |
+| floor against the model's `.noise`, dB | +0.16 | +0.14 | +0.18 |
+| SNR, 10 kHz to 1 MHz, dB | 65.8 | 66.6 | 65.6 |
+| HD3 at 50 mVpp, dBc | -85.9 | -80.9 | -89.0 |
+| HD3 at 200 mVpp, dBc | -61.3 | -56.0 | -64.6 |
+| HD3 at 400 mVpp, dBc | -47.6 | -40.7 | -51.4 |
+
+IM3 rises 2.0 to 2.1 dB per dB up to 40 mV per tone, and faster above. At 300 mV per tone (600 mV at the peak of the envelope) the channel is overloaded at tt and slow_cold. The tones come out at 466 and 209 mV at tt, and at 431 and 40 mV at slow_cold, so the IM3 figure there describes the overload and not a third-order product. HD2 and the even harmonics read -87 to -95 dBc, which is the noise in their lobes, because the model has no even-order term. HD3 at 200 mVpp lies within 0.6 dB of the transistor `distortion` figures given in "Behavioural channel model" (section Comparison).
+
+At slow_cold the wanted tone falls 0.26 dB with a 292 mVpp blocker and 2.3 dB with 566 mVpp, so the knee is sharp (`doc/long_blocker.png`).
+
+## Limits
+
+- Every record is on the model channel. None was run on transistors, and none with mismatch.
+- The model holds each node pair's common mode ideally and has no supply, so overload is set by the cells' current limits alone.
+- The noise above 1 MHz in the spectrum is understated, as described above.
+- The crossings of the specification's ranges (for example ff at 85 C and 2.375 V) were not run.
