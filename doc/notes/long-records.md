@@ -49,7 +49,7 @@ The plots need matplotlib under `python3`. It was present on this machine, but t
 
 ## Results
 
-The figures come from `make long` on commit 747b284. Of the files that the run reads, only `benches/long.toml` and `mbagmc/long.py` differed from that commit, and both belong to these records. biquad_1 was simulated from its extraction, and the cells' noise parameters were extracted at each corner. One corner took about 75 s, and `make long` took 83 s with the three corners side by side. The table is copied from `build/long/table.md`.
+The figures come from `make long` on commit 5c6d15b, with no file differing from it. biquad_1 was simulated from its extraction, and the cells' noise parameters were extracted at each corner. One corner took about 75 s, and `make long` took 83 s with the three corners side by side. The table is copied from `build/long/table.md`.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
