@@ -24,14 +24,15 @@ from gm_cell import draw_gm_cell
 
 # floorplan
 CELL_GAP = 3.0
-CHANNEL_GAP = 3.0
+STRIP_GAP = 1.0
+CHANNEL_GAP = 2.6
 DROP = 1.6
 
 # channel tracks on Metal3, from the strip upwards: (net, width)
-TRACKS = [("vss", 2.0), ("vdd", 2.0), ("vbn", 0.8), ("vclamp", 0.8), ("vcm", 0.8), ("inp", 0.8), ("inn", 0.8),
-          ("cm1", 0.8), ("cm2", 0.8), ("outp", 0.8), ("outn", 0.8), ("n1p", 0.8), ("n1n", 0.8),
-          ("t0", 0.8), ("t1", 0.8), ("t2", 0.8)]
-TRACK_SPACE = 0.8
+TRACKS = [("vss", 1.4), ("vdd", 1.4), ("vbn", 0.7), ("vclamp", 0.7), ("vcm", 0.7), ("inp", 0.7), ("inn", 0.7),
+          ("cm1", 0.7), ("cm2", 0.7), ("outp", 0.7), ("outn", 0.7), ("n1p", 0.7), ("n1n", 0.7),
+          ("t0", 0.7), ("t1", 0.7), ("t2", 0.7)]
+TRACK_SPACE = 0.5
 PORTS = ["inp", "inn", "outp", "outn", "vcm", "vbn", "vclamp", "t0", "t1", "t2", "vdd", "vss"]
 
 METAL2 = (10, 0)
@@ -99,7 +100,7 @@ def draw_biquad_1(layout):
     width = x - CELL_GAP
 
     # lay the channel tracks
-    y = row_top + CHANNEL_GAP
+    y = row_top + STRIP_GAP
     tracks = {}
     for net, track_width in TRACKS:
         tracks[net] = (y + track_width / 2, track_width)

@@ -31,13 +31,16 @@ POLY_SPACE = 0.18
 # drawing choices
 CLAMP_DRAINS = ("outp", "outn")   # drain nets of XMCP (left) and XMCN (right), any net with a track on that side
 LOADS_PER_GROUP = 5
-BAR_GAP = 1.0
-RS_GAP = 0.9     # poly gap between RS halves, SalBlock 0.5 apart
+# Stack rppd bodies 0.3 um apart so that their pSD and EXTBlock merge. At 0.4 um both fail
+# their 0.31 um space, and a clean gap would take 0.71 um.
+BAR_GAP = 0.3
+RS_GAP = 0.3
 RS_INSET = 4.7   # room left of the RS heads for the spm, sn and sp drops
 UNIT_GAP = 0.30
 TAP_GAP = 0.80
 CORE_MARGIN = 12.4
 NPN_OFFSET = 4.4
+RT_GAP = 1.5     # RS bend end to the RT body where RT lies beside the RS column
 NPN_GDS = KIT + "/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 GRID = 0.005
 
@@ -47,7 +50,7 @@ LEFT_TRACKS = [("vss", 1.0, 2.0), ("vdd", 3.7, 2.0), ("inn", 6.2, 0.6),
 RIGHT_TRACKS = [("vss", 1.0, 2.0), ("vdd", 3.7, 2.0), ("inp", 6.2, 0.6),
                 ("vbn", 8.7, 0.6), ("outn", 11.2, 0.6)]
 STUB_LENGTH = 2.0
-TOP_BAND = 6.0
+TOP_BAND = 3.3
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0),
           "m2": (10, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0)}
@@ -168,8 +171,8 @@ def strap_nmos(sheet, device, source_bar_to):
 
     # strap sources below the device
     for x in sources:
-        sheet.vline("m1", x, bottom - 1.0, bottom + 0.3, 0.3)
-    source_y = bottom - 1.0
+        sheet.vline("m1", x, bottom - 0.7, bottom + 0.3, 0.3)
+    source_y = bottom - 0.7
     sheet.hline("m1", min(sources[0], source_bar_to) - 0.15, max(sources[-1], source_bar_to) + 0.15,
                 source_y, 0.6)
 
@@ -215,6 +218,12 @@ def draw_gm_cell(layout, name, units, re):
     rs_span = RS_INSET + rs_leg + RS_WIDTH + 0.2
     re_span = re_length + 2 * (0.28 + 2.4 + 1.2 + clamp_active + 1.3)
     tail_span = RT_LENGTH + 0.86 + 2.0 + tail_active + 1.3
+
+    # Lay RT beside the RS column where the load row leaves room for it. The tail stripe then
+    # holds only the tail nmos.
+    rt_beside = max(row_width, re_span) - rs_span >= RT_GAP + RT_LENGTH + 2.5
+    if rt_beside:
+        tail_span = tail_active + 2.6
     core = max(row_width, rs_span, re_span, tail_span + 2.0)
     width = 2 * snap(core / 2 + CORE_MARGIN)
     xc = width / 2
@@ -232,17 +241,17 @@ def draw_gm_cell(layout, name, units, re):
     # vertical plan, top edge at y = 0
     active_top = -TOP_BAND
     active_bottom = active_top - LOAD_W_UNIT / 2
-    bus_y = {"outp": active_bottom - 1.0, "outn": active_bottom - 2.2,
-             "sp": active_bottom - 3.4, "sn": active_bottom - 4.6}
-    rs_top = active_bottom - 5.5
+    bus_y = {"outp": active_bottom + 3.6, "outn": active_bottom + 2.6,
+             "sp": active_bottom + 1.6, "sn": active_bottom + 0.6}
+    rs_top = active_bottom - 1.5
     rs_bottom = rs_top - (4 * rs_height + 3 * RS_GAP)
     npn_y = rs_bottom - 4.5
-    emitter_y = npn_y - 3.9
-    tie_y = emitter_y - 1.1
+    emitter_y = npn_y - 2.2
+    tie_y = npn_y - 3.9
     stack_height = 4 * RE_WIDTH + 3 * BAR_GAP
     stack_bottom = tie_y - 0.8 - stack_height
     cross_y = stack_bottom - 0.75
-    tail_y = stack_bottom - 1.7
+    tail_y = stack_bottom - 1.5
 
     # load pmos row, units A (outp, sp) and B (outn, sn) alternate
     x = snap(xc - (row_width - 1.24) / 2)
@@ -261,12 +270,10 @@ def draw_gm_cell(layout, name, units, re):
         is_a = unit % 2 == 0
         drain_net, source_net = ("outp", "sp") if is_a else ("outn", "sn")
         for k, net in ((0, source_net), (1, drain_net), (2, source_net)):
-            sx = ux + 0.15 + k * load_pitch
-            sheet.vline("m1", sx, bus_y[net] - 0.2, active_bottom + 0.3, 0.3)
-            sheet.via1(sx, bus_y[net])
+            sheet.via1(ux + 0.15 + k * load_pitch, bus_y[net])
 
     # ntap columns tied to a vdd bus above the gates
-    vdd_bus_y = active_top + 1.7
+    vdd_bus_y = active_top + 1.5
     for cx in columns:
         sheet.device("ntap1", {"w": um(1.0), "l": um(LOAD_W_UNIT / 2)}, cx, active_bottom)
         sheet.box("m1", cx + 0.08, active_top - 1.0, cx + 0.92, vdd_bus_y + 0.5)
@@ -281,7 +288,7 @@ def draw_gm_cell(layout, name, units, re):
     sheet.box("tgo", *well)
 
     # gate bars per group, each gate up to the vcmfb bus
-    vcmfb_y = active_top + 3.0
+    vcmfb_y = active_top + 2.6
     gates = []
     start = 0
     for size in groups:
@@ -297,7 +304,7 @@ def draw_gm_cell(layout, name, units, re):
         gates += group_gates
     sheet.hline("m2", gates[0] - 0.3, gates[-1] + 0.3, vcmfb_y, 0.6)
 
-    # load buses, outp and outn straight into their tracks
+    # load buses over the bottom of the row, outp and outn straight into their tracks
     a_sources = [ux + 0.15 + k * load_pitch for u, ux in enumerate(units_x) if u % 2 == 0 for k in (0, 2)]
     b_sources = [ux + 0.15 + k * load_pitch for u, ux in enumerate(units_x) if u % 2 == 1 for k in (0, 2)]
     a_drains = [ux + 0.15 + load_pitch for u, ux in enumerate(units_x) if u % 2 == 0]
@@ -355,9 +362,18 @@ def draw_gm_cell(layout, name, units, re):
             sheet.hline("m1", edge, target + side * 0.17, npn_y + dy, 0.4)
             sheet.via1(target, npn_y + dy)
 
+    # RT beside the RS column, its vss head down to the npn tie
+    if rt_beside:
+        rt_l, rt_r = sheet.bar(rt_width, RT_LENGTH, core_left + rs_span + RT_GAP, rs_bottom)
+        rt_y = rs_bottom + rt_width / 2
+        sheet.hline("m1", min(xc, rt_l) - 0.42, max(xc, rt_l) + 0.15, rt_y, 0.6)
+        tie_top = rt_y + 0.3
+    else:
+        tie_top = npn_y
+
     # substrate tie between the npn pair
     sheet.device("ptap1", {"w": um(1.0), "l": um(5.0)}, xc - 0.5, npn_y - 2.5)
-    sheet.box("m1", xc - 0.42, tie_y, xc + 0.42, npn_y)
+    sheet.box("m1", xc - 0.42, tie_y, xc + 0.42, tie_top)
 
     # RE stack: dummy, REN, REP, dummy
     stack = []
@@ -422,16 +438,28 @@ def draw_gm_cell(layout, name, units, re):
     # vclamp has a left track only, so the right gate crosses under the stack
     sheet.hline("m2", outers[0] - 0.2, outers[1] + 0.2, cross_y, 0.4)
 
-    # tail rppd and tail nmos
+    # tail nmos, with RT beside it unless RT lies beside the RS column
     tail_left = xc - tail_span / 2
-    rt_top = tail_y - 1.5
-    rt_l, rt_r = sheet.bar(rt_width, RT_LENGTH, tail_left + 0.43, rt_top - rt_width)
-    tail_x0 = tail_left + RT_LENGTH + 0.86 + 2.0
     tail_y0 = tail_y - tail_finger - 1.3
-    device = mos(sheet, "nmosHV", units * TAIL_W_UNIT, TAIL_L, units, tail_x0, tail_y0)
-    source_y, gate_y, drain_y, drains = strap_nmos(sheet, device, rt_r)
-    sheet.vline("m1", rt_r, min(source_y, rt_top - rt_width / 2) - 0.3,
-                max(source_y, rt_top - rt_width / 2) + 0.3, 0.3)
+    if rt_beside:
+        tail_x0 = xc - tail_active / 2
+        device = mos(sheet, "nmosHV", units * TAIL_W_UNIT, TAIL_L, units, tail_x0, tail_y0)
+        source_y, gate_y, drain_y, drains = strap_nmos(sheet, device, rt_r)
+
+        # take ts up the core's right side in Metal2 to RT
+        sheet.via1(rt_r, source_y)
+        sheet.vline("m2", rt_r, source_y - 0.2, rt_y + 0.2, 0.6)
+        sheet.via1(rt_r, rt_y)
+        bottom = source_y - 0.8
+    else:
+        rt_top = tail_y - 1.5
+        rt_l, rt_r = sheet.bar(rt_width, RT_LENGTH, tail_left + 0.43, rt_top - rt_width)
+        tail_x0 = tail_left + RT_LENGTH + 0.86 + 2.0
+        device = mos(sheet, "nmosHV", units * TAIL_W_UNIT, TAIL_L, units, tail_x0, tail_y0)
+        source_y, gate_y, drain_y, drains = strap_nmos(sheet, device, rt_r)
+        sheet.vline("m1", rt_r, min(source_y, rt_top - rt_width / 2) - 0.3,
+                    max(source_y, rt_top - rt_width / 2) + 0.3, 0.3)
+        bottom = min(rt_top - rt_width, source_y - 0.3) - 0.5
     gate_end = tail_x0 + tail_active + 1.0
     sheet.hline("m2", device["gates"][0] - 0.3, gate_end, gate_y, 0.5)
     sheet.jumper(gate_y, gate_end, track_x(1, "vbn", gate_y))
@@ -446,9 +474,9 @@ def draw_gm_cell(layout, name, units, re):
             sheet.via1(tx, tail_y)
 
     # bottom substrate tie, RT's vss end and both vss tracks
-    bottom = min(rt_top - rt_width, source_y - 0.3) - 1.0
     sheet.device("ptap1", {"w": um(tail_span), "l": um(1.0)}, tail_left, bottom - 1.0)
-    sheet.vline("m1", rt_l, bottom - 0.5, rt_top - rt_width / 2, 0.3)
+    if not rt_beside:
+        sheet.vline("m1", rt_l, bottom - 0.5, rt_top - rt_width / 2, 0.3)
     sheet.jumper(bottom - 0.5, tail_left + 0.5, track_x(-1, "vss", bottom - 0.5), via_from=False)
     sheet.jumper(bottom - 0.5, tail_left + tail_span - 0.5, track_x(1, "vss", bottom - 0.5), via_from=False)
 

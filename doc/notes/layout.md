@@ -10,20 +10,22 @@ biquad_1 is drawn whole by `layout/biquad_1.py`, which `make layout` runs with t
 
 The sub-cells are drawn by one function each under `layout/parts/`: `draw_cap_array`, `draw_gm_cell` (once at 8 and once at 5 tail units) and `draw_cmfb_amp`. Every device is a kit PCell, and the npn13G2 is the kit's own cell from `sg13g2_pr.gds`. Ports are labelled on their Metal3 tracks in the top cell.
 
+A gm_cell is drawn from its pin edge down: the load pmos row with its four Metal2 buses (outp, outn, sp, sn) over the lower end of the fingers, the RS column, the npn pair, the RE stack with a clamp on each side, and the tail nmos. In the 8-unit cell the load row is wider than the RS column, and RT lies in the room beside the column. In the 5-unit cell the RS column fills the core, so RT lies beside the tail nmos. Both cells come out equally tall.
+
 ![biquad_1](../biquad_1_layout.png)
 
 The picture is written by `make picture` (`layout/picture.py`) from the GDS.
 
-| Cell | Width × height (µm), from `make layout` on commit cd72dfb |
+| Cell | Width × height (µm), from `make layout` on commit c48c604 with the compacted gm_cell (not yet committed) |
 |---|---|
 | C1 array (cfix 20.97 pF) | 314.7 × 256.6 |
 | C2 array (cfix 12.26 pF) | 252.5 × 204.3 |
-| gm_cell, 8 units | 154.0 × 169.5 |
-| gm_cell, 5 units | 121.6 × 164.6 |
+| gm_cell, 8 units | 154.0 × 151.9 |
+| gm_cell, 5 units | 121.6 × 151.9 |
 | cmfb_amp | 96.4 × 124.7 |
-| biquad_1 | 669.6 × 459.3 (307 552 µm²) |
+| biquad_1 | 669.6 × 432.2 (289 405 µm²) |
 
-The section is 2.5% over the plan's ceiling of 300 000 µm² and 28% over its budget of 240 000 µm². The two rows are filled to within 1% of each other, so the excess is the channel (about 32 µm high) and the free space above the lower cells of each row. By the cell sizes, one strip under both arrays side by side would be about 14% larger.
+The section is 3.5% under the plan's ceiling of 300 000 µm² and 21% over its budget of 240 000 µm². The two rows are filled to within 2% of each other, so the excess is the channel (about 24 µm high) and the free space above the lower cells of each row. The bottom row is as tall as the 5-unit gm_cell, whose RS column leaves no room for RT or the tail nmos beside it. By the cell sizes, one strip under both arrays side by side would be about 13% larger.
 
 ### Matching
 
@@ -37,7 +39,7 @@ The section is 2.5% over the plan's ceiling of 300 000 µm² and 28% over its bu
 | cmfb_amp nmos pair, pmos diodes | A B B A |
 | cmfb_amp sense pair | one bent rhigh each, side by side and mirrored |
 
-The integrating nodes see nearly equal wiring. In the extraction of commit 12e7229, before the RS pair was split, n1p and n1n carry 372 and 380 fF to vss (2%), and outp and outn 257 and 263 fF (2%).
+The integrating nodes see nearly equal wiring. In the extraction of commit 12e7229, before the RS pair was split, n1p and n1n carry 372 and 380 fF to vss (2%), and outp and outn 257 and 263 fF (2%). With the compacted gm_cell and the narrower channel, `signoff run signoff/biquad_1.toml` extracts 351 and 358 fF (2%) and 247 and 251 fF (2%).
 
 ## Schematic against extraction
 
@@ -84,4 +86,5 @@ The start-up figures on the schematic come from the runs that checked the filter
 - Long resistors first folded into straight bars in series left 386 joint nets in the extraction, each with coupling capacitors to vcm, vbn, vdd and cm1. The fill-in of the sparse matrix grew from about 4 500 entries to 55 000, one operating point took 15 s, and `response` at -40 C did not finish on half of the mismatch samples. Bent PCells leave only the two joints of each split RS pair, and the operating point takes 1.2 s.
 - The first join failed DRC on 19 via stacks from Metal2 to Metal4, whose Metal3 pad was under the minimum area. Each drop now carries a 0.6 × 0.8 µm Metal3 pad.
 - The planted fault `re_half_width` first halved the RE bars about their lower edge, which left the heads off their contacts, so LVS failed before any row could. The patch halves each bar about its centre line.
+- Closing the gaps of the RS column and the RE stack to 0.4 µm failed DRC on pSD.b and EXTB.b (0.31 µm), because the rppd PCell draws pSD 0.18 µm and EXTBlock 0.2 µm past the body. At 0.3 µm both layers merge and pass, and a gap that clears the rules would take 0.71 µm.
 - A CI run on commit ce07b5c failed the faults check, because three fault builds ran side by side and the kit's PCell library deletes its preprocessed module from the shared temporary folder under a fixed name. `layout/biquad_1.py` gives the library a private temporary folder, and eight builds at once passed.
