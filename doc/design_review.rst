@@ -217,3 +217,22 @@ Model completion
      - The planted fault ``model_tanh_over_vt`` patches the Verilog-A source and rebuilds
        the model.
      - the faults check of ``signoff run signoff/mbagmc.toml`` (row ``model_cutoff``)
+   * - 24
+     - moderate
+     - The vcas and vclamp drops were mostly rhigh fed from a current set by rppd, so they
+       followed the rhigh/rppd sheet ratio. At ff, 85 C with the resistors at wcs the
+       base-low follower reached 1.490 V against the 1.5 V limit, and at ss, -40 C with the
+       resistors at bcs the crest VCE fell to 0.306 V and the clamped tail to 0.224 V.
+     - Each drop is an rppd divider with a diode at its top, a PTAT term against R_b plus a
+       share of a diode voltage, so no drop depends on the rhigh sheet.
+     - ``buffer_start``, ``buffer_tone``, ``bias_dc`` and ``bias_start`` of
+       ``benches/crossings/bias.toml`` at the sign-off corners and the two passive crossings;
+       ``startup`` and ``channel`` of ``signoff run signoff/mbagmc.toml``
+   * - 25
+     - minor
+     - biquad_1 was drawn at 307 552 µm², over the plan's ceiling of 300 000 µm², because each
+       gm_cell kept its tail resistor in a stripe of its own under an empty region.
+     - The tail resistor of the 8-unit cell moved beside its RS column, the load buses moved
+       over the load fingers, and the routing channel narrowed, so the section measures
+       669.6 × 432.2 µm (289 405 µm²).
+     - the figure ``biquad_1.area_um2`` of ``signoff run signoff/biquad_1.toml``

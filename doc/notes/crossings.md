@@ -157,7 +157,7 @@ The vcas and vclamp references of bias_core each set a drop mostly in rhigh (0.3
 
 In the channel every VCE row still holds at the four crossings. In `startup` the output followers reach at most 1.07 V (X4), so the channel's own start-up does not reach the base-low case of `buffer_start`, which holds the base at 0 V for 20 µs with the core fully up.
 
-The proposed fix, local to bias_core, is to make both drops track R_b. Either draw the flat part of each drop in rppd and take its temperature slope from a VBE term, or move part of the rhigh drop into rppd and accept a steeper temperature slope. Any change must then be checked with `buffer_tone`, `buffer_start` and `bias_dc` at X3 and X4 and at the sign-off corners. Until then, `buffer_start` and `bias_dc` at X3 and X4 can stand as a pending item, and a row that holds the follower's base-low VCE under 1.5 V at X4 would guard the 10 mV that are left.
+Commit 1cdc702 makes both drops rppd dividers with a diode at their top, so they follow R_b and no longer the rhigh sheet. On the block testbenches this gives a base-low follower VCE of 1.374 V and a tail margin of 88 mV at X4, and a crest VCE of 0.369 V and a clamped tail of 0.291 V at X3 (Output buffer and bias references, section Reference drops, where the runs are named). The tables above predate that change, and the crossings were not rerun on it.
 
 ### Power at the fast corners
 

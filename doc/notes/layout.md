@@ -16,7 +16,7 @@ A gm_cell is drawn from its pin edge down: the load pmos row with its four Metal
 
 The picture is written by `make picture` (`layout/picture.py`) from the GDS.
 
-| Cell | Width × height (µm), from `make layout` on commit c48c604 with the compacted gm_cell (not yet committed) |
+| Cell | Width × height (µm), from `make layout` on commit 1cdc702 |
 |---|---|
 | C1 array (cfix 20.97 pF) | 314.7 × 256.6 |
 | C2 array (cfix 12.26 pF) | 252.5 × 204.3 |
