@@ -26,47 +26,51 @@ The channel runs from 2.375 to 2.625 V over -40 to 85 C. Every block is a hand-w
 
 ## Results
 
-Each figure comes from `bash .ci/run` (`make test`, which runs `signoff run` on both configurations) in a fresh clone of commit cd72dfb, at the three sign-off corners: tt (2.5 V, 27 C), slow_cold (ss, 2.375 V, -40 C, resistor, capacitor and HBT corners wcs) and fast_hot (ff, 2.625 V, 85 C, bcs). The worst corner is given, and mismatch rows take the worst of 10 samples at each corner. In the column "From", "extracted" means biquad_1 as extracted from its layout by signoff (Magic, capacitance only) with every other block on its schematic and estimated wire loads.
+Each figure comes from `bash .ci/run` (`make test`, which runs `signoff run` on both configurations) in a fresh clone of commit 1cdc702, at the three sign-off corners: tt (2.5 V, 27 C), slow_cold (ss, 2.375 V, -40 C, resistor, capacitor and HBT corners wcs) and fast_hot (ff, 2.625 V, 85 C, bcs). The worst corner is given, and mismatch rows take the worst of 10 samples at each corner. In the column "From", "extracted" means biquad_1 as extracted from its layout by signoff (Magic, capacitance only) with every other block on its schematic and estimated wire loads. `doc/datasheet.md` gives the least, typical and greatest figure of every row from the same run.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| cutoff after trim, 27 C, 2.5 V | 0.95 to 1.05 MHz | 0.972 MHz (range 0.972 to 1.020) | slow_cold | extracted |
-| cutoff with the code held, 2.375 to 2.625 V, -40 to 85 C | 0.90 to 1.10 MHz | 0.958 MHz (range 0.958 to 1.031) | slow_cold | extracted |
-| cutoff at the default code (spread, reported) | none | 0.790 to 1.181 MHz | slow_cold, fast_hot | extracted |
+| cutoff after trim, 27 C, 2.5 V | 0.95 to 1.05 MHz | 0.971 MHz (range 0.971 to 1.019) | slow_cold | extracted |
+| cutoff with the code held, 2.375 to 2.625 V, -40 to 85 C | 0.90 to 1.10 MHz | 0.957 MHz (range 0.957 to 1.030) | slow_cold | extracted |
+| cutoff at the default code (spread, reported) | none | 0.789 to 1.179 MHz | slow_cold, fast_hot | extracted |
 | passband gain at 100 kHz | ±0.5 dB | -0.098 dB | fast_hot | extracted |
 | attenuation at 4 MHz | at least 40 dB | 47.4 dB | tt | extracted |
-| cutoff after trim, mismatch | 0.95 to 1.05 MHz | 0.958 to 1.028 MHz | slow_cold | extracted |
-| cutoff with the code held, mismatch | 0.90 to 1.10 MHz | 0.946 to 1.040 MHz | slow_cold | extracted |
-| passband gain at 100 kHz, mismatch | ±0.5 dB | -0.110 dB | fast_hot | extracted |
+| cutoff after trim, mismatch | 0.95 to 1.05 MHz | 0.961 to 1.027 MHz | slow_cold | extracted |
+| cutoff with the code held, mismatch | 0.90 to 1.10 MHz | 0.948 to 1.038 MHz | slow_cold | extracted |
+| passband gain at 100 kHz, mismatch | ±0.5 dB | -0.117 dB | fast_hot | extracted |
 | attenuation at 4 MHz, mismatch | at least 40 dB | 47.0 dB | tt | extracted |
 | input-referred noise at 10 kHz | at most 50 nV/√Hz | 40.9 nV/√Hz | fast_hot | extracted |
 | noise at 1 kHz over noise at 100 kHz | at most 1.5 | 1.33 | tt | extracted |
 | output noise, 10 kHz to 1 MHz (stretch) | at most 40 µV | 36.3 µV | fast_hot | extracted |
 | HD3, 100 kHz, 200 mVpp differential output | at most -45 dBc (stretch -55) | -55.8 dBc | slow_cold | extracted |
-| supply power | at most 2.0 mW | 1.75 mW | tt | extracted |
+| supply power | at most 2.0 mW | 1.78 mW | tt | extracted |
 | 4 MHz blocker rejection (function, typical) | at least 40 dB | 47.5 dB | tt | extracted |
 | 100 kHz tone gain beside the blocker | ±0.5 dB | -0.22 dB | slow_cold | extracted |
-| largest npn13G2 VCE, supply ramp through full-scale signal | at most 1.5 V | 1.13 V | slow_cold | extracted |
-| largest npn13G2 VCE over every start-up run (project row) | at most 1.5 V | 1.368 V | fast_hot | extracted |
-| common-mode loop phase margin, codes 0 and 7 | at least 55° | 62.8° | fast_hot | extracted |
+| largest npn13G2 VCE, supply ramp through full-scale signal | at most 1.5 V | 1.14 V | slow_cold | extracted |
+| largest npn13G2 VCE over every start-up run (project row) | at most 1.5 V | 1.344 V | fast_hot | extracted |
+| common-mode loop phase margin, codes 0 and 7 | at least 55° | 62.9° | fast_hot | extracted |
 | core current after each supply ramp over its started value | 0.95 to 1.05 | 1.000 | every corner | extracted |
-| output offset, one sigma of 30 samples at code 3 (reported) | none | 8.1 to 12.5 mV | the three corners | extracted |
-| model against transistors on cutoff | at most 3 % | 1.10 % | slow_cold | model, extracted |
-| model against transistors on each cell's HD3, 50 and 200 mV peak (project rows) | ±1.5 dB | -0.30 dB | fast_hot | model, schematic gm_cell |
-| two-tone in-band IM3 from the model (reported) | none | -57.8 dBc | slow_cold | model |
+| output offset, one sigma of 30 samples at code 3 (reported) | none | 9.2 to 14.3 mV | the three corners | extracted |
+| model against transistors on cutoff | at most 3 % | 1.35 % | slow_cold | model, extracted |
+| model against transistors on each cell's HD3, 50 and 200 mV peak (project rows) | ±1.5 dB | -0.29 dB | fast_hot | model |
+| model against transistors on each cell's 1 dB compression point (project rows) | ±1 dB | 0.055 dB | fast_hot | model |
+| model against transistors on noise at 10 kHz (project row) | ±1 dB | -0.064 dB | slow_cold | model, extracted |
+| model against transistors on the 1 kHz over 100 kHz noise ratio (project row) | ±1 dB | -0.286 dB | fast_hot | model, extracted |
+| model against transistors on the channel's HD3 (project row) | ±1.5 dB | -0.179 dB | fast_hot | model, extracted |
+| two-tone in-band IM3 from the model (reported) | none | -58.1 dBc | slow_cold | model |
 | Q of the drawn section alone, code 3 | 1.24 to 1.37 | 1.284 (range 1.284 to 1.289) | fast_hot | extracted section alone |
 | DRC of the drawn section | zero errors | 0 | | layout |
 | LVS of the drawn section | match | match | | layout |
 
-The trim search holds code 2 at tt, code 0 at slow_cold and code 6 at fast_hot. Against the schematic the extraction moved the cutoff down by 0.9 to 2.9% over the codes and corners on commit 12e7229, which the search takes out (see `doc/notes/layout.md`).
+The trim search holds code 2 at tt, code 0 at slow_cold and code 6 at fast_hot. The output offset sigma at tt rose from 10.5 mV on commit cd72dfb to 11.9 mV on 1cdc702, which changed the reference drops and the layout; the cause was not isolated. Against the schematic the extraction moved the cutoff down by 0.9 to 2.9% over the codes and corners on commit 12e7229, which the search takes out (see `doc/notes/layout.md`).
 
-The fast, hot, low-supply crossing (ff, 85 C, 2.375 V) was run once outside CI on the extracted section with `signoff sim signoff/mbagmc.toml distortion --corner fast_hot --at vdd=2.375` and the same for `channel`, on the tree of commit ce07b5c. It gives an HD3 of -64.3 dBc, a tone gain of -0.17 dB, 48.7 dB of blocker rejection and a largest VCE of 1.06 V, all at the searched code 6. The other crossings (slow and cold for each block's shortest bench, and the passives against the transistors) have not been run on the extracted section.
+Each block's shortest testbench, the section's Q and the channel's response, power, start-up and channel transient were also run once outside CI at four crossings of process, supply, temperature and passives (`benches/crossings/`, see `doc/notes/crossings.md`). Every row held. The crossings showed that the vcas and vclamp reference drops followed the rhigh sheet, which left 10 mV of VCE margin in the base-low follower at ff, 85 C with the resistors at wcs. The drops are now rppd dividers (see `doc/notes/out-buffer.md`). The supply power reached 2.44 mW at fast_hot in those runs, before the new drops added 13 µA to the core at tt. The specification sets power at typical only.
 
 The model rows come from the Verilog-A channel in `model/`, compiled with OpenVAF by `make model`, whose cells take their parameters from a gm_cell bench at the same corner and whose biquad_1 takes the wiring capacitance of its integrating nodes from the extraction (see `doc/notes/model.md`).
 
 ## Layout
 
-biquad_1 is drawn whole by `layout/biquad_1.py`, which places the cells drawn by `layout/parts/` (cap_array, gm_cell at 8 and 5 units, cmfb_amp) on two rows around one channel of Metal3 tracks. `make layout` writes `build/layout/biquad_1.gds`, which is never committed, and `make picture` writes the picture below from it. The section measures 669.6 × 459.3 µm (307 552 µm², the figure `biquad_1.area_um2`), which is 2.5% over the plan's ceiling of 300 000 µm². `signoff/biquad_1.toml` judges it alone: DRC, LVS, extraction and its Q. `doc/notes/layout.md` gives the floorplan, the matching and what the extraction moved.
+biquad_1 is drawn whole by `layout/biquad_1.py`, which places the cells drawn by `layout/parts/` (cap_array, gm_cell at 8 and 5 units, cmfb_amp) on two rows around one channel of Metal3 tracks. `make layout` writes `build/layout/biquad_1.gds`, which is never committed, and `make picture` writes the picture below from it. The section measures 669.6 × 432.2 µm (289 405 µm², the figure `biquad_1.area_um2`), which is 3.5% under the plan's ceiling of 300 000 µm². `signoff/biquad_1.toml` judges it alone: DRC, LVS, extraction and its Q. `doc/notes/layout.md` gives the floorplan, the matching and what the extraction moved.
 
 ![biquad_1 layout](doc/biquad_1_layout.png)
 
@@ -82,11 +86,13 @@ Five planted faults under `tests/faults/` check that the sign-off catches a slip
 | `gq_drawn_straight` | biquad_1 | the damping cell gq drawn with its inputs straight, layout only | LVS |
 | `model_tanh_over_vt` | mbagmc | the model pair's tanh argument taken over VT in place of 2VT | model_cutoff |
 
-The parts that are not built yet stand in `signoff/pending`, which CI prints. These are three parts of the model (the model channel's HD3 beside the transistor figure, the compression of each cell, and noise taken from the cell benches), the datasheet, the records too long for CI (`make long`), and the crossings on the extracted section.
+## Long records and datasheet
+
+`make long` runs the records that are too long for CI on the model channel at tt, slow_cold and fast_hot: two-tone IM3 against tone amplitude, the 4 MHz blocker level that compresses the wanted tone by 1 dB, a spectrum of 2^16 points with seeded noise sized from the model's `.noise`, and HD3 against output amplitude (see `doc/notes/long-records.md`). `make datasheet` writes `doc/datasheet.md` and its plots from a finished sign-off run, and `make offset-split` splits the offset sigma by block. The datasheet gives every row's least, typical and greatest figure, the trim codes, the cutoff error budget, the offset contributors and the area.
 
 ## Using the project
 
-You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off tool. `signoff` judges every figure against the specification's locked limits (`signoff/mbagmc.limits.toml` and `signoff/biquad_1.limits.toml`). The layout scripts need KLayout's Python module (`$PYTHON_EXE`), and the model needs OpenVAF. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures, all of which stand in `signoff/pending` with their reasons.
+You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off tool. `signoff` judges every figure against the specification's locked limits (`signoff/mbagmc.limits.toml` and `signoff/biquad_1.limits.toml`). The layout scripts need KLayout's Python module (`$PYTHON_EXE`), and the model needs OpenVAF. The plots of `make long` and `make datasheet` need matplotlib under `python3`, which `.ci/run` does not install, because CI builds neither. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures, all of which stand in `signoff/pending` with their reasons.
 
 The test command is
 

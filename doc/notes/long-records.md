@@ -49,15 +49,15 @@ The plots need matplotlib under `python3`. It was present on this machine, but t
 
 ## Results
 
-The figures come from `make long` on commit 5c6d15b, with no file differing from it. biquad_1 was simulated from its extraction, and the cells' noise parameters were extracted at each corner. One corner took about 75 s, and `make long` took 83 s with the three corners side by side. The table is copied from `build/long/table.md`.
+The figures come from `make long` on commit c0a783c, with no file differing from it. biquad_1 was simulated from its extraction, and the cells' noise parameters were extracted at each corner. One corner took about 75 s, and `make long` took 83 s with the three corners side by side. The table is copied from `build/long/table.md`.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | trim code | 2 | 0 | 6 |
 | IM3 at 10 mV peak per tone, dBc | -91.8 | -86.7 | -94.8 |
 | IM3 at 100 mV peak per tone, dBc | -50.0 | -43.5 | -53.6 |
-| IM3 at 300 mV peak per tone, dBc | -4.2 (overloaded) | 14.6 (overloaded) | -21.7 |
-| IIP3, mV differential peak per tone | 1973 | 1467 | 2344 |
+| IM3 at 300 mV peak per tone, dBc | -4.1 (overloaded) | 14.6 (overloaded) | -21.7 |
+| IIP3, mV differential peak per tone | 1972 | 1466 | 2341 |
 | levels used for IIP3, mV peak per tone | 10 to 40 | 10 to 40 | 10 to 70 |
 | 4 MHz blocker for 1 dB, mVpp differential at the input | 607 | 461 | 735 |
 | spectrum HD3, dBc | -61.4 | -56.0 | -64.7 |
@@ -67,7 +67,7 @@ The figures come from `make long` on commit 5c6d15b, with no file differing from
 | floor against the model's `.noise`, dB | +0.16 | +0.14 | +0.18 |
 | SNR, 10 kHz to 1 MHz, dB | 65.8 | 66.6 | 65.6 |
 | HD3 at 50 mVpp, dBc | -85.9 | -80.9 | -89.0 |
-| HD3 at 200 mVpp, dBc | -61.3 | -56.0 | -64.6 |
+| HD3 at 200 mVpp, dBc | -61.3 | -56.0 | -64.5 |
 | HD3 at 400 mVpp, dBc | -47.6 | -40.7 | -51.4 |
 
 IM3 rises 2.0 to 2.1 dB per dB up to 40 mV per tone, and faster above. At 300 mV per tone (600 mV at the peak of the envelope) the channel is overloaded at tt and slow_cold. The tones come out at 466 and 209 mV at tt, and at 431 and 40 mV at slow_cold, so the IM3 figure there describes the overload and not a third-order product. HD2 and the even harmonics read -87 to -95 dBc, which is the noise in their lobes, because the model has no even-order term. HD3 at 200 mVpp lies within 0.6 dB of the transistor `distortion` figures given in "Behavioural channel model" (section Comparison).
