@@ -234,8 +234,7 @@ def drive(setup, cells, channel, code, title, tones, control, noise_file=None):
             lines.append(f"v{side}{index} {nodes[index]} {nodes[index + 1]} "
                          f"sin(0 {sign * peak / 2:.9g} {frequency:.9g})")
     lines += ["rsp sp inp 500", "rsn sn inn 500",
-              f"xdut inp inn outp outn vcm mbagmc_model code={code} {model.channel_parameters(channel)}",
-              "clp outp 0 2p", "cln outn 0 2p", "",
+              model.dut(code, channel), *model.LOAD,
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save outp outn",
               *control, ".endc"]
     return model.model_deck(setup, title, cells, "\n".join(lines))
@@ -256,16 +255,7 @@ def input_peak(response, frequency, output_peak):
 
 def model_noise(setup, cells, channel, code):
     """Input-referred and output density of the model channel, source resistors noiseless."""
-    lines = ["vcm vcm 0 1.5", "vsig sp vcm dc 0 ac 1", "rsp sp inp 500 noisy=0", "rsn vcm inn 500 noisy=0",
-             f"xdut inp inn outp outn vcm mbagmc_model code={code} {model.channel_parameters(channel)}",
-             "clp outp 0 2p", "cln outn 0 2p", "",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "noise v(outp,outn) vsig dec 20 100 10meg", "setplot noise1",
-             "wrdata noise_model.txt inoise_spectrum onoise_spectrum", ".endc"]
-    spice.run(setup, "noise_model", model.model_deck(setup, "mbagmc long model noise", cells, "\n".join(lines)))
-    table = spice.read_table(setup.folder / "noise_model.txt")
-    return (numpy.asarray(table["frequency"]), numpy.asarray(table["inoise_spectrum"]),
-            numpy.asarray(table["onoise_spectrum"]))
+    return tuple(numpy.asarray(column) for column in model.model_noise(setup, cells, channel, code))
 
 
 # records

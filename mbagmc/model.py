@@ -249,13 +249,13 @@ def model_ac(setup, cells, channel, code):
 
 
 def model_noise(setup, cells, channel, code):
-    """Input-referred noise density of the model channel, with the source resistors noiseless as on transistors."""
+    """Input-referred and output noise densities of the model channel, with the source resistors noiseless as on transistors."""
     lines = [*MIXER, "vsig sp vcm dc 0 ac 1", "rsp sp inp 500 noisy=0", "rsn vcm inn 500 noisy=0",
              dut(code, channel), *LOAD, *CONTROL, "noise v(outp,outn) vsig dec 20 100 10meg",
-             "setplot previous", "wrdata noise_model.txt inoise_spectrum", ".endc"]
+             "setplot previous", "wrdata noise_model.txt inoise_spectrum onoise_spectrum", ".endc"]
     spice.run(setup, "noise_model", model_deck(setup, "mbagmc model noise", cells, "\n".join(lines)))
     table = spice.read_table(setup.folder / "noise_model.txt")
-    return table["frequency"], table["inoise_spectrum"]
+    return table["frequency"], table["inoise_spectrum"], table["onoise_spectrum"]
 
 
 def model_tone(setup, cells, channel, code, amplitude):
@@ -326,7 +326,7 @@ def compare(setup):
 
     # compare the channel noise
     transistor = benches.noise_figures(setup, code)
-    frequency, density = model_noise(setup, cells, channel, code)
+    frequency, density, _ = model_noise(setup, cells, channel, code)
     at_10k = measure.value_at(frequency, density, 10e3) * 1e9
     ratio = measure.value_at(frequency, density, 1e3) / measure.value_at(frequency, density, 100e3)
     print(f"noise_10k_transistor_nv = {transistor['input_10k_nv']:.3f}")
