@@ -12,7 +12,8 @@ all: model layout unit
 
 include model/Makefile.inc
 
-sim:
+# The channel benches simulate the drawn section and fit the model, so build both first.
+sim: model layout
 	signoff sim signoff/mbagmc.toml response --corner tt
 	signoff sim signoff/mbagmc.toml power --corner tt
 	signoff sim signoff/mbagmc.toml channel --corner tt

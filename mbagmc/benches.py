@@ -1,6 +1,7 @@
 """Channel benches that need the trim search"""
 
 import concurrent.futures
+import functools
 import math
 import re
 import sys
@@ -160,14 +161,18 @@ def with_probes(text, probes, extra_saves=()):
 # Bound the 1 ms ramp's step to 1/20000 of the run, because at 1/4000 the HBT
 # self-heating model stalls there at slow_cold.
 STARTUP_RAMPS = (("100n", 100e-9, 4000), ("10u", 10e-6, 4000), ("1m", 1e-3, 20000))
-STARTUP_WORKERS = 3
+
+# Run each ramp as a bench of its own, so the long 1 ms runs go side by side with the rest.
+STARTUP_BENCHES = {"startup": "100n", "startup_medium": "10u", "startup_slow": "1m"}
 
 
-def startup_runs():
-    """Every start-up case as (name, parameters): codes 0 and 7, three ramps, input before and after."""
+def startup_runs(ramp_label=None):
+    """Start-up cases as (name, parameters): codes 0 and 7, each ramp or one, input before and after."""
     runs = []
     for code in (0, 7):
         for label, ramp, points in STARTUP_RAMPS:
+            if ramp_label is not None and label != ramp_label:
+                continue
             for order in ("before", "after"):
                 supply, rise = (2e-6, 0.1e-6) if order == "before" else (0.1e-6, ramp + 5e-6)
                 drop = max(supply + ramp, rise + 1e-6) + 40e-6
@@ -178,17 +183,18 @@ def startup_runs():
     return runs
 
 
-def startup(setup):
+def startup(setup, ramp_label):
     probes = netlist.npn_probes(setup.netlist, "xdut")
     extra = ["v(xdut.xbias.rb_hi)", "v(xdut.xbias.rb_lo)", "v(xref.rb_hi)", "v(xref.rb_lo)"]
+    runs = startup_runs(ramp_label)
 
     def one(run):
         name, parameters = run
         body = with_probes(spice.deck_body("benches/startup.sp", parameters), probes, extra)
         return name, spice.values(spice.run(setup, name, spice.compose(setup, "mbagmc startup", body)))
 
-    with concurrent.futures.ThreadPoolExecutor(STARTUP_WORKERS) as pool:
-        results = list(pool.map(one, startup_runs()))
+    with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
+        results = list(pool.map(one, runs))
 
     for name, found in results:
         if "current_ratio" not in found:
@@ -295,7 +301,8 @@ def stability(setup):
 
 
 BENCHES = {"response": response, "noise": noise, "distortion": distortion, "channel": channel,
-           "stability": stability, "startup": startup}
+           "stability": stability}
+BENCHES |= {name: functools.partial(startup, ramp_label=label) for name, label in STARTUP_BENCHES.items()}
 
 
 def main(arguments):

@@ -24,6 +24,16 @@ def test_startup_covers_codes_ramps_and_orders():
             assert seconds(after["tinput"]) >= seconds(after["tsupply"]) + ramp
 
 
+def test_startup_benches_split_the_runs_by_ramp():
+    split = [name for label in benches.STARTUP_BENCHES.values() for name, _ in benches.startup_runs(label)]
+    print(f"{len(split)} runs over {len(benches.STARTUP_BENCHES)} benches")
+    assert sorted(split) == sorted(dict(benches.startup_runs()))
+    for bench, label in benches.STARTUP_BENCHES.items():
+        assert len(benches.startup_runs(label)) == 4, bench
+        assert bench in benches.BENCHES
+    assert "startup" in benches.STARTUP_BENCHES
+
+
 def test_startup_drop_comes_after_settling():
     for name, parameters in benches.startup_runs():
         settled = max(seconds(parameters["tsupply"]) + seconds(parameters["tramp"]),
