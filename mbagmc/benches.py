@@ -24,11 +24,16 @@ def circuit(path, params=None):
 
 
 def sweep(setup, name, temp, vdd, steps):
-    """AC responses of the channel for a list of (parameter, value) steps in one ngspice session."""
+    """AC responses of the channel in one ngspice session, one per step.
+
+    A step is one (parameter, value) pair or a list of them, set together before the run.
+    """
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for index, (parameter, value) in enumerate(steps):
-        lines += [f"alterparam {parameter}={value}", "reset", "ac dec 40 1k 20meg",
-                  "let mag = abs(v(outp)-v(outn))", f"wrdata {name}_{index}.txt mag", "destroy all"]
+    for index, step in enumerate(steps):
+        pairs = [step] if isinstance(step[0], str) else step
+        lines += [f"alterparam {parameter}={value}" for parameter, value in pairs]
+        lines += ["reset", "ac dec 40 1k 20meg", "let mag = abs(v(outp)-v(outn))", f"wrdata {name}_{index}.txt mag",
+                  "destroy all"]
     lines.append(".endc")
     body = circuit("benches/response.sp") + "\n".join(lines) + "\n"
     spice.run(setup, name, spice.compose(setup, f"mbagmc {name}", body, temp, vdd))
@@ -39,28 +44,39 @@ def sweep(setup, name, temp, vdd, steps):
     return responses
 
 
-def search(setup):
-    """Cutoff at every code at 27 C and 2.5 V, and the code nearest 1.00 MHz."""
+def search_responses(setup):
+    """Response and cutoff at every code at 27 C and 2.5 V, and the code nearest 1.00 MHz."""
     responses = sweep(setup, "search", SEARCH_TEMP, SEARCH_VDD, [("code", code) for code in range(8)])
     cutoffs = {code: measure.cutoff_hz(*response) for code, response in enumerate(responses)}
     for code, value in cutoffs.items():
         print(f"code {code}: cutoff {value / 1e6:.4f} MHz", flush=True)
     code = measure.nearest_code(cutoffs)
     print(f"held code {code}", flush=True)
+    return code, cutoffs, responses
+
+
+def search(setup):
+    """Cutoff at every code at 27 C and 2.5 V, and the code nearest 1.00 MHz."""
+    code, cutoffs, _ = search_responses(setup)
     return code, cutoffs
 
 
 def response(setup):
-    code, cutoffs = search(setup)
+    code, cutoffs, searched = search_responses(setup)
     print(f"trim_code = {code}")
     print(f"untrimmed_cutoff_mhz = {cutoffs[3] / 1e6:.5f}")
     print(f"cutoff_mhz = {cutoffs[code] / 1e6:.5f}")
 
+    # Take the held code at 27 C and 2.5 V from the search, which ran there.
     own = None
     for temp in GRID_TEMPS:
-        steps = [("code", code)] + [("vdd", vdd) for vdd in GRID_VDDS]
-        responses = sweep(setup, f"held_{temp:+.0f}", temp, SEARCH_VDD, steps)[1:]
-        for vdd, (frequency, magnitude) in zip(GRID_VDDS, responses):
+        supplies = [vdd for vdd in GRID_VDDS if not (temp == SEARCH_TEMP and vdd == SEARCH_VDD)]
+        steps = [[("code", code), ("vdd", vdd)] for vdd in supplies]
+        found = dict(zip(supplies, sweep(setup, f"held_{temp:+.0f}", temp, SEARCH_VDD, steps)))
+        if temp == SEARCH_TEMP:
+            found[SEARCH_VDD] = searched[code]
+        for vdd in GRID_VDDS:
+            frequency, magnitude = found[vdd]
             value = measure.cutoff_hz(frequency, magnitude)
             print(f"held at {temp:g} C, {vdd:g} V")
             print(f"held_cutoff_mhz = {value / 1e6:.5f}")
