@@ -1,6 +1,7 @@
 mbagmc distortion
 * 100 kHz tone sized for 200 mVpp differential at the output, one trim code
 
+.param servo_on=0
 .param code=3
 .param amplitude=0.1
 .param b0={code-2*floor(code/2)}
@@ -16,6 +17,10 @@ RT0 pin0 trim0 1k
 RT1 pin1 trim1 1k
 RT2 pin2 trim2 1k
 
+* servo pin, low in the default mode
+VSV pinsv 0 pwl(0 0 2u {vdd*servo_on})
+RSV pinsv servo 1k
+
 * mixer output, 500 ohm per side at 1.50 V
 VCM cm 0 1.5
 VSP sp cm sin(0 {amplitude/2} 100k)
@@ -23,7 +28,7 @@ VSN sn cm sin(0 {-amplitude/2} 100k)
 RSP sp inp 500
 RSN sn inn 500
 
-XDUT inp inn outp outn trim0 trim1 trim2 vdd 0 mbagmc
+XDUT inp inn outp outn trim0 trim1 trim2 servo vdd 0 mbagmc
 
 CLP outp 0 2p
 CLN outn 0 2p

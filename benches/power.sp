@@ -1,5 +1,6 @@
 mbagmc power
 * idle supply current after a supply ramp, default trim code driven on the pins
+.param servo_on=0
 
 VDD vdd 0 pwl(0 0 10u {vdd})
 VT0 pin0 0 pwl(0 0 10u {vdd})
@@ -7,6 +8,10 @@ VT1 pin1 0 pwl(0 0 10u {vdd})
 RT0 pin0 trim0 1k
 RT1 pin1 trim1 1k
 RT2 0 trim2 1k
+
+* servo pin, low in the default mode
+VSV pinsv 0 {vdd*servo_on}
+RSV pinsv servo 1k
 
 * mixer output at rest, 500 ohm per side
 VCM cm 0 1.5
@@ -17,7 +22,7 @@ RSN cm inn 500
 .include cells/biquad_2.spice
 .include cells/mbagmc.spice
 
-XDUT inp inn outp outn trim0 trim1 trim2 vdd 0 mbagmc
+XDUT inp inn outp outn trim0 trim1 trim2 servo vdd 0 mbagmc
 
 CLP outp 0 2p
 CLN outn 0 2p

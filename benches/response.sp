@@ -1,6 +1,8 @@
 mbagmc response
 * AC response at one trim code, for the trim search and the held-code grid
 
+.param servo_on=0
+.param input_dc=0
 .param code=3
 .param tag=0
 .param b0={code-2*floor(code/2)}
@@ -16,14 +18,18 @@ RT0 pin0 trim0 1k
 RT1 pin1 trim1 1k
 RT2 pin2 trim2 1k
 
-* mixer output, 500 ohm per side at 1.50 V
+* servo pin, low in the default mode
+VSV pinsv 0 {vdd*servo_on}
+RSV pinsv servo 1k
+
+* mixer output, 500 ohm per side at 1.50 V, with its own differential DC
 VCM cm 0 1.5
-VSP sp cm dc 0 ac 0.5
-VSN sn cm dc 0 ac -0.5
+VSP sp cm dc {input_dc/2} ac 0.5
+VSN sn cm dc {-input_dc/2} ac -0.5
 RSP sp inp 500
 RSN sn inn 500
 
-XDUT inp inn outp outn trim0 trim1 trim2 vdd 0 mbagmc
+XDUT inp inn outp outn trim0 trim1 trim2 servo vdd 0 mbagmc
 
 * ADC sampling capacitance
 CLP outp 0 2p

@@ -12,7 +12,7 @@ Xcm1 n1p n1n vcm vbn cm1 vdd vss cmfb_amp
 Xcm2 outp outn vcm vbn cm2 vdd vss cmfb_amp
 
 * integrating capacitors, Q = sqrt(C1/C2) = 1.3066
-Xc1 n1p n1n t0 t1 t2 vss cap_array cfix=20.97p
-Xc2 outp outn t0 t1 t2 vss cap_array cfix=12.26p
+Xc1 n1p n1n t0 t1 t2 vss cap_array cfix=20.13p
+Xc2 outp outn t0 t1 t2 vss cap_array cfix=11.77p
 
 .ends biquad_1

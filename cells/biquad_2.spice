@@ -1,6 +1,6 @@
 * low-Q biquad
 
-.subckt biquad_2 inp inn outp outn vcm vbn vclamp t0 t1 t2 vdd vss
+.subckt biquad_2 inp inn outp outn vcm vbn vclamp t0 t1 t2 vdd vss n1p n1n
 * input, feedback, damping and forward transconductors
 Xgin inp inn n1p n1n cm1 vbn vclamp vdd vss gm_cell units=8 re=3390
 Xgfb outn outp n1p n1n cm1 vbn vclamp vdd vss gm_cell units=8 re=3390
@@ -12,8 +12,8 @@ Xcm1 n1p n1n vcm vbn cm1 vdd vss cmfb_amp
 Xcm2 outp outn vcm vbn cm2 vdd vss cmfb_amp
 
 * integrating capacitors, Q = sqrt(C1/C2) = 0.5412
-Xc1 n1p n1n t0 t1 t2 vss cap_array cfix=8.71p
-Xc2 outp outn t0 t1 t2 vss cap_array cfix=29.6p
+Xc1 n1p n1n t0 t1 t2 vss cap_array cfix=8.36p
+Xc2 outp outn t0 t1 t2 vss cap_array cfix=28.42p
 
 * wire load estimate, 40 fF per integrating net and 20 fF per bias net
 Cw1 n1p vss 40f

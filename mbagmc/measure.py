@@ -106,3 +106,21 @@ def integrated_rms(frequency, density, low, high):
     points = numpy.concatenate(([low], frequency[inside], [high]))
     power = numpy.array([value_at(frequency, density, point) for point in points]) ** 2
     return float(math.sqrt(numpy.sum(0.5 * (power[1:] + power[:-1]) * numpy.diff(points))))
+
+
+def highpass_hz(frequency, magnitude, reference=100e3, drop_db=3.0103):
+    """Highest frequency below the reference where the response falls drop_db under its level there."""
+    frequency, magnitude = _checked(frequency, magnitude, "high-pass")
+    if numpy.any(magnitude <= 0):
+        raise MeasureError("high-pass: a magnitude is not positive")
+    target = gain_db(frequency, magnitude, reference) - drop_db
+    level = db(magnitude)
+    below = numpy.nonzero((level < target) & (frequency < reference))[0]
+    if below.size == 0:
+        raise MeasureError("high-pass: the response never falls to its -3 dB level below the reference")
+    index = below[-1]
+    if index + 1 >= frequency.size or level[index + 1] < target:
+        raise MeasureError("high-pass: no rising crossing above the last point under the level")
+    x0, x1 = math.log10(frequency[index]), math.log10(frequency[index + 1])
+    y0, y1 = level[index], level[index + 1]
+    return 10 ** (x0 + (target - y0) * (x1 - x0) / (y1 - y0))

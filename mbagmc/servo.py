@@ -1,0 +1,194 @@
+"""Channel benches in the servo mode"""
+
+import concurrent.futures
+import re
+import sys
+
+import numpy
+
+from . import benches, loop, measure, netlist, spice
+
+OFFSET_CODE = 3
+INPUT_DC = 0.06
+SETTLING_DC = 0.03
+# The servo's common-mode amplifier drives its load gates through this rppd bar.
+BAR = ("da", "cmg")
+TRANSIENT_OP = re.compile(r"transient op", re.I)
+
+
+def converged(output, name):
+    """Fail a run whose operating point fell back to a transient one."""
+    if TRANSIENT_OP.search(output):
+        raise spice.SimulationError(f"{name}: the operating point fell back to a transient one")
+    return output
+
+
+def operating_points(setup, name, steps, expressions):
+    """Print each expression at the operating point of each step of the response deck."""
+    lines = [".control", "set num_threads=1"]
+    for index, step in enumerate(steps):
+        lines += [f"alterparam {parameter}={value}" for parameter, value in step]
+        lines += ["reset", "op"]
+        for label, expression in expressions.items():
+            lines += [f"let {label}_{index} = {expression}", f"print {label}_{index}"]
+    lines.append(".endc")
+    body = benches.circuit("benches/response.sp") + "\n".join(lines) + "\n"
+    output = spice.run(setup, name, spice.compose(setup, f"mbagmc {name}", body))
+    found = spice.values(converged(output, name))
+    values = []
+    for index in range(len(steps)):
+        missing = [label for label in expressions if f"{label}_{index}" not in found]
+        if missing:
+            raise spice.SimulationError(f"{name}: {', '.join(missing)} not printed for step {index}")
+        values.append({label: found[f"{label}_{index}"] for label in expressions})
+    return values
+
+
+OUTPUT = {"out": "v(outp)-v(outn)", "n1": "(v(xdut.injp)+v(xdut.injn))/2", "supply": "-i(vdd)"}
+
+
+def offset(setup):
+    found = operating_points(setup, "servo_offset", [[("code", OFFSET_CODE), ("servo_on", 1)]], OUTPUT)[0]
+    print(f"output_mv = {found['out'] * 1e3:.4f}")
+
+
+def dc(setup):
+    steps = [[("code", OFFSET_CODE), ("servo_on", on), ("input_dc", value)]
+             for on, value in ((0, 0), (1, 0), (1, INPUT_DC), (1, -INPUT_DC))]
+    off, on, positive, negative = operating_points(setup, "servo_dc", steps, OUTPUT)
+    print(f"n1 common mode {off['n1']:.4f} V with the servo off, {on['n1']:.4f} V on")
+    print(f"n1_shift_mv = {abs(on['n1'] - off['n1']) * 1e3:.3f}")
+    for label, found in (("+60 mV", positive), ("-60 mV", negative)):
+        print(f"output with {label} at the input: {found['out'] * 1e3:+.4f} mV")
+        print(f"input_offset_mv = {abs(found['out']) * 1e3:.4f}")
+    print(f"supply_off_ua = {off['supply'] * 1e6:.3f}")
+    print(f"supply_on_ua = {on['supply'] * 1e6:.3f}")
+    print(f"servo_current_ua = {(on['supply'] - off['supply']) * 1e6:.3f}")
+
+
+def response(setup):
+    code, _ = benches.search(setup)
+    print(f"trim_code = {code}")
+
+    # AC with the servo on, down to well under the high-pass corner
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"alterparam code={code}", "alterparam servo_on=1", "reset", "ac dec 20 10 20meg",
+             "let mag = abs(v(outp)-v(outn))", "wrdata servo_ac.txt mag", ".endc"]
+    body = benches.circuit("benches/response.sp") + "\n".join(lines) + "\n"
+    converged(spice.run(setup, "servo_ac", spice.compose(setup, "mbagmc servo ac", body)), "servo_ac")
+    table = spice.read_table(setup.folder / "servo_ac.txt")
+    frequency, magnitude = table["frequency"], table["mag"]
+    print(f"highpass_khz = {measure.highpass_hz(frequency, magnitude) / 1e3:.4f}")
+    print(f"gain_100k_db = {measure.gain_db(frequency, magnitude, 100e3):.4f}")
+
+    # noise with the servo on
+    deck = spice.deck_body("benches/noise.sp", {"code": code, "servo_on": 1})
+    converged(spice.run(setup, "servo_noise", spice.compose(setup, "mbagmc servo noise", deck)), "servo_noise")
+    noise = spice.read_table(setup.folder / "noise.txt")
+    density = noise["inoise_spectrum"]
+    ratio = measure.value_at(noise["frequency"], density, 1e3) / measure.value_at(noise["frequency"], density, 100e3)
+    print(f"input_10k_nv = {measure.value_at(noise['frequency'], density, 10e3) * 1e9:.3f}")
+    print(f"ratio_1k_100k = {ratio:.4f}")
+
+
+def settling(setup):
+    body = spice.deck_body("benches/servo_settling.sp", {"input_dc": SETTLING_DC})
+    output = spice.run(setup, "servo_settling", spice.compose(setup, "mbagmc servo settling", body))
+    found = spice.values(converged(output, "servo_settling"))
+    missing = [name for name in ("final_mv", "settled_mv", "start_mv") if name not in found]
+    if missing:
+        raise spice.SimulationError(f"servo_settling: {', '.join(missing)} not printed")
+    print(f"output {found['start_mv']:.3f} mV before the pin rises, {found['settled_mv']:.4f} mV 3 ms after, "
+          f"{found['final_mv']:.4f} mV at the end")
+    print(f"settling_error_mv = {abs(found['settled_mv'] - found['final_mv']):.4f}")
+
+
+def stability(setup):
+    setup.folder.mkdir(parents=True, exist_ok=True)
+    text = setup.netlist.read_text()
+    found = spice.subcircuit(text, "dc_servo")
+    section, point = benches.cut(found[0], *BAR, "servo")
+    copy = setup.folder / "probed_cells.spice"
+    copy.write_text(text[:found.start()] + section + text[found.end():])
+    node, source = f"xdut.xservo.{point}", "v.xdut.xservo.vtian_servo"
+
+    lines = [".param tv_servo=0 ti_servo=0", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "alterparam servo_on=1"]
+    for code in (0, 7):
+        for mode, other in (("v", "i"), ("i", "v")):
+            lines += [f"alterparam code={code}", f"alterparam t{mode}_servo=1", f"alterparam t{other}_servo=0",
+                      "reset", "ac dec 20 1 1g", f"let vxr = real(v({node}))", f"let vxi = imag(v({node}))",
+                      f"let ivr = real(i({source}))", f"let ivi = imag(i({source}))",
+                      f"wrdata tian_{code}_{mode}.txt vxr vxi ivr ivi", "destroy all"]
+    lines.append(".endc")
+    body = benches.circuit("benches/response.sp") + "\n".join(lines) + "\n"
+    deck = spice.compose(setup, "mbagmc servo stability", body).replace(f'.include "{setup.netlist}"',
+                                                                         f'.include "{copy}"')
+    converged(spice.run(setup, "servo_stability", deck), "servo_stability")
+
+    def column(table, name):
+        return numpy.asarray(table[name + "r"]) + 1j * numpy.asarray(table[name + "i"])
+
+    for code in (0, 7):
+        voltage = spice.read_table(setup.folder / f"tian_{code}_v.txt")
+        current = spice.read_table(setup.folder / f"tian_{code}_i.txt")
+        gain = loop.tian(column(voltage, "vx"), column(voltage, "iv"), column(current, "vx"), column(current, "iv"))
+        margin, crossing = loop.phase_margin(voltage["frequency"], gain)
+        print(f"servo common-mode loop at code {code}: crossing {crossing / 1e6:.3f} MHz")
+        print(f"phase_margin_deg = {margin:.2f}")
+
+
+def startup_runs():
+    """Servo start-up cases: on from a 100 ns supply ramp, and the pin rising while the channel runs."""
+    runs = []
+    for code in (0, 7):
+        runs.append((f"servo_ramp_{code}", {"code": code, "servo_on": 1, "tramp": "1e-07", "tsupply": "2e-06",
+                                             "tinput": "1e-07", "tdrop": "4.21e-05", "tstop": "6.21e-05",
+                                             "points": 4000}))
+        runs.append((f"servo_rise_{code}", {"code": code, "servo_rise": 1, "tservo": "3e-05", "tramp": "1e-05",
+                                             "tsupply": "2e-06", "tinput": "1e-07", "tdrop": "6.2e-05",
+                                             "tstop": "8.2e-05", "points": 4000}))
+    return runs
+
+
+def startup(setup):
+    probes = netlist.npn_probes(setup.netlist, "xdut")
+    extra = ["v(xdut.xbias.rb_hi)", "v(xdut.xbias.rb_lo)", "v(xref.rb_hi)", "v(xref.rb_lo)"]
+    runs = startup_runs()
+
+    def one(run):
+        name, parameters = run
+        body = benches.with_probes(spice.deck_body("benches/startup.sp", parameters), probes, extra)
+        return name, spice.values(spice.run(setup, name, spice.compose(setup, "mbagmc servo startup", body)))
+
+    with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
+        results = list(pool.map(one, runs))
+
+    for name, found in results:
+        if "current_ratio" not in found:
+            raise spice.SimulationError(f"{name}: no core current ratio printed")
+        device, worst = netlist.worst_vce(found, probes)
+        print(f"{name}: largest VCE in {device}")
+        print(f"current_ratio = {found['current_ratio']:.5f}")
+        print(f"vce_max_v = {worst:.4f}")
+
+
+BENCHES = {"servo_offset": offset, "servo_dc": dc, "servo_response": response, "servo_settling": settling,
+           "servo_stability": stability, "servo_startup": startup}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m mbagmc.servo {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    setup = spice.Setup()
+    try:
+        BENCHES[arguments[0]](setup)
+    except (spice.SimulationError, measure.MeasureError, netlist.NetlistError, KeyError, OSError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
