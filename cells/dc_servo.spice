@@ -37,9 +37,14 @@ XR1T vdd t1 vss rhigh w=1u l=54u
 XML1 x1 cmg vss vss sg13_hv_nmos w=4u l=20u   ; long and narrow, so the loads add little to the offset
 XML2 x2 cmg vss vss sg13_hv_nmos w=4u l=20u
 
-* Hold the second-stage gates low while the servo is off, so no current flows through R_i.
+* Hold the internal nodes low while the servo is off. The second-stage gates would otherwise
+* pass current through R_i, and the floating nodes stopped the off operating point at slow_cold.
 XMXP x1 enb vss vss sg13_hv_nmos w=1u l=0.5u
 XMXN x2 enb vss vss sg13_hv_nmos w=1u l=0.5u
+XMXD da enb vss vss sg13_hv_nmos w=1u l=0.5u
+XMXF fp enb vss vss sg13_hv_nmos w=1u l=0.5u
+XMXG fn enb vss vss sg13_hv_nmos w=1u l=0.5u
+XMXT ti enb vss vss sg13_hv_nmos w=1u l=0.5u
 
 * second stage with Miller compensation
 XMS1 qp x1 vss vss sg13_hv_nmos w=4u l=4u
