@@ -236,3 +236,64 @@ Model completion
        over the load fingers, and the routing channel narrowed, so the section measures
        669.6 × 432.2 µm (289 405 µm²).
      - the figure ``biquad_1.area_um2`` of ``signoff run signoff/biquad_1.toml``
+
+Servo mode
+----------
+
+The plan of the two modes was read by one reviewer, who hunted faults between the parts, at mode
+changes and against the budgets. Findings 26, 27 and the 1 MHz part of 29 concern the servo and the
+trim. Findings 28, 30 and the twin injector of 29 concern the 2 MHz mode, which is not built yet,
+and stand in ``signoff/pending`` under ``second_bandwidth``. Rows 31 and 32 were found while the
+servo was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 32 25 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 26
+     - serious
+     - slow_cold trimmed to code 0, the end of the range, at 0.971 MHz on the drawn section, and
+       its worst mismatch sample read 0.961 MHz, because the extraction lowered code 0 by 2.5 to
+       2.9 %. Any capacitance added on an integrating node (the injector, later the twins) would
+       have pushed it under 0.95 MHz.
+     - Every ``cfix`` cut by 4 % with the injector in place and biquad_1 redrawn, so slow_cold's
+       code 0 lands at 1.010 MHz and fast_hot's code 7 at 0.983 MHz.
+     - ``response`` (``cutoff_trimmed`` and ``cutoff_trimmed_mismatch``) at every corner
+   * - 27
+     - serious
+     - An injector whose tail current is left to n1's common-mode loop (about 44 µS a side at DC)
+       would pull n1 of biquad_2 down by 0.17 to 0.34 V, under the headroom floor.
+     - The injector carries two pmos sources matched to its tail, so only differential current
+       reaches n1. Their noise is in the servo's noise row.
+     - ``servo_dc`` (``servo_n1_shift``, at most 2.6 mV against 20) and ``servo_response``
+       (``servo_noise_10k``) at every corner
+   * - 29
+     - serious
+     - With a correction range of ±60 mV the range equals the row's input, while fast_hot's
+       3 sigma of channel offset and 20 mV from the mixer make 62.8 mV; a slow corner at
+       slow_cold leaves 1.3 mV after 2 ms of a 30 mV step.
+     - g_s / G near 0.12 and ±0.67 V of integrator swing for a range of at least ±80 mV, and the
+       settling row read 3 ms after the pin rises, five time constants at the slowest corner.
+     - ``servo_dc`` (``servo_input_offset``) and ``servo_settling`` at every corner
+   * - 31
+     - serious
+     - The first cut of the servo gave 50.9 nV/√Hz at 10 kHz at fast_hot with the servo on,
+       against the 50 nV/√Hz row. The injector's complementary sources ran at 0.2 V of
+       degeneration, and with the integrator and its followers they added about 25 nV/√Hz at the
+       output besides R_i's own share.
+     - See ``doc/notes/dc-servo.md``.
+     - ``servo_response`` (``servo_noise_10k``) at every corner
+   * - 32
+     - serious
+     - The first cut of the servo's common-mode loop compared the output common mode with the
+       integrator's input nodes. Those follow the outputs through C_i above a few hertz, so C_i
+       sat inside the loop, which crossed near 25 kHz with about 6° of margin in the channel.
+     - The loop senses the senp/senn common mode through its own rhigh pair, and the error
+       pair is long (1/8 µm), so it crosses near 100 kHz with 77° at tt.
+     - ``servo_stability`` (``servo_loop_margin``) at codes 0 and 7 at every corner, swept from
+       1 Hz because the loop is already at -90° at 100 Hz

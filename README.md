@@ -4,16 +4,19 @@ mbagmc is the I or Q baseband channel-select filter of a direct-conversion recei
 
 ```
             500 R/side                                                 2 pF/side
-  inp/inn ──/\/\──▶ biquad_1 ──▶ biquad_2 ──▶ out_buffer ──▶ outp/outn ──┤├──
-   (mixer)          Q 1.3066     Q 0.5412     npn followers
-                    f0 1 MHz     f0 1 MHz     hv cascodes
-                       ▲  ▲         ▲  ▲          ▲
-  trim[2:0] ─▶ trim_driver──────────┘  │          │
-                          │            │          │
-               bias_core ─┴─ vbn, vcm, vclamp ────┘ vcas
+  inp/inn ──/\/\──▶ biquad_1 ──▶ biquad_2 ──▶ out_buffer ──▶ outp/outn ──┬──┤├──
+   (mixer)          Q 1.3066     Q 0.5412     npn followers             │
+                    f0 1 MHz     f0 1 MHz     hv cascodes               │
+                       ▲  ▲       ▲ ▲  ▲ n1      ▲                      │
+  trim[2:0] ─▶ trim_driver────────┘ │  └──── dc_servo ◀─────────────────┘
+                          │         │          ▲  (integrator, injector)
+               bias_core ─┴─ vbn, vcm, vclamp, vcas
+  servo ─▶ mode_driver ─── en, enb ────────────┘
 ```
 
 The channel runs from 2.375 to 2.625 V over -40 to 85 C. Every block is a hand-written SPICE subcircuit on the kit's devices under `cells/`. The high-Q section biquad_1 is also drawn (`layout/biquad_1.py`, see below), and every channel figure is simulated on its extraction.
+
+With the `servo` pin high, a DC-offset servo senses the output pins, integrates their differential DC and injects a correcting current into the n1 nodes of biquad_2, which turns the channel into a band-pass from about 0.5 kHz to 1 MHz (see "Servo mode" below). With the pin low or floating the servo draws no current and the channel is the one of the specification.
 
 ## Pins
 
@@ -22,6 +25,7 @@ The channel runs from 2.375 to 2.625 V over -40 to 85 C. Every block is a hand-w
 | `inp`, `inn` | in | mixer output, DC coupled, common mode 1.50 V ± 0.05 V |
 | `outp`, `outn` | out | to the SAR ADC, common mode about 0.75 V |
 | `trim2..trim0` | in | static cutoff code, 2.5 V CMOS, binary; a floating pin reads as the default code 3 |
+| `servo` | in | static, 2.5 V CMOS; high turns the DC-offset servo on; a floating pin reads low (off) |
 | `vdd`, `vss` | supply | 2.375 to 2.625 V |
 
 ## Results

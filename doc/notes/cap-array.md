@@ -8,17 +8,19 @@ Every unit is a square cap_cmim whose side is computed in the cell from `cfix` (
 
 | Parameter | Default | Use |
 |---|---|---|
-| `cfix` | 20.97p | C_fix, so that code 3 gives 1.24 C_fix |
+| `cfix` | 20.97p | C_fix; each biquad sets its own (below) |
 | `junction_share` | 0.0016 | off-switch junction as a fraction of a trim unit (internal) |
 
 | C_nominal (pF) | `cfix` (pF) | Trim unit side (µm) | Base unit side (µm) | Switch finger (µm) | MIM area (µm²) |
 |---|---|---|---|---|---|
-| 26.0 | 20.97 | 33.42 | 26.37 | 5.24 | 49 353 |
-| 15.2 | 12.26 | 25.54 | 20.15 | 3.07 | 28 821 |
-| 10.8 | 8.71 | 21.52 | 16.98 | 2.18 | 20 463 |
-| 36.7 | 29.6 | 39.71 | 31.34 | 7.40 | 69 690 |
+| 26.0 | 20.13 | 32.74 | 25.84 | 5.03 | 47 374 |
+| 15.2 | 11.77 | 25.02 | 19.75 | 2.94 | 27 670 |
+| 10.8 | 8.36 | 21.08 | 16.63 | 2.09 | 19 633 |
+| 36.7 | 28.42 | 38.91 | 30.71 | 7.11 | 66 912 |
 
-All units stay inside the kit's cap_cmim range (side at least 1.14 µm, at most 5625 µm² per device). The four arrays hold 168 000 µm² of MIM. With a 2 µm allowance around each unit for the Metal5 enclosure and spacing, the footprint is about 193 000 µm².
+Each `cfix` is 0.96 of C_nominal / 1.24. The factor takes out the capacitance that the integrating nodes carry besides the array: biquad_1's extracted wiring (about 0.35 pF a side on n1), the estimated wire loads of biquad_2, and the servo injector's drains on biquad_2's n1. Without it the search at slow_cold ran out of code (see "Problems met").
+
+All units stay inside the kit's cap_cmim range (side at least 1.14 µm, at most 5625 µm² per device). The four arrays hold 161 600 µm² of MIM.
 
 `trim_driver` turns each static pin into a switch gate drive through two sg13_hv inverters, so t_i follows trim_i. Long-channel pulls set the default code 3 (trim0 and trim1 pulled up, trim2 pulled down). A floating pin sits at a rail, so the inverters carry no static current.
 
@@ -65,3 +67,4 @@ The t_i lines carry 71.6, 143 and 286 µm of gate (l = 0.45 µm) for the four ar
 - The first trim_driver (3:1 input inverter at l = 1 µm) had a threshold of 0.46 vdd at slow_cold and drew 109 µA on a slow pin sweep. A 4:1 input inverter at l = 2 µm and an output stage at l = 1 µm gave 0.488 to 0.504 vdd and 35 µA.
 - Vectors made with `let` die with the next analysis, and a noise run leaves its integrated plot current, so the benches carry values in `set` variables and select the spectrum plot explicitly.
 - The sign-off reader cut figure names that ended in a voltage such as `1v5`, so figures end in words (`_vss`, `_cm`).
+- Once biquad_1 was drawn, slow_cold trimmed to code 0, the end of the range, at 0.971 MHz, and its worst mismatch sample read 0.961 MHz against the 0.95 MHz floor. The extraction had lowered code 0 by 2.5 to 2.9 %, five times the estimate, and every later addition on an integrating node would have pushed it lower. All four `cfix` values were cut by 4 % with the injector's capacitance in place and the section redrawn. `signoff sim signoff/mbagmc.toml response --samples 0` then put slow_cold's code 0 at 1.0104 MHz, fast_hot's code 7 at 0.9827 MHz and tt's code 3 at 0.9950 MHz, and the section's Q at tt read 1.2855 (`signoff sim signoff/biquad_1.toml section`).

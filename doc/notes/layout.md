@@ -16,16 +16,16 @@ A gm_cell is drawn from its pin edge down: the load pmos row with its four Metal
 
 The picture is written by `make picture` (`layout/picture.py`) from the GDS.
 
-| Cell | Width × height (µm), from `make layout` on commit 1cdc702 |
+| Cell | Width × height (µm), from `make layout` (arrays from `layout/parts/cap_array.py` alone) after the C_fix re-size |
 |---|---|
-| C1 array (cfix 20.97 pF) | 314.7 × 256.6 |
-| C2 array (cfix 12.26 pF) | 252.5 × 204.3 |
+| C1 array (cfix 20.13 pF) | 309.4 × 252.1 |
+| C2 array (cfix 11.77 pF) | 248.5 × 200.9 |
 | gm_cell, 8 units | 154.0 × 151.9 |
 | gm_cell, 5 units | 121.6 × 151.9 |
 | cmfb_amp | 96.4 × 124.7 |
-| biquad_1 | 669.6 × 432.2 (289 405 µm²) |
+| biquad_1 | 660.3 × 427.7 (282 401 µm²) |
 
-The section is 3.5% under the plan's ceiling of 300 000 µm² and 21% over its budget of 240 000 µm². The two rows are filled to within 2% of each other, so the excess is the channel (about 24 µm high) and the free space above the lower cells of each row. The bottom row is as tall as the 5-unit gm_cell, whose RS column leaves no room for RT or the tail nmos beside it. By the cell sizes, one strip under both arrays side by side would be about 13% larger.
+The section is 5.9% under the plan's ceiling of 300 000 µm² and 18% over its budget of 240 000 µm². The two rows are filled to within 2% of each other, so the excess is the channel (about 24 µm high) and the free space above the lower cells of each row. The bottom row is as tall as the 5-unit gm_cell, whose RS column leaves no room for RT or the tail nmos beside it. By the cell sizes, one strip under both arrays side by side would be about 13% larger.
 
 ### Matching
 
