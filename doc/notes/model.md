@@ -54,6 +54,58 @@ You compile the model with `make model` and run the bench with `signoff sim sign
 
 The model's noise ratio still reads about 0.25 dB low, because it carries no noise of the output followers, the cmfb_amp loops or the bias.
 
+## DC-offset servo
+
+The servo is a second Verilog-A device, `dc_servo_va` in `model/dc_servo.va`, which `make model` compiles to `build/model/dc_servo.osdi`. It is a Miller integrator with a finite gain, followed by a transconductor with a current limit. With v_in = senp - senn, the integrator output v_q and the amplifier input v_x, both differential, it solves
+
+    (v_in - v_x) / R_i = C_i d(v_x + v_q)/dt
+    v_q = A v_x
+    i = g_s v_q / (1 + (g_s v_q / I_max)^8)^(1/8)
+
+and draws i from injp, returning it into injn. R_i and C_i are the values of one side. The sense inputs are loaded by R_i per side. The knee of order 8 follows the degenerated pair, which stays linear almost to its limit. The high-pass corner is then close to (g_s / G) / (2π R_i C_i), and the loop gain at DC is A g_s / G.
+
+You add the servo to the model channel with `servo=1` on `mbagmc_model`, which connects the device from outp/outn into n1 of the second section. The deck must then write the card `servo_cell` of `dc_servo_va` and load its osdi with `pre_osdi`. With the default `servo=0` an `.if` removes the device line, so the channel needs neither the card nor the osdi and every figure above is unchanged.
+
+### Parameters
+
+The deck `benches/model/servo.sp` holds one dc_servo biased by bias_core as in the channel, with the servo on. Its sense inputs are driven differentially about the common mode of an out_buffer whose bases sit at vcm, and n1 is held at vcm by ideal sources. The parameters come from an AC sweep from 1 mHz to 100 kHz and a DC input sweep of ±200 µV in 0.5 µV steps.
+
+| Parameter | Taken from |
+|---|---|
+| A | v_q / v_x at 1 mHz |
+| g_s | differential current out of injp over v_q at 1 mHz, sign reversed |
+| R_i | change of the real sense admittance between 1 mHz and 100 Hz, over the change of 1 - v_x/v_in, which leaves out the 2 MΩ common-mode sense bars |
+| C_i | the R_i current at 100 Hz over jω (v_x + v_q) |
+| I_max | the smaller of the two plateaus of the DC sweep |
+
+### Comparison
+
+You run the comparison with a configuration that has a command bench `python3 -m mbagmc.model_servo` on the cells of the servo benches, for example `signoff sim CONFIG model_servo --corner CORNER`. The bench characterises dc_servo and the gm cells at the corner, searches the trim code on transistors, and measures the high-pass corner with the servo on at that code on transistors (the `servo_response` AC run) and in the model channel. It prints `highpass_error_pct`, whose project row is at most 10. It also sweeps a lone servo model over the characterisation deck's input sweep and prints the largest difference of injected current against the transistors.
+
+The figures below come from runs on the tree of commit 78fa91c with dc_servo partly re-sized and not yet committed (five 5 pF cap_cmim per side for C_i, the injector gates driven straight from the integrator outputs), on the extracted biquad_1. The command was `signoff sim benches/model/servo_dev.toml model_servo --corner CORNER`, where that configuration was a temporary copy of the include, `[library]`, `[[cell]]` and `[spice]` parts of `signoff/mbagmc.toml` with this one bench. One run takes about 30 s of CPU.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| held code | 3 | 0 | 7 |
+| R_i, MΩ | 1.8965 | 2.7575 | 1.2431 |
+| C_i, pF | 25.016 | 27.507 | 22.525 |
+| A, dB | 95.53 | 99.97 | 84.26 |
+| g_s, µS | 15.876 | 14.421 | 17.502 |
+| I_max, µA | 15.769 | 11.098 | 20.786 |
+| g_s / G | 0.1285 | 0.1274 | 0.1287 |
+| corner from (g_s / G) / (2π R_i C_i), kHz | 0.4311 | 0.2673 | 0.7316 |
+| high-pass corner, transistor / model, kHz | 0.4309 / 0.4310 | 0.2678 / 0.2675 | 0.7298 / 0.7306 |
+| `highpass_error_pct` | 0.009 | 0.089 | 0.097 |
+| injected current over the input sweep, largest model error, % of the largest current | 5.11 | 2.73 | 6.70 |
+
+The servo model has no noise, no output swing of the integrator, no capacitance of the injector on n1, no offset and no enable. It does not model the 2 MHz mode's twin injector.
+
+### Problems met
+
+- A tanh limit with the same g_s and I_max read up to 19% of the current low near the knee against the transistor sweep, because the degenerated pair stays linear almost to its limit. The knee of order 8 brings the largest difference to 2.7 to 6.7% of I_max.
+- The first DC sweep of ±5 mV in 50 µV steps held only one or two points inside the linear range, because the amplifier gain of 84 to 100 dB saturates v_q within about 100 µV of input. Its plateaus were within 0.5% of the fine sweep's, but it could not show the knee. The sweep is now ±200 µV in 0.5 µV steps.
+- The transistor AC run writes `servo_ac.txt`, as `servo_response` does, and overwrote a characterisation table of the same name in the run folder. The characterisation writes `servo_cell_ac.txt` and `servo_cell_dc.txt` instead.
+
 ## Limits
 
 - The follower's gain, drop and output resistance are nominal, not extracted.
