@@ -86,7 +86,7 @@ Five planted faults under `tests/faults/` check that the sign-off catches a slip
 |---|---|---|---|
 | `re_half_width` | mbagmc | the emitter resistors drawn at half width, which also moves the model's extracted R_E | cutoff_trimmed |
 | `no_loop_zero` | mbagmc | the 2 pF cap across the error amplifier's degeneration left out | loop_margin |
-| `clamp_from_supply` | mbagmc | the tail clamps fed from vdd, as in the first cut | startup_vce |
+| `clamp_from_supply` | mbagmc | the tail clamps fed from vdd, as in the first cut | startup_fast_vce (the 100 ns ramps, the shortest start-up bench) |
 | `gq_drawn_straight` | biquad_1 | the damping cell gq drawn with its inputs straight, layout only | LVS |
 | `model_tanh_over_vt` | mbagmc | the model pair's tanh argument taken over VT in place of 2VT | model_cutoff |
 
@@ -106,7 +106,7 @@ which runs the unit tests of the measurement code (`make unit`), builds the mode
 
     signoff sim signoff/mbagmc.toml response --corner tt
 
-`make sim` runs the response, power and channel benches at the typical corner. Block testbenches live under `benches/blocks/` with their own configurations there.
+`make sim` builds the model and the layout, then runs the response, power and channel benches at the typical corner. Block testbenches live under `benches/blocks/` with their own configurations there.
 
 | Bench | Form | What it prints |
 |---|---|---|
@@ -116,12 +116,18 @@ which runs the unit tests of the measurement code (`make unit`), builds the mode
 | `power` | transient from a supply ramp | supply power |
 | `channel` | transient from a 10 µs supply ramp, 100 kHz tone and a 4 MHz blocker of 200 mVpp each at the input | tone gain, blocker rejection, largest VCE of every npn13G2 |
 | `stability` | Tian probe between each cmfb_amp's output bar and its load gates, codes 0 and 7 | phase margin of every common-mode loop |
-| `startup` | codes 0 and 7, supply ramps of 100 ns, 10 µs and 1 ms with the input rising before or after the supply, then the input falling to 0 V in 10 ns | core current over its value when started from an initial condition, largest VCE of every npn13G2 in each run |
+| `startup`, `startup_medium`, `startup_fast` | codes 0 and 7, a supply ramp of 1 ms, 10 µs or 100 ns (one bench each, so they run side by side) with the input rising before or after the supply, then the input falling to 0 V in 10 ns | core current over its value when started from an initial condition, largest VCE of every npn13G2 in each run |
 | `offset` | operating point at code 3 over 30 mismatch samples | differential output offset |
 | `model` | the model cells fitted to a gm_cell of each kind biased by bias_core, then the model channel against transistors at the searched code | cutoff error, each cell's HD3 and 1 dB compression error, the channel's noise and HD3 errors, two-tone IM3 |
+| `servo_offset` | operating point with the servo on at code 3 over 30 mismatch samples; a sample whose operating point falls back to a transient fails | residual differential output offset |
+| `servo_dc` | operating points at code 3 with the servo off and on, and on with +60 mV and -60 mV of differential DC at the input | output offset, n1 common-mode shift of biquad_2, supply current off and on |
+| `servo_response` | trim search, then AC and `.noise` with the servo on at the held code | high-pass corner, gain at 100 kHz, input-referred noise at 10 kHz, ratio of 1 kHz to 100 kHz |
+| `servo_settling` | transient from the operating point with the servo off, 30 mV of differential DC at the input, the pin rising in 10 ns | output 3 ms later against the operating point with the servo on |
+| `servo_stability` | Tian probe at the servo's common-mode bar, servo on, codes 0 and 7 | phase margin of the servo integrator's common-mode loop |
+| `servo_startup` | codes 0 and 7, the servo on from a 100 ns supply ramp, and the pin rising while the channel runs after a 10 µs ramp | core current ratio, largest VCE of every npn13G2 |
 | `section` | biquad_1 alone at code 3 in `signoff/biquad_1.toml`, biased from the bias_core and trim_driver schematics and loaded by a gm_cell | Q where the phase has turned by 90° |
 
-The trim search and the trimmed benches are in `mbagmc/benches.py`. The search sweeps the code at 27 C and 2.5 V at the corner's process, keeps the code whose cutoff lies nearest 1.00 MHz, and holds it for every other condition.
+The trim search and the trimmed benches are in `mbagmc/benches.py`, the servo benches in `mbagmc/servo.py`. The search sweeps the code at 27 C and 2.5 V at the corner's process, keeps the code whose cutoff lies nearest 1.00 MHz, and holds it for every other condition.
 
 ## Documents
 
