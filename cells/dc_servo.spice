@@ -9,29 +9,39 @@ XMRS vbp en rd vss sg13_hv_nmos w=2u l=0.5u
 XMPD vbp vbp pd vdd sg13_hv_pmos w=4u l=2u
 XRPD vdd pd vss rhigh w=1u l=54u   ; 77 kOhm, 0.2 V at 2.6 uA, so the legs on vbp follow their bars and not the pmos threshold
 
+* bias line of the complementary sources from an eighth of a tail unit
+XMCR cd vbn cr vss sg13_hv_nmos w=1.25u l=2u
+XRCR cr vss vss rppd w=2u l={(480u-7*(2/1.85*2.006u+0.18u))/8} b=7   ; 480 um bent, eight times the unit bar
+XMCS vbc en cd vss sg13_hv_nmos w=2u l=0.5u
+XMCD vbc vbc cdd vdd sg13_hv_pmos w=2u l=4u
+XRCD vdd cdd vss rhigh w=2u l={(447u-11*(2/1.85*1.96u+0.18u))/12} b=11   ; 310 kOhm, 0.4 V at 1.3 uA, twice the drop of vbp to halve the current noise of the sources
+XMCU vbc en vdd vdd sg13_hv_pmos w=1u l=0.5u
+
 * Pull vbp to vdd while the servo is off. Every pmos leg of the cell hangs on vbp, so this stops them all.
 XMPU vbp en vdd vdd sg13_hv_pmos w=1u l=0.5u
 
 * input resistors and integrating capacitors
 XRIP senp ip vss rhigh w=0.5u l=41.16u b=13   ; 585 um bent, 1.9 MOhm
 XRIN senn in vss rhigh w=0.5u l=41.16u b=13
-XCIP1 qn ip cap_cmim w=57.7u l=57.7u   ; 5 pF, four per side because one PCell stops at 8 pF
+XCIP1 qn ip cap_cmim w=57.7u l=57.7u   ; 5 pF, five per side because one PCell stops at 8 pF
 XCIP2 qn ip cap_cmim w=57.7u l=57.7u
 XCIP3 qn ip cap_cmim w=57.7u l=57.7u
 XCIP4 qn ip cap_cmim w=57.7u l=57.7u
+XCIP5 qn ip cap_cmim w=57.7u l=57.7u
 XCIN1 qp in cap_cmim w=57.7u l=57.7u
 XCIN2 qp in cap_cmim w=57.7u l=57.7u
 XCIN3 qp in cap_cmim w=57.7u l=57.7u
 XCIN4 qp in cap_cmim w=57.7u l=57.7u
+XCIN5 qp in cap_cmim w=57.7u l=57.7u
 
-* Short each C_i while the servo is off. The amplifier holds its outputs at the input common
-* mode, so C_i carries no DC in operation and enabling starts from zero correction.
+* Short each C_i while the servo is off, so enabling starts from zero correction. C_i then
+* charges to the 0.9 V between the output and input common modes, which is common mode only.
 XMZP qn enb ip vss sg13_hv_nmos w=1u l=0.5u
 XMZN qp enb in vss sg13_hv_nmos w=1u l=0.5u
 
 * first stage
-XM1 x1 ip s1 vdd sg13_hv_pmos w=20u l=6u ng=2   ; 120 um2 for about 0.6 mV of pair offset sigma
-XM2 x2 in s1 vdd sg13_hv_pmos w=20u l=6u ng=2
+XM1 x1 ip s1 vdd sg13_hv_pmos w=80u l=4u ng=8   ; 320 um2 and W/L 20, for its thermal and flicker noise, about 0.25 mV of offset sigma
+XM2 x2 in s1 vdd sg13_hv_pmos w=80u l=4u ng=8
 XM1T s1 vbp t1 vdd sg13_hv_pmos w=4u l=2u
 XR1T vdd t1 vss rhigh w=1u l=54u
 XML1 x1 cmg vss vss sg13_hv_nmos w=4u l=20u   ; long and narrow, so the loads add little to the offset
@@ -42,9 +52,11 @@ XML2 x2 cmg vss vss sg13_hv_nmos w=4u l=20u
 XMXP x1 enb vss vss sg13_hv_nmos w=1u l=0.5u
 XMXN x2 enb vss vss sg13_hv_nmos w=1u l=0.5u
 XMXD da enb vss vss sg13_hv_nmos w=1u l=0.5u
-XMXF fp enb vss vss sg13_hv_nmos w=1u l=0.5u
-XMXG fn enb vss vss sg13_hv_nmos w=1u l=0.5u
-XMXT ti enb vss vss sg13_hv_nmos w=1u l=0.5u
+
+* Hold the injector tail and the shifted sense high while the servo is off. The injector gates
+* rest at the input common mode through the C_i switches, so a pull-down would draw current from n1.
+XMXT ti en vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMXQ qs en vdd vdd sg13_hv_pmos w=1u l=0.5u
 
 * second stage with Miller compensation
 XMS1 qp x1 vss vss sg13_hv_nmos w=4u l=4u
@@ -67,9 +79,14 @@ XRMN qn qm vss rhigh w=0.5u l=44.52u b=13
 XRKP senp sm vss rhigh w=0.5u l=44.52u b=13   ; 2 MOhm, carries no DC
 XRKN senn sm vss rhigh w=0.5u l=44.52u b=13
 
-* Hold the output common mode at the sensed one, so C_i carries no DC.
-XMA da qm sc vdd sg13_hv_pmos w=1u l=8u   ; long, so the loop crosses well below the pole at da
+* Hold the output common mode one nmos VGS above the sensed one, so qp and qn drive the
+* injector gates directly. The shift is a follower on the common mode, so its noise cancels.
+XMA da qs sc vdd sg13_hv_pmos w=1u l=8u   ; long, so the loop crosses well below the pole at da
 XMB vss sm sc vdd sg13_hv_pmos w=1u l=8u
+XMQ vdd qm qs vss sg13_hv_nmos w=2u l=2u   ; about the VGS of the injector pair, so the tail sits near 0.45 V
+XMQS qs en qd vss sg13_hv_nmos w=2u l=0.5u
+XMQT qd vbn qr vss sg13_hv_nmos w=1.25u l=2u
+XRQT qr vss vss rppd w=2u l={(480u-7*(2/1.85*2.006u+0.18u))/8} b=7
 XMCT sc vbp ct vdd sg13_hv_pmos w=2u l=2u
 XRCT vdd ct vss rhigh w=1u l=108u
 XMDA da da vss vss sg13_hv_nmos w=2u l=20u   ; half a first-stage load at half its current
@@ -77,26 +94,18 @@ XMDA da da vss vss sg13_hv_nmos w=2u l=20u   ; half a first-stage load at half i
 * Drive the load gates through a small bar, so a stability bench can cut the loop in a flat netlist.
 XRO da cmg vss rppd w=2u l=1u
 
-* level shift to the injector gates
-XMFP vss qp fp fp sg13_hv_pmos w=10u l=8u   ; 80 um2, because its flicker reaches n1 through g_s. Near square, so the shift keeps the injector tail above 0.3 V
-XMFPS fp vbp fps vdd sg13_hv_pmos w=2u l=2u
-XRFPS vdd fps vss rhigh w=1u l=108u
-XMFN vss qn fn fn sg13_hv_pmos w=10u l=8u
-XMFNS fn vbp fns vdd sg13_hv_pmos w=2u l=2u
-XRFNS vdd fns vss rhigh w=1u l=108u
-
 * injector pair, three tail units
-XMIP injp fp sp vss sg13_hv_nmos w=20u l=1u ng=2   ; wide, so its VGS leaves the tail about 0.3 V
-XMIN injn fn sn vss sg13_hv_nmos w=20u l=1u ng=2
-XRSP sp ti vss rppd w=2u l={(174u-3*(2/1.85*2.006u+0.18u))/4} b=3   ; 174 um bent, 22.6 kOhm. The body effect of the pair scales it by about 1.25, which with 1/gm gives g_s of 15 uS
-XRSN sn ti vss rppd w=2u l={(174u-3*(2/1.85*2.006u+0.18u))/4} b=3
+XMIP injp qp sp vss sg13_hv_nmos w=40u l=2u ng=4   ; 80 um2 for its flicker, W/L 20 so its VGS leaves the tail about 0.45 V
+XMIN injn qn sn vss sg13_hv_nmos w=40u l=2u ng=4
+XRSP sp ti vss rppd w=2u l={(164u-3*(2/1.85*2.006u+0.18u))/4} b=3   ; 164 um bent, 21.3 kOhm. The body effect of the pair scales it by about 1.25, which with 1/gm gives g_s of 15.7 uS
+XRSN sn ti vss rppd w=2u l={(164u-3*(2/1.85*2.006u+0.18u))/4} b=3
 XMIS ti en tn vss sg13_hv_nmos w=10u l=0.5u
 XMIT tn vbn ts vss sg13_hv_nmos w=30u l=2u ng=3
 XRIT ts vss vss rppd w=6u l=60u
 
-* Feed each side half the tail from vbp, so only differential current reaches n1.
-XMCP injp vbp cp vdd sg13_hv_pmos w=24u l=2u ng=6   ; six reference units, half the tail
-XRCP vdd cp vss rhigh w=1u l=9.36u   ; a sixth of XRPD at its width, 4% long because the reference unit sees more VDS than the tail
-XMCN injn vbp cn vdd sg13_hv_pmos w=24u l=2u ng=6
-XRCN vdd cn vss rhigh w=1u l=9.36u
+* Feed each side half the tail from vbc, so only differential current reaches n1.
+XMCP injp vbc cp vdd sg13_hv_pmos w=24u l=4u ng=6   ; twelve reference units, half the tail. Long for its flicker
+XRCP vdd cp vss rhigh w=4u l={(80.2u-(2/1.85*3.96u+0.18u))/2} b=1   ; 27.6 kOhm, 4 um wide because the flicker of rhigh carrying DC falls with area. Set on the CM error, 7% above a twelfth of XRCD
+XMCN injn vbc cn vdd sg13_hv_pmos w=24u l=4u ng=6
+XRCN vdd cn vss rhigh w=4u l={(80.2u-(2/1.85*3.96u+0.18u))/2} b=1
 .ends dc_servo

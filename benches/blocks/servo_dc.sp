@@ -59,15 +59,17 @@ let inj_diff_ua = 1e6*(i(vinjp)-i(vinjn))/2
 let sen_cm = (v(senp)+v(senn))/2
 let q_cm = (v(xdut.qp)+v(xdut.qn))/2
 let q_diff = v(xdut.qp)-v(xdut.qn)
-let f_cm = (v(xdut.fp)+v(xdut.fn))/2
+let shift_cm = v(xdut.qs)
 let x_cm = (v(xdut.x1)+v(xdut.x2))/2
 let vbp_v = v(xdut.vbp)
 let vda = v(xdut.da)
 let vtail = v(xdut.ti)
 let vs1 = v(xdut.s1)
 let ri_mohm = -1e-6/i(vri)
-print iu_ua supply_on_ua inj_cm_error_ua inj_diff_ua sen_cm q_cm q_diff f_cm x_cm vbp_v vda vtail vs1 ri_mohm
-print v(xdut.sp) v(xdut.sn) v(xdut.tn) v(xdut.cp) v(xdut.pd) v(xdut.t1)
+let vbc_v = v(xdut.vbc)
+let comp_drop = v(vcell)-v(xdut.cp)
+print iu_ua supply_on_ua inj_cm_error_ua inj_diff_ua sen_cm q_cm q_diff shift_cm x_cm vbp_v vda vtail vs1 ri_mohm
+print vbc_v comp_drop v(xdut.sp) v(xdut.tn) v(xdut.cdd) v(xdut.pd) v(xdut.t1)
 
 * run the operating point with the servo off
 echo "servo_dc: operating point, off"
@@ -92,7 +94,6 @@ let icm = (i(vinjp)+i(vinjn))/2
 let gch = (i(vgop)-i(vgon))/2
 let gain_int = deriv(qd)
 let gs = deriv(idf)/deriv(qd)
-let fgain = deriv(v(xdut.fp)-v(xdut.fn))/deriv(qd)
 
 * measure at the zero of the integrator output
 meas dc vin_zero when qd=0 cross=1
@@ -100,7 +101,6 @@ meas dc qd_top max qd
 meas dc qd_bottom min qd
 meas dc inj_top max idf
 meas dc inj_bottom min idf
-meas dc follower_gain find fgain at=vin_zero
 meas dc int_gain find gain_int at=vin_zero
 meas dc gs_zero find gs at=vin_zero
 meas dc inj_at_plus find idf when qd=0.67

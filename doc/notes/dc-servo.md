@@ -2,15 +2,17 @@
 
 ## Design
 
-`dc_servo` senses the channel outputs, integrates their differential DC and injects a differential current into the n1 nodes of `biquad_2`. It contains a fully differential Miller integrator, a pmos level shift and a degenerated nmos injector with its own complementary pmos sources.
+`dc_servo` senses the channel outputs, integrates their differential DC and injects a differential current into the n1 nodes of `biquad_2`. It contains a fully differential Miller integrator and a degenerated nmos injector with its own complementary pmos sources. The integrator outputs drive the injector gates directly, without a level shift.
 
-The integrator takes the outputs through two rhigh resistors R_i into an sg13_hv pmos pair. A second stage of nmos common-source devices drives four 5 pF cap_cmim per side back to the inputs. The common-mode loop holds the amplifier outputs at the senp/senn common mode, which it senses through two 2 MΩ rhigh bars. C_i therefore carries no DC, and the reset switches across C_i leave the integrator exactly where it starts when the servo is enabled. The CM error amplifier drives the first-stage load gates through the bar XRO, which is where a stability bench cuts the loop.
+The integrator takes the outputs through two rhigh resistors R_i into an sg13_hv pmos pair. A second stage of nmos common-source devices drives five 5 pF cap_cmim per side back to the inputs. The common-mode loop holds the amplifier outputs (qp, qn) one nmos VGS above the senp/senn common mode. It senses the output CM through two 2 MΩ rhigh bars into the nmos follower XMQ and compares the shifted value (qs) with the senp/senn CM, which it senses through two more 2 MΩ bars. Because the follower sits on the common mode, its noise does not reach the differential output. The outputs then sit at about 1.68 V, which puts the injector tail near 0.45 V at every corner. C_i carries about 0.9 V of DC, which is common mode only. The CM error amplifier drives the first-stage load gates through the bar XRO, which is where a stability testbench cuts the loop.
 
-The pmos source followers lift the integrator outputs by about 0.93 V to the injector gates (fp, fn, about 1.67 V). The injector is a pair of 20 µm nmos over 22.6 kΩ rppd each, with a common tail of three vbn units. Two pmos sources on vbp return half the tail to each side, so only differential current reaches n1. vbp comes from a quarter vbn unit into a degenerated pmos diode, and every pmos leg of the cell hangs on it. When en is low, vbp is pulled to vdd, the tail and reference legs are opened, the C_i are shorted and the internal nodes are pulled low, so the cell draws only leakage.
+The injector is a pair of 40/2 µm nmos over 21.3 kΩ rppd each, with a common tail of three vbn units. Two pmos sources return half the tail to each side, so only differential current reaches n1. They hang on their own bias line vbc, an eighth of a vbn unit into a pmos diode over 310 kΩ of rhigh, so that their bars drop about 0.4 V, twice the drop of vbp. The current noise of a degenerated source falls with that drop, and the noise of the shared diode is common mode. The bars are 4 µm wide, because the flicker noise of rhigh carrying DC falls with its area. Every other pmos leg of the cell hangs on vbp, which comes from a quarter vbn unit into a pmos diode over 0.2 V of rhigh.
+
+When en is low, vbp and vbc are pulled to vdd, the tail and reference legs are opened, the C_i are shorted and x1, x2 and da are pulled low, so the cell draws only leakage. The injector gates then rest at the input common mode through the C_i switches, so the tail node ti and the shifted sense qs are pulled up to vdd instead of down. A pull-down on ti would let the pair draw current from n1.
 
 Note that one vbn unit carries 10.3 µA at tt (7.4 µA at slow_cold, 13.5 µA at fast_hot), not 5 to 6 µA. The tail of three units was chosen for the range at slow_cold, and the supply current at fast_hot sets the upper bound.
 
-Connect injp to n1p and injn to n1n. A current into n1p raises outp - outn, and positive senp - senn raises fp - fn, which sinks more from injp.
+Connect injp to n1p and injn to n1n. A current into n1p raises outp - outn, and positive senp - senn raises qp - qn, which sinks more from injp.
 
 | Port | Connects to | Description |
 |---|---|---|
@@ -26,62 +28,83 @@ Connect injp to n1p and injn to n1n. A current into n1p raises outp - outn, and 
 | Device | Size | Purpose |
 |---|---|---|
 | XRIP, XRIN | rhigh 0.5 µm × 585 µm (b = 13) | R_i, 1.89 MΩ at tt |
-| XCIP1..4, XCIN1..4 | cap_cmim 57.7 µm × 57.7 µm | C_i, 20 pF a side |
-| XM1, XM2 | pmos 20/6 µm, ng = 2 | input pair, 120 µm² each |
+| XCIP1..5, XCIN1..5 | cap_cmim 57.7 µm × 57.7 µm | C_i, 25 pF a side |
+| XM1, XM2 | pmos 80/4 µm, ng = 8 | input pair, 320 µm² each for its thermal and flicker noise |
 | XML1, XML2 | nmos 4/20 µm | first-stage loads |
 | XMS1, XMS2 | nmos 4/4 µm | second stage |
 | XCC, XRZ | 4 pF, rhigh 1 µm × 42 µm | Miller compensation with a nulling resistor |
 | XRMP, XRMN, XRKP, XRKN | rhigh 0.5 µm × 630 µm (b = 13) | output and input CM sense, 2 MΩ each |
+| XMQ | nmos 2/2 µm on an eighth of a unit | CM shift of about one injector VGS |
 | XMA, XMB | pmos 1/8 µm | CM error pair, long to keep the loop slow |
-| XMFP, XMFN | pmos 10/8 µm, bulk on source | level shift |
-| XMIP, XMIN | nmos 20/1 µm, ng = 2 | injector pair |
-| XRSP, XRSN | rppd 2 µm × 174 µm (b = 3) | injector degeneration, 22.6 kΩ |
+| XMIP, XMIN | nmos 40/2 µm, ng = 4 | injector pair, 80 µm² each for its flicker |
+| XRSP, XRSN | rppd 2 µm × 164 µm (b = 3) | injector degeneration, 21.3 kΩ |
 | XMIT, XRIT | nmos 30/2 µm ng = 3, rppd 6 µm × 60 µm | injector tail, three units |
-| XMCP, XMCN | pmos 24/2 µm ng = 6, rhigh 1 µm × 9.36 µm | complementary sources, half the tail each |
+| XMCR, XMCD, XRCD | nmos 1.25/2 µm over rppd 2 µm × 480 µm, pmos 2/4 µm, rhigh 2 µm × 447 µm (b = 11) | vbc, 1.3 µA and 0.4 V at tt |
+| XMCP, XMCN | pmos 24/4 µm ng = 6, rhigh 4 µm × 80.2 µm (b = 1) | complementary sources, half the tail each |
 
-The complementary bars are 4% longer than a sixth of XRPD because the reference unit sees about 1 V more VDS than the tail.
+XRCP and XRCN are 7% longer than a twelfth of XRCD. The length was set on the injected CM error at the three corners, because the bars differ in width and the reference sees more VDS than the sources.
 
 ## Results
 
-Every figure comes from `cd /work/main && signoff sim benches/blocks/servo.toml BENCH --corner CORNER --out /tmp/servo_helper/final_BENCH_CORNER`, with BENCH as given in the table.
+Every figure comes from `cd /work/main && signoff sim benches/blocks/servo.toml BENCH --corner CORNER --out DIR`, with BENCH as given in the table.
 
 | Figure | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| g_s, µS | `servo_dc` | 15.23 | 13.79 | 16.78 |
+| g_s, µS | `servo_dc` | 15.73 | 13.84 | 17.43 |
 | G of a units = 8 gm_cell, µS | `servo_dc` | 123.1 | 113.0 | 135.2 |
-| g_s / G | `servo_dc` | 0.124 | 0.122 | 0.124 |
-| integrator DC gain, dB | `servo_dc` | 88.8 | 92.5 | 83.4 |
-| servo loop gain at DC, dB | `servo_dc` | 70.6 | 74.2 | 65.3 |
+| g_s / G | `servo_dc` | 0.128 | 0.122 | 0.129 |
+| integrator DC gain, dB | `servo_dc` | 93.1 | 96.5 | 87.9 |
+| servo loop gain at DC, dB | `servo_dc` | 75.2 | 78.3 | 70.1 |
 | R_i, MΩ | `servo_dc` | 1.895 | 2.756 | 1.242 |
-| injected current at ±0.67 V of integrator output, µA | `servo_dc` | 10.01 | 8.70 | 11.11 |
-| that current as output correction, mV | `servo_dc` | 81.4 | 77.0 | 82.2 |
-| largest injected current, as output correction, mV | `servo_dc` | 124 | 96.5 | 148 |
-| supply current on, µA | `servo_dc` | 42.2 | 30.2 | 55.2 |
-| supply current off, µA | `servo_dc` | 0.0000005 | 0.00000002 | 0.0001 |
-| injected CM current error at n1 = 1.5 V, µA a side | `servo_dc` | 0.026 | 0.065 | 0.045 |
-| residual output offset with 30 mV at the input, µV | `servo_loop` | 9.0 | 6.4 | 15.1 |
-| residual with ±80 mV at the input, µV | `servo_loop` | 24.5 | 18.3 | 41.0 |
-| residual with ±100 mV at the input, mV | `servo_loop` | 0.031 | 12.8 | 0.052 |
-| n1 common mode, on against off, mV | `servo_loop` | 0.57 | 1.43 | 0.98 |
-| high-pass corner in the stand-in (G = 125 µS), Hz | `servo_loop` | 501 | 285 | 935 |
-| passband gain at 100 kHz, dB | `servo_loop` | -0.034 | -0.035 | -0.031 |
-| output offset 3 ms after en rises, against final, mV | `servo_loop` | 0.0022 | 0.132 | 0.000001 |
-| CM loop phase margin, deg | `servo_cm` | 77.0 | 79.3 | 74.5 |
-| CM loop crossing, kHz | `servo_cm` | 96 | 82 | 111 |
-| cell noise at the channel output, 10 kHz, nV/√Hz | `servo_noise` | 23.5 | 17.3 | 32.3 |
-| R_i share of it (2·4kTR·\|H\|²), nV/√Hz | `servo_noise` | 12.8 | 7.8 | 20.9 |
-| rest of the cell at 10 kHz, nV/√Hz | `servo_noise` | 19.8 | 15.5 | 24.7 |
+| injected current at ±0.67 V of integrator output, µA | `servo_dc` | 10.32 | 9.27 | 11.53 |
+| that current as output correction, mV | `servo_dc` | 83.8 | 82.0 | 85.3 |
+| largest injected current, as output correction, mV | `servo_dc` | 124.8 | 96.8 | 148.9 |
+| integrator output CM, V | `servo_dc` | 1.681 | 1.657 | 1.707 |
+| injector tail node, V | `servo_dc` | 0.452 | 0.453 | 0.464 |
+| drop on the complementary bars, V | `servo_dc` | 0.424 | 0.446 | 0.363 |
+| supply current on, µA | `servo_dc` | 42.2 | 30.5 | 55.0 |
+| supply current off, µA | `servo_dc` | 0.0000008 | 0.00000003 | 0.0002 |
+| injected CM current error at n1 = 1.5 V, µA a side | `servo_dc` | 0.008 | 0.182 | -0.125 |
+| residual output offset with 30 mV at the input, µV | `servo_loop` | 5.3 | 3.8 | 8.7 |
+| residual with ±80 mV at the input, µV | `servo_loop` | 14.4 | 11.5 | 23.5 |
+| residual with ±100 mV at the input, mV | `servo_loop` | 0.019 | 12.5 | 0.030 |
+| n1 common mode, on against off, mV | `servo_loop` | 0.16 | 4.11 | -2.86 |
+| high-pass corner in the stand-in (G = 125 µS), Hz | `servo_loop` | 419 | 237 | 781 |
+| passband gain at 100 kHz, dB | `servo_loop` | -0.040 | -0.039 | -0.041 |
+| output offset 3 ms after en rises, against final, mV | `servo_loop` | 0.011 | 0.339 | 0.00001 |
+| CM loop phase margin, deg | `servo_cm` | 79.2 | 81.2 | 77.0 |
+| CM loop crossing, kHz | `servo_cm` | 78 | 66 | 90 |
+| cell noise at the channel output, 10 kHz, nV/√Hz | `servo_noise` | 14.2 | 9.9 | 21.0 |
+| R_i share of it (2·4kTR·\|H\|²), nV/√Hz | `servo_noise` | 10.6 | 6.5 | 17.5 |
+| rest of the cell at 10 kHz, nV/√Hz | `servo_noise` | 9.4 | 7.5 | 11.6 |
 | rhigh replica noise against 4kTR | `servo_noise` | 1.000 | 1.000 | 1.000 |
 
-The stand-in uses a fixed G of 125 µS, so its corner scales with g_s alone. With the corner's own G the corner moves to about 316 Hz at slow_cold and 865 Hz at fast_hot (from g_s / G above). At slow_cold the range runs out between 80 mV and 100 mV of input.
+The stand-in uses a fixed G of 125 µS, so its corner scales with g_s alone. At slow_cold the range runs out between 80 mV and 100 mV of input.
 
-The input offset was not simulated. From the kit's mismatch parameters (4.5 mV·µm for hv pmos, 7 mV·µm for hv nmos) the pair gives 0.58 mV sigma and the loads about 1.1 mV sigma before they are divided by the ratio of load gm to pair gm.
+The rest of the cell at fast_hot splits as follows (both sides together, nV/√Hz at the output): the input pair 5.9, the injector pair 5.3 (mostly flicker), its degeneration 4.8, the complementary bars 4.4 and their pmos 4.0, the first-stage loads 3.6, and under 0.2 for everything else. You can get this split by giving `.noise` a summary count of 1 at a single frequency (`noise v(out) vsenp dec 1 10k 10k 1`), which prints each device's share in the noise plot. The degeneration share is set by g_s itself.
+
+The channel figures with the servo on come from `cd /work/main && signoff sim signoff/mbagmc.toml BENCH --corner CORNER --out DIR`.
+
+| Figure | Bench | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| input-referred noise at 10 kHz, nV/√Hz | `servo_response` | 42.0 | 37.7 | 45.4 |
+| high-pass corner, kHz | `servo_response` | 0.431 | 0.268 | 0.730 |
+| passband gain at 100 kHz, dB | `servo_response` | -0.082 | -0.069 | -0.090 |
+| output offset with ±60 mV at the input, mV | `servo_dc` | 0.0103 | 0.0068 | 0.0187 |
+| n1 shift, on against off, mV | `servo_dc` | 0.18 | 7.30 | 1.85 |
+| channel supply current off, µA | `servo_dc` | 713.2 | 500.8 | 947.5 |
+| channel supply current on, µA | `servo_dc` | 756.5 | 531.3 | 1004.8 |
+| servo current (on minus off), µA | `servo_dc` | 43.3 | 30.6 | 57.3 |
+| settling 3 ms after the pin rises, mV | `servo_settling` | 0.0099 | 0.209 | 0.0001 |
+| CM loop phase margin, deg | `servo_stability` | 79.3 | 81.2 | 77.1 |
+
+The input offset was not simulated. From the kit's mismatch parameters (4.5 mV·µm for hv pmos, 7 mV·µm for hv nmos) the pair gives 0.25 mV sigma and the loads about 1.1 mV sigma before they are divided by the ratio of load gm to pair gm.
 
 ## Testbenches
 
 | Bench | What it does |
 |---|---|
-| `servo_dc` | operating point on and off, then an input sweep of ±3 mV with n1 held at 1.5 V for the integrator gain, g_s, the range and a units = 8 gm_cell for G |
+| `servo_dc` | operating point on and off (with the output CM, the tail node and the drop on the complementary bars), then an input sweep of ±3 mV with n1 held at 1.5 V for the integrator gain, g_s, the range and a units = 8 gm_cell for G |
 | `servo_loop` | closes the servo around a behavioural channel (I/G into the output through a 1 MHz pole, npn followers with 2 pF, n1 held by 44 µS a side) for the residual offset, the n1 shift, the AC corner and a 3.2 ms transient with en rising at 0.1 ms and 30 mV at the input |
 | `servo_cm` | cuts the CM loop at XRO in a copy of the cell and combines a voltage and a current injection (Tian) |
 | `servo_noise` | `.noise` of the cell alone at the channel output (I/G with G = 125 µS), and a lone rhigh replica against 4kTR |
@@ -97,14 +120,16 @@ The input offset was not simulated. From the kit's mismatch parameters (4.5 mV·
 | 0.6 µA a side of CM error after that | XRCP at w = 6 µm gave 6.2 times XRPD, not 6 | same width as XRPD, a sixth of the length plus 4% |
 | CM margin 6° | comparing the output CM with the integrator input nodes put C_i inside the loop, because the inputs follow the outputs above a few hertz | sense the senp/senn CM through XRKP, XRKN instead |
 | CM margin 54.5° after that | the loop crossed near the pole at da | XMA, XMB at 1/8 µm, crossing 96 kHz and 77° at tt |
-| n1 common mode moved 21.5 mV at fast_hot | wide followers (20/4 µm) lowered fp and the injector tail left saturation | followers at 10/8 µm, same area |
-| off operating point failed at slow_cold | floating internal nodes with the servo off | pull-downs on da, fp, fn and ti driven by enb |
+| n1 common mode moved 21.5 mV at fast_hot | wide followers (20/4 µm) lowered fp and the injector tail left saturation | followers at 10/8 µm, same area (they were later replaced by the CM shift) |
+| off operating point failed at slow_cold | floating internal nodes with the servo off | pull-downs on da, x1 and x2, and pull-ups on ti and qs, driven with the servo pin |
 | `alter ... dc={vdd}` failed in `servo_loop` | `{vdd}` inside `.control` reads a vector named vdd, which was not saved | read v(vdd) into a variable first |
+| the first cut added 32.3 nV/√Hz at 10 kHz at fast_hot, and the channel read 50.9 nV/√Hz against 50 | besides R_i (20.9), the complementary sources over 0.2 V of 1 µm rhigh (13.8, mostly the flicker of the short bars and of the pmos), the pmos level-shift followers and their sources (13.6), the input pair and loads (11), and the injector pair's flicker (9.5) | own bias line vbc with 0.4 V on 4 µm bars and 4 µm long sources, the level shift moved into the CM loop so the integrator drives the injector directly, a 40/2 µm injector pair, an 80/4 µm input pair and C_i of 25 pF. The cell now adds 21.0 nV/√Hz, and the channel reads 45.4 nV/√Hz |
+| `servo_stability` stopped at slow_cold with a positive loop at 1 Hz | first-stage loads at 4/40 µm put the CM loop's dominant pole far below 1 Hz, so a small extra lag took the phase at 1 Hz past -90° | loads back at 4/20 µm, phase at 1 Hz -76° and margin 81° |
 
 ## Open items
 
-- The rest of the cell adds 19.8 nV/√Hz at 10 kHz at tt and 24.7 nV/√Hz at fast_hot, against about 12.5 nV/√Hz for R_i. ngspice gave no per-device breakdown here, so the share of the complementary sources, the injector and the amplifier flicker is not known. Larger followers already brought it down from 24.4 nV/√Hz.
 - The input offset has not been run with mismatch samples.
 - The 2 MHz twin injector switched with `bw` is not built.
 - The CM loop was checked with the integrator at zero output only, not at the ends of its range.
-- The supply current at fast_hot (55.2 µA) leaves 4.8 µA to the 60 µA limit.
+- The servo current at fast_hot (57.3 µA in the channel) leaves 2.7 µA to the 60 µA limit.
+- By estimate, the wider injector pair adds about 15 fF of drain capacitance a side on n1 against the first cut. This was not extracted, and C_fix of `biquad_2` does not include it.
