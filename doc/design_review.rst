@@ -243,7 +243,7 @@ Servo mode
 The plan of the two modes was read by one reviewer, who hunted faults between the parts, at mode
 changes and against the budgets. Findings 26, 27 and the 1 MHz part of 29 concern the servo and the
 trim. Findings 28, 30 and the twin injector of 29 concern the 2 MHz mode, which is not built yet,
-and stand in ``signoff/pending`` under ``second_bandwidth``. Rows 31 and 32 were found while the
+and stand in ``signoff/pending`` under ``second_bandwidth``. Rows 31 to 33 were found while the
 servo was built.
 
 .. list-table::
@@ -297,3 +297,12 @@ servo was built.
        pair is long (1/8 µm), so it crosses near 100 kHz with 77° at tt.
      - ``servo_stability`` (``servo_loop_margin``) at codes 0 and 7 at every corner, swept from
        1 Hz because the loop is already at -90° at 100 Hz
+   * - 33
+     - serious
+     - With the servo on from a 100 ns supply ramp at code 7, the integrator's output common
+       mode followed the slowly rising channel output, so the injector pair stayed off for about
+       15 µs while its complementary sources, on a bias of their own, fed n1 of biquad_2 about
+       22 µA. n1 rose to 1.79 V and gfb of biquad_2 saw 1.505 V of VCE at slow_cold.
+     - The sources' bias comes from a replica of one injector side on the injector's own tail,
+       so they carry current only while the pair does. The worst case fell to 1.267 V.
+     - ``servo_startup`` (``servo_vce``) at codes 0 and 7 at every corner

@@ -1,5 +1,6 @@
 """Long records on the model channel"""
 
+import copy
 import importlib.util
 import json
 import math
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import numpy
 
-from . import benches, measure, model, spice
+from . import benches, measure, model, model_servo, servo, spice
 
 # two tones, per-tone output peak (differential)
 TWO_TONE_PEAKS = (0.01, 0.02, 0.04, 0.07, 0.1, 0.15, 0.2, 0.3)
@@ -42,6 +43,20 @@ HARMONICS = 9
 HD3_AMPLITUDES = (0.05, 0.1, 0.15, 0.2, 0.3, 0.4)
 HD3_WINDOW = (40e-6, 60e-6)
 HD3_STEP = 2e-9
+
+# servo mode: a differential DC step at the input, from the settled state
+SERVO_STEP = 0.03
+SERVO_DELAY = 20e-6
+SERVO_RISE = 10e-9
+SERVO_RECORD = 6e-3
+SERVO_SHORTEST = 5e-3
+SERVO_PRINT_STEP = 1e-6
+SERVO_BANDS = (1e-3, 1e-4)
+SERVO_SAMPLES = (0.0, 1e-6, 2e-6, 10e-6, 100e-6, 200e-6, 500e-6, 1e-3, 1.5e-3, 2e-3, 3e-3, 4e-3, 5e-3, 6e-3)
+SERVO_GRID = 10e-6
+
+# servo high-pass corner against temperature, at the corner's process and supply
+SERVO_TEMPS = (-40.0, 27.0, 85.0)
 
 # files that a run reads, for the record of the tree
 READ_PATHS = ["benches/long.toml", "benches/response.sp", "benches/model", "cells", "layout", "mbagmc", "model",
@@ -214,6 +229,49 @@ def intercepts(inputs, im3, tolerance=SLOPE_TOLERANCE):
         sides = [good[segment] for segment in (index - 1, index) if 0 <= segment < good.size]
         found.append(float(inputs[index] * 10 ** (-im3[index] / 40)) if all(sides) else None)
     return found, [float(slope) for slope in slopes]
+
+
+# servo step response
+
+def settling(time, out, final, start, bands=SERVO_BANDS):
+    """Peak of a step response after start, and the time from start after which it stays within each band of final.
+
+    The crossing of each band is interpolated between the last sample outside it and the next."""
+    time, out = measure._checked(time, out, "settling")
+    if not math.isfinite(final):
+        raise measure.MeasureError(f"settling: final value {final!r} is not finite")
+    if not time[0] <= start < time[-1]:
+        raise measure.MeasureError(f"settling: the step at {start:g} s lies outside the record")
+    after = time >= start
+    time, out = time[after], out[after]
+    if time.size < 2:
+        raise measure.MeasureError("settling: fewer than two samples after the step")
+    index = int(numpy.argmax(numpy.abs(out)))
+    found = {"peak_v": float(out[index]), "peak_s": float(time[index] - start), "within_s": []}
+    error = numpy.abs(out - final)
+    for band in bands:
+        if not (math.isfinite(band) and band > 0):
+            raise measure.MeasureError(f"settling: band {band!r} is not positive")
+        outside = numpy.nonzero(error > band)[0]
+        if outside.size and outside[-1] == error.size - 1:
+            raise measure.MeasureError(f"settling: still {error[-1]:g} V from the final value at the end, "
+                                       f"outside {band:g} V")
+        if outside.size == 0:
+            found["within_s"].append(0.0)
+            continue
+        last = outside[-1]
+        fraction = (error[last] - band) / (error[last] - error[last + 1])
+        found["within_s"].append(float(time[last] + fraction * (time[last + 1] - time[last]) - start))
+    return found
+
+
+def resample(time, out, at):
+    """A record's values at given times, which must lie inside it."""
+    time, out = measure._checked(time, out, "resample")
+    at = numpy.asarray(at, dtype=float)
+    if at.size == 0 or not numpy.all(numpy.isfinite(at)) or at.min() < time[0] or at.max() > time[-1]:
+        raise measure.MeasureError(f"resample: a time lies outside {time[0]:g} to {time[-1]:g} s")
+    return numpy.interp(at, time, out)
 
 
 # model decks
@@ -393,6 +451,107 @@ def hd3_sweep(setup, cells, channel, code, response):
     return {"tone_hz": WANTED, "window_s": list(HD3_WINDOW), "step_s": HD3_STEP, "levels": rows}
 
 
+def band_label(volts):
+    return f"{round(volts * 1e3):d}mv" if volts >= 1e-3 else f"{round(volts * 1e6):d}uv"
+
+
+def servo_label(temp):
+    return f"{'minus' if temp < 0 else ''}{abs(temp):g}c"
+
+
+def servo_step(setup, cells, channel, code, parameters):
+    half = SERVO_STEP / 2
+    edge = f"0 0 {SERVO_DELAY:.9g} 0 {SERVO_DELAY + SERVO_RISE:.9g}"
+    lines = [model_servo.model_card(parameters), *model.MIXER,
+             f"vsp sp vcm dc 0 pwl({edge} {half:.9g})", f"vsn sn vcm dc 0 pwl({edge} {-half:.9g})",
+             "rsp sp inp 500", "rsn sn inn 500", model.dut(code, channel) + " servo=1", *model.LOAD,
+             *model.CONTROL, "save outp outn",
+
+             # Give no maximum step. The solver takes short steps at the edge and long ones in the decay,
+             # and the peak is read from its own points.
+             f"tran {SERVO_PRINT_STEP:.9g} {SERVO_DELAY + SERVO_RECORD:.9g}",
+             "let out = v(outp)-v(outn)", "wrdata servo_step.txt out",
+
+             # take the final value from an operating point with the step held
+             f"alter vsp dc={half:.9g}", f"alter vsn dc={-half:.9g}", "op",
+             "let final_step = v(outp)-v(outn)", "print final_step", ".endc"]
+    text = model_servo.servo_deck(setup, "mbagmc long servo step", cells, "\n".join(lines))
+    found = spice.values(servo.converged(spice.run(setup, "servo_step", text), "servo_step"))
+    if "final_step" not in found:
+        raise spice.SimulationError("servo_step: no final value printed")
+    final = found["final_step"]
+    table = spice.read_table(setup.folder / "servo_step.txt")
+    time, out = numpy.asarray(table["time"]), numpy.asarray(table["out"])
+    if time[-1] - SERVO_DELAY < SERVO_SHORTEST:
+        raise measure.MeasureError(f"servo step: the record ends {(time[-1] - SERVO_DELAY) * 1e3:.3f} ms after "
+                                   f"the step, short of {SERVO_SHORTEST * 1e3:g} ms")
+
+    # measure the peak and the settling against the held operating point
+    found = settling(time, out, final, SERVO_DELAY)
+    before = float(numpy.max(numpy.abs(out[time < SERVO_DELAY])))
+    samples = resample(time, out, SERVO_DELAY + numpy.asarray(SERVO_SAMPLES))
+    print(f"servo step of {SERVO_STEP * 1e3:g} mV: {time.size} points over {time[-1] * 1e3:.3f} ms, "
+          f"output within {before * 1e6:.3f} uV of zero before the step", flush=True)
+    for at, value in zip(SERVO_SAMPLES, samples):
+        print(f"  {at * 1e3:8.3f} ms after the step: {value * 1e3:+10.5f} mV", flush=True)
+    print(f"servo step: final value {final * 1e6:.3f} uV at the operating point, "
+          f"{(out[-1] - final) * 1e6:+.3f} uV from it at the end of the record", flush=True)
+    figure("servo_step_peak_mv", found["peak_v"] * 1e3)
+    figure("servo_step_peak_us", found["peak_s"] * 1e6)
+    figure("servo_step_final_uv", final * 1e6)
+    for band, within in zip(SERVO_BANDS, found["within_s"]):
+        figure(f"servo_step_within_{band_label(band)}_ms", within * 1e3)
+
+    # keep a sampled record, on a log grid near the step and a uniform one after it
+    grid = numpy.unique(numpy.concatenate([
+        numpy.logspace(-8, math.log10(SERVO_RECORD), 241),
+        numpy.arange(0.0, SERVO_RECORD + SERVO_GRID / 2, SERVO_GRID)]))
+    grid = grid[grid <= time[-1] - SERVO_DELAY]
+    numpy.savetxt(setup.folder / "servo_step_sampled.txt",
+                  numpy.column_stack([grid, resample(time, out, SERVO_DELAY + grid)]), fmt="%.9e",
+                  header="time_after_step_s output_v")
+    return {"step_v": SERVO_STEP, "delay_s": SERVO_DELAY, "rise_s": SERVO_RISE, "record_s": SERVO_RECORD,
+            "points": int(time.size), "final_v": final, "end_error_v": float(out[-1] - final),
+            "before_v": before, "peak_v": found["peak_v"], "peak_s": found["peak_s"],
+            "bands_v": list(SERVO_BANDS), "within_s": found["within_s"],
+            "samples": [{"time_s": at, "output_v": float(value)} for at, value in zip(SERVO_SAMPLES, samples)],
+            "servo": parameters}
+
+
+def servo_temperatures(setup, cells, channel, code, parameters):
+    rows = []
+    for temp in SERVO_TEMPS:
+        at, cells_at, channel_at, parameters_at = setup, cells, channel, parameters
+
+        # characterise the cells and dc_servo again away from the corner's own temperature
+        if not math.isclose(temp, setup.temp):
+            at = copy.copy(setup)
+            at.temp = temp
+            at.corner = f"{setup.corner}, {temp:g} C"
+            at.folder = setup.folder / f"servo_{servo_label(temp)}"
+            print(f"servo at {temp:g} C: cells and dc_servo characterised in {at.folder.name}", flush=True)
+            cells_at, channel_at = model.extract(at)
+            parameters_at, _ = model_servo.characterise(at)
+        highpass, _ = model_servo.model_runs(at, cells_at, channel_at, code, parameters_at)
+        ratio = parameters_at["g_s"] / cells_at["units8"]["transconductance"]
+        estimate = ratio / (2 * math.pi * parameters_at["R_i"] * parameters_at["C_i"])
+        rows.append({"temp": temp, "servo": parameters_at, "transconductance": cells_at["units8"]["transconductance"],
+                     "ratio": ratio, "first_order_hz": estimate, "highpass_hz": highpass})
+
+    # print the table
+    print(f"servo high-pass corner against temperature at {setup.corner}, {setup.vdd:g} V, code {code}:", flush=True)
+    print(f"{'temp C':>7} {'R_i Mohm':>9} {'C_i pF':>7} {'A dB':>6} {'g_s uS':>7} {'I_max uA':>8} {'g_s/G':>7} "
+          f"{'1st order kHz':>13} {'model kHz':>9}", flush=True)
+    for row in rows:
+        values = row["servo"]
+        print(f"{row['temp']:7g} {values['R_i'] / 1e6:9.4f} {values['C_i'] * 1e12:7.3f} "
+              f"{20 * math.log10(values['gain']):6.2f} {values['g_s'] * 1e6:7.3f} {values['I_max'] * 1e6:8.3f} "
+              f"{row['ratio']:7.4f} {row['first_order_hz'] / 1e3:13.4f} {row['highpass_hz'] / 1e3:9.4f}", flush=True)
+    for row in rows:
+        figure(f"servo_highpass_{servo_label(row['temp'])}_khz", row["highpass_hz"] / 1e3)
+    return {"vdd": setup.vdd, "code": code, "rows": rows}
+
+
 def tree():
     """The commit and the files under READ_PATHS that differ from it."""
     def git(*arguments):
@@ -429,6 +588,11 @@ def records(setup):
     found["blocker"] = blocker_search(setup, cells, channel, code, response)
     found["spectrum"] = long_spectrum(setup, cells, channel, code, response, noise)
     found["hd3"] = hd3_sweep(setup, cells, channel, code, response)
+
+    # fit the servo at the corner, then run its records with the servo on
+    parameters, _ = model_servo.characterise(setup)
+    found["servo_step"] = servo_step(setup, cells, channel, code, parameters)
+    found["servo_temperature"] = servo_temperatures(setup, cells, channel, code, parameters)
     (setup.folder / "records.json").write_text(json.dumps(found, indent=1) + "\n")
     print(f"records written to {setup.folder / 'records.json'}", flush=True)
 
@@ -452,7 +616,13 @@ TABLE = [("trim code", lambda r: f"{r['trim_code']}"),
          ("SNR, 10 kHz to 1 MHz, dB", lambda r: f"{r['spectrum']['snr_db']:.1f}"),
          ("HD3 at 50 mVpp, dBc", lambda r: f"{r['hd3']['levels'][0]['hd3_dbc']:.1f}"),
          ("HD3 at 200 mVpp, dBc", lambda r: f"{_hd3(r, 0.2)['hd3_dbc']:.1f}"),
-         ("HD3 at 400 mVpp, dBc", lambda r: f"{r['hd3']['levels'][-1]['hd3_dbc']:.1f}")]
+         ("HD3 at 400 mVpp, dBc", lambda r: f"{r['hd3']['levels'][-1]['hd3_dbc']:.1f}"),
+         ("servo step of 30 mV: peak, mV", lambda r: f"{r['servo_step']['peak_v'] * 1e3:.2f}"),
+         ("servo step: final value, uV", lambda r: f"{r['servo_step']['final_v'] * 1e6:.2f}"),
+         ("servo step: within 1 mV after, ms", lambda r: f"{r['servo_step']['within_s'][0] * 1e3:.3f}"),
+         ("servo step: within 0.1 mV after, ms", lambda r: f"{r['servo_step']['within_s'][1] * 1e3:.3f}"),
+         *[(f"servo high-pass corner at {temp:g} C, kHz", lambda r, temp=temp: f"{_servo_row(r, temp):.4f}")
+           for temp in SERVO_TEMPS]]
 
 
 def _level(found, peak):
@@ -461,6 +631,13 @@ def _level(found, peak):
 
 def _hd3(found, amplitude):
     return found["hd3"]["levels"][HD3_AMPLITUDES.index(amplitude)]
+
+
+def _servo_row(found, temp):
+    rows = [row for row in found["servo_temperature"]["rows"] if math.isclose(row["temp"], temp)]
+    if len(rows) != 1:
+        raise measure.MeasureError(f"{found['corner']}: no servo high-pass corner at {temp:g} C")
+    return rows[0]["highpass_hz"] / 1e3
 
 
 def collect(folder, corners):
@@ -474,6 +651,7 @@ def collect(folder, corners):
                                        f"found {len(found)}")
         shutil.copy(found[0], folder / corner / "records.json")
         shutil.copy(found[0].parent / "spectrum_power.txt", folder / corner / "spectrum_power.txt")
+        shutil.copy(found[0].parent / "servo_step_sampled.txt", folder / corner / "servo_step.txt")
         record = gathered[corner] = json.loads(found[0].read_text())
         print(f"{corner}: records from {found[0]}", flush=True)
 
@@ -499,9 +677,10 @@ def collect(folder, corners):
     if importlib.util.find_spec("matplotlib") is None:
         print("no plots drawn: matplotlib is not installed", flush=True)
         return
-    stamp = f"generated by python3 -m mbagmc.long collect from make long on commit {', '.join(commits)}, model channel"
+    base = f"the working tree on top of commit {', '.join(commits)}" if changed else f"commit {', '.join(commits)}"
+    stamp = f"generated by python3 -m mbagmc.long collect from records of {base}, model channel"
     for name, draw in (("long_im3", plot_im3), ("long_blocker", plot_blocker), ("long_spectrum", plot_spectrum),
-                       ("long_hd3", plot_hd3)):
+                       ("long_hd3", plot_hd3), ("long_servo_step", plot_servo_step)):
         path = PLOTS / f"{name}.png"
         draw(gathered, folder, path, stamp)
         size = path.stat().st_size
@@ -593,6 +772,31 @@ def plot_hd3(gathered, folder, path, stamp):
     axes.set_ylabel("HD3 (dBc)")
     axes.grid(True, lw=0.3)
     axes.legend(fontsize=8)
+    save(figure, path, stamp)
+
+
+def plot_servo_step(gathered, folder, path, stamp):
+    figure, (early, late) = pyplot().subplots(1, 2, figsize=(7.2, 3.4))
+    for corner, found in gathered.items():
+        table = numpy.loadtxt(folder / corner / "servo_step.txt")
+        time, out = table[:, 0], table[:, 1]
+        step = found["servo_step"]
+        lines = early.semilogx(time[time > 0] * 1e3, out[time > 0] * 1e3, lw=1, label=corner)
+        color = lines[0].get_color()
+        late.semilogy(time * 1e3, numpy.maximum(numpy.abs(out - step["final_v"]), 1e-8) * 1e3, lw=1, color=color,
+                      label=f"{corner}: {step['within_s'][1] * 1e3:.2f} ms to 0.1 mV")
+    for band in SERVO_BANDS:
+        late.axhline(band * 1e3, lw=0.6, ls="--", color="0.3")
+    early.set_xlabel("time after the step (ms)")
+    early.set_ylabel("output (mV differential)")
+    early.set_title(f"{SERVO_STEP * 1e3:g} mV differential step at the input, servo on", fontsize=9)
+    late.set_xlabel("time after the step (ms)")
+    late.set_ylabel("distance from the final value (mV)")
+    late.set_ylim(1e-3, 100)
+    for axes in (early, late):
+        axes.grid(True, which="both", lw=0.3)
+    early.legend(fontsize=8)
+    late.legend(fontsize=7)
     save(figure, path, stamp)
 
 

@@ -150,10 +150,16 @@ def injector_error_pct(voltage, transistor, model_voltage, behavioural):
     return float(100.0 * numpy.max(numpy.abs(behavioural - transistor)) / limit)
 
 
-def model_runs(setup, cells, channel, code, parameters):
-    """The model channel's high-pass corner with the servo on, and a lone servo model's input sweep."""
+def servo_deck(setup, title, cells, body):
+    """A model deck that also loads the servo's osdi, for a body that writes the servo_cell card."""
     if not OSDI.exists() or OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
         raise spice.SimulationError(f"{OSDI} is missing or older than {SOURCE}; run make model")
+    text = model.model_deck(setup, title, cells, body)
+    return text.replace(f"pre_osdi {model.OSDI}\n", f"pre_osdi {model.OSDI}\npre_osdi {OSDI}\n", 1)
+
+
+def model_runs(setup, cells, channel, code, parameters):
+    """The model channel's high-pass corner with the servo on, and a lone servo model's input sweep."""
     lone = ["* lone servo, senses about zero, n1 held", "vlone lone 0 0", "elonep lonep 0 lone 0 0.5",
             "elonen lonen 0 lone 0 -0.5", "vlip lip 0 1.5", "vlin lin 0 1.5", "nlone lonep lonen lip lin servo_cell"]
     lines = [model_card(parameters), *lone, "", *model.MIXER, "vsp sp vcm dc 0 ac 0.5", "vsn sn vcm dc 0 ac -0.5",
@@ -161,8 +167,7 @@ def model_runs(setup, cells, channel, code, parameters):
              *model.CONTROL, f"dc vlone {SWEEP}", "let injected = (i(vlip)-i(vlin))/2",
              "wrdata servo_model_dc.txt injected", AC, "let mag = abs(v(outp)-v(outn))",
              "wrdata servo_model.txt mag", ".endc"]
-    text = model.model_deck(setup, "mbagmc model servo", cells, "\n".join(lines))
-    text = text.replace(f"pre_osdi {model.OSDI}\n", f"pre_osdi {model.OSDI}\npre_osdi {OSDI}\n", 1)
+    text = servo_deck(setup, "mbagmc model servo", cells, "\n".join(lines))
     servo.converged(spice.run(setup, "servo_model", text), "servo_model")
     sweep = spice.read_table(setup.folder / "servo_model_dc.txt")
     table = spice.read_table(setup.folder / "servo_model.txt")

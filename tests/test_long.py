@@ -213,3 +213,75 @@ def test_band_density_is_a_mean_square():
 def test_band_density_needs_bins_in_the_band():
     with pytest.raises(measure.MeasureError):
         long.band_density(*FLAT, (10e3, 1e6), numpy.array([1e3, 2e6]))
+
+
+# servo step settling
+
+STEP_TIME = numpy.linspace(0.0, 6e-3, 6001)
+STEP_START = STEP_TIME[20]
+
+
+def decay(peak, tau, final=0.0, start=STEP_START, time=STEP_TIME):
+    out = numpy.where(time >= start, final + peak * numpy.exp(-(time - start) / tau), 0.0)
+    return time, out
+
+
+def test_settling_of_an_exponential():
+    for peak, tau in ((0.03, 0.37e-3), (0.03, 0.6e-3), (0.05, 0.37e-3)):
+        print(f"decay of {peak * 1e3:g} mV with tau {tau * 1e3:g} ms")
+        found = long.settling(*decay(peak, tau), 0.0, STEP_START)
+        assert found["peak_v"] == pytest.approx(peak, rel=1e-9)
+        assert found["peak_s"] == pytest.approx(0.0, abs=1e-9)
+        assert found["within_s"][0] == pytest.approx(tau * math.log(peak / 1e-3), rel=1e-3)
+        assert found["within_s"][1] == pytest.approx(tau * math.log(peak / 1e-4), rel=1e-3)
+
+
+def test_settling_of_a_negative_step_about_an_offset():
+    time, out = decay(-0.03, 0.37e-3, final=50e-6)
+    found = long.settling(time, out, 50e-6, STEP_START)
+    assert found["peak_v"] == pytest.approx(-0.03 + 50e-6, rel=1e-6)
+    assert found["within_s"][0] == pytest.approx(0.37e-3 * math.log(30), rel=1e-3)
+    assert found["within_s"][1] == pytest.approx(0.37e-3 * math.log(300), rel=1e-3)
+
+
+def test_settling_finds_a_late_peak():
+    time = STEP_TIME
+    out = 0.02 * numpy.exp(-((time - 1e-3) / 0.2e-3) ** 2)
+    found = long.settling(time, out, 0.0, 0.0, bands=(1e-3,))
+    assert found["peak_v"] == pytest.approx(0.02, rel=1e-9)
+    assert found["peak_s"] == pytest.approx(1e-3, abs=1e-9)
+    assert found["within_s"][0] == pytest.approx(1e-3 + 0.2e-3 * math.sqrt(math.log(20)), rel=1e-3)
+
+
+def test_settling_inside_the_band_from_the_start():
+    found = long.settling(*decay(0.5e-3, 0.37e-3), 0.0, STEP_START)
+    assert found["within_s"][0] == 0.0
+    assert found["within_s"][1] > 0
+
+
+def test_settling_refuses_a_record_that_does_not_settle():
+    time, out = decay(0.03, 0.37e-3, final=2e-3)
+    with pytest.raises(measure.MeasureError):
+        long.settling(time, out, 0.0, STEP_START)
+
+
+def test_settling_refuses_garbled_input():
+    time, out = decay(0.03, 0.37e-3)
+    broken = out.copy()
+    broken[100] = numpy.nan
+    for arguments in ((time, broken, 0.0, STEP_START), (time[::-1], out, 0.0, STEP_START),
+                      (time, out[:-1], 0.0, STEP_START), (time, out, math.nan, STEP_START),
+                      (time, out, 0.0, 7e-3), (time, out, 0.0, -1e-3)):
+        with pytest.raises(measure.MeasureError):
+            long.settling(*arguments)
+    with pytest.raises(measure.MeasureError):
+        long.settling(time, out, 0.0, STEP_START, bands=(0.0,))
+
+
+def test_resample_of_a_ramp():
+    time = numpy.linspace(0.0, 1e-3, 11)
+    assert long.resample(time, 2 * time, [0.0, 0.25e-3, 1e-3]) == pytest.approx([0.0, 0.5e-3, 2e-3], rel=1e-12)
+    with pytest.raises(measure.MeasureError):
+        long.resample(time, 2 * time, [1.1e-3])
+    with pytest.raises(measure.MeasureError):
+        long.resample(time, 2 * time, [])

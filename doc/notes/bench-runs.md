@@ -9,3 +9,17 @@ The channel benches that need the trim search are Python commands in `mbagmc/ben
 The first run-log check also failed any log that contained "singular matrix". The held-code grid of `response` at 85 C printed that warning while gmin stepping recovered the operating point, and all four of its AC sweeps were written and correct (0.962 MHz cutoff, -0.12 dB at 100 kHz). The warning no longer fails a run. A singular matrix that stops an analysis still prints an abort or an error line, which fails it. `tests/test_spice.py` holds both cases.
 
 The block configurations first lived under `signoff/`, where `make signoff` would have run them whole against the channel's locked rows, none of whose benches they hold. They moved to `benches/blocks/` (`bias.toml`, `cap.toml`, `gm.toml`).
+
+## Sign-off time
+
+signoff starts the benches of a configuration in the order of its rows, the locked rows first, and keeps eight running. The run is therefore bounded by its CPU time over eight cores and by the last long bench to start. Before the servo, `.ci/run` took 25.3 minutes in a fresh clone of cb6db01 (154 CPU minutes), with `startup` the longest path at 420 to 530 s a corner and the faults check rerunning all of it for `clamp_from_supply`.
+
+Three changes shortened it, with no row, corner, condition or sample dropped:
+
+| Change | Effect |
+|---|---|
+| `startup` split by ramp into `startup` (1 ms), `startup_medium` (10 µs) and `startup_fast` (100 ns), each running its four runs side by side | the 1 ms runs, about 4 minutes each, no longer queue behind the others |
+| `clamp_from_supply` judged on `startup_fast_vce` | the fault reruns four 100 ns runs a corner instead of twelve (it reads 1.918 V at slow_cold) |
+| the held grid of `response` sets code and supply in one step and takes 27 C and 2.5 V from the search | eight AC runs a sample in place of twelve, with the same figures to five digits |
+
+`bash .ci/run` in a fresh clone of 3d0c2c8, which has all three changes, gave SIGNOFF PASS on both configurations in 19 minutes 35 s, 113.6 CPU minutes (user plus system), with the spec check at 846 s and the faults at 309 s. Two simulations of other work ran beside it. In that run the 1 ms ramps still started last, at 422 to 454 s, and ended at 843 s. The 1 ms ramps now belong to the bench of the locked row `startup`, so they start among the first.

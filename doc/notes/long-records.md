@@ -8,6 +8,7 @@ The records that are too long for CI run on the Verilog-A model channel describe
 2. The trim code is searched on transistors at 27 C and 2.5 V (`benches.search`), as in every trimmed bench, and held.
 3. The model channel's AC response at that code sets every drive level, so each record is stated at the output. A `.noise` of the model channel at the same corner and code gives the input-referred density for the spectrum.
 4. The four records below are run, one ngspice at a time with one thread each.
+5. dc_servo is characterised at the corner, and the two records of the servo mode (section Servo mode) are run.
 
 Every deck drives the channel through 500 Ω per side from a 1.50 V common mode and loads each output with 2 pF, as the model bench does. The model decks run at reltol 1e-7. Step counts, windows and the noise seed are fixed constants at the top of `mbagmc/long.py`, and no run is limited by time.
 
@@ -30,6 +31,44 @@ Devices are silent in a transient, so the noise in the spectrum comes from one s
 
 Above 1 MHz the input-referred density rises steeply, because the output stage's own noise is referred back through the filter's stopband. Fed at the input, that density would put tens of millivolts into gin, so it is held at its 1 MHz value instead. From 1 MHz up the record's floor therefore lies below the model's `.noise` output density, by 1 dB at 1 MHz, 5 dB at 1.5 MHz and 11 dB at 2 MHz (slow_cold). From 10 kHz to 1 MHz the record's floor agrees with the `.noise` output density within 0.2 dB at every corner (`spectrum_floor_error_db`). Narrower bands scatter by a few dB, as expected from one record of Gaussian noise.
 
+## Servo mode
+
+Two records run on the model channel with the servo on (`servo=1` on `mbagmc_model`). The servo's parameters are fitted by `model_servo.characterise`, the same fit that the model_servo bench uses (see "Behavioural channel model", section DC-offset servo), and written into the `servo_cell` card.
+
+The step record starts from the operating point with no input. A 30 mV differential step with a 10 ns edge is applied at the sources 20 µs into the run, which then continues for 6 ms after the step. The solver chooses its own steps, which ngspice keeps at or below the 1 µs print step. The final value is an operating point with the step held, taken in the same run. The peak is the largest output after the step. Each settling time runs from the edge to the last time the output lies outside 1 mV or 0.1 mV of the final value, interpolated between the two samples on either side.
+
+The temperature record runs at -40, 27 and 85 C at the corner's process and supply and at the held code. Away from the corner's own temperature, the gm cells and dc_servo are characterised again at that temperature in a folder `servo_<temp>` beside the run, so that the cell and servo parameters and the `.temp` of the model deck all belong to one temperature. The high-pass corner is read from an AC sweep from 10 Hz to 20 MHz, as in the model_servo bench, and printed in a table beside the fitted parameters and the first-order estimate (g_s / G) / (2π R_i C_i).
+
+Every operating point with the servo on must converge by itself. A run whose log shows a fall-back to a transient operating point fails.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| held code | 3 | 0 | 7 |
+| step: peak, mV | 33.22 | 33.36 | 33.04 |
+| step: time of the peak after the step, µs | 0.90 | 0.87 | 0.92 |
+| step: final value, µV | 5.12 | 3.37 | 9.32 |
+| step: within 1 mV of the final value, ms | 1.262 | 2.035 | 0.744 |
+| step: within 0.1 mV of the final value, ms | 2.118 | 3.415 | 1.249 |
+| high-pass corner at -40 C, kHz | 0.3667 | 0.2664 | 0.5431 |
+| high-pass corner at 27 C, kHz | 0.4293 | 0.3109 | 0.6362 |
+| high-pass corner at 85 C, kHz | 0.4891 | 0.3540 | 0.7275 |
+
+The step first follows the low-pass response, with its overshoot near 1 µs, and then decays with a single time constant of 0.37 ms at tt (0.60 ms at slow_cold, 0.22 ms at fast_hot), which is the high-pass corner at the corner's own temperature. The final value is the step over the loop gain A g_s / G, within 1%.
+
+The high-pass corner rises by 33 to 34% from -40 to 85 C at every corner. It follows R_i, which falls by 25% over that range, while C_i and g_s / G change by less than 1%. The model's corner and the first-order estimate agree within 0.2%.
+
+| Temperature | R_i, MΩ | C_i, pF | A, dB | g_s, µS | I_max, µA | g_s / G |
+|---|---|---|---|---|---|---|
+| tt, -40 C | 2.2063 | 25.011 | 95.52 | 15.858 | 12.270 | 0.1271 |
+| tt, 27 C | 1.8965 | 25.016 | 93.18 | 15.812 | 15.496 | 0.1280 |
+| tt, 85 C | 1.6571 | 25.022 | 90.40 | 15.573 | 18.185 | 0.1276 |
+
+These figures come from runs on the working tree on top of commit fde0675, in which `cells/dc_servo.spice` (a change of the bias of the servo's complementary sources that is not part of these records), `mbagmc/long.py`, `mbagmc/model_servo.py` and `signoff/mbagmc.toml` differed from it. The three corners were run side by side with
+
+    signoff sim benches/long.toml long --corner C --out /tmp/long_helper/run/C/signoff
+
+and collected with `python3 -m mbagmc.long collect /tmp/long_helper/run tt slow_cold fast_hot`, which is what `make long` runs in `build/long`. Each corner took 75 to 80 s, and the whole run 83 s. The other figures of that run differ a little from the table under Results, which comes from an older commit (the trim code at tt is now 3).
+
 ## Running the records
 
 You run all three corners side by side with
@@ -42,8 +81,9 @@ which builds the model and the layout if needed, runs `signoff sim benches/long.
 |---|---|
 | `build/long/C/records.json` | every figure and sweep point of the corner, the cell parameters, the commit and the files that differed from it |
 | `build/long/C/im3.txt`, `hd3.txt`, `spectrum_power.txt` | the sweeps and the spectrum (V² per bin) as columns |
+| `build/long/C/servo_step.txt` | the servo step response, resampled, against the time after the step |
 | `build/long/table.md` | the table below, generated by the collect step |
-| `doc/long_im3.png`, `doc/long_blocker.png`, `doc/long_spectrum.png`, `doc/long_hd3.png` | plots generated by the collect step, each stamped with that and the commit |
+| `doc/long_im3.png`, `doc/long_blocker.png`, `doc/long_spectrum.png`, `doc/long_hd3.png`, `doc/long_servo_step.png` | plots generated by the collect step, each stamped with that and the commit |
 
 The plots need matplotlib under `python3`. It was present on this machine, but the project's own install step does not install it. Without it the collect step prints that no plots were drawn and writes everything else.
 
@@ -79,4 +119,5 @@ At slow_cold the wanted tone falls 0.26 dB with a 292 mVpp blocker and 2.3 dB wi
 - Every record is on the model channel. None was run on transistors, and none with mismatch.
 - The model holds each node pair's common mode ideally and has no supply, so overload is set by the cells' current limits alone.
 - The noise above 1 MHz in the spectrum is understated, as described above.
+- The servo records carry the servo model's own limits (no noise, offset, integrator swing or injector capacitance).
 - The crossings of the specification's ranges (for example ff at 85 C and 2.375 V) were not run.
