@@ -286,7 +286,9 @@ servo was built.
        against the 50 nV/√Hz row. The injector's complementary sources ran at 0.2 V of
        degeneration, and with the integrator and its followers they added about 25 nV/√Hz at the
        output besides R_i's own share.
-     - See ``doc/notes/dc-servo.md``.
+     - The sources got a quiet bias line with 0.4 V on 4 µm bars, the level-shift followers
+       went (the common-mode loop sets the injector gates), and the input pair, the injector
+       pair and C_i (25 pF) grew, so the channel reads 45.4 nV/√Hz at fast_hot.
      - ``servo_response`` (``servo_noise_10k``) at every corner
    * - 32
      - serious
