@@ -548,6 +548,50 @@ def spec_rows(config, values, signoff, run_name, commit, absent, typical):
     return lines
 
 
+# rows of the default mode beside those of the servo mode
+SERVO_PAIRS = (("passband gain at 100 kHz", "gain_100k", "servo_gain_100k", "dB"),
+               ("input-referred noise at 10 kHz", "noise_10k", "servo_noise_10k", "nV/√Hz"),
+               ("noise at 1 kHz over noise at 100 kHz", "flicker_ratio", "servo_noise_ratio", ""),
+               ("output offset, one sigma over mismatch", "offset_sigma", "servo_offset_sigma", "mV"),
+               ("channel supply current", "servo_supply_off", "servo_supply_on", "µA"),
+               ("high-pass corner", None, "servo_highpass", "kHz"),
+               ("output 3 ms after the pin rises, against its final value, 30 mV at the input", None,
+                "servo_settling", "mV"),
+               ("output with ±60 mV of differential DC at the input", None, "servo_input_offset", "mV"))
+
+
+def span_text(values, name, corners):
+    """Least to greatest of one row over the corners, with the corner of each end."""
+    if name is None:
+        return "none"
+    need(name in values, f"row {name} has no figure in the run")
+    entries = [(corner_of(where), value) for where, value, _, _ in values[name] if corner_of(where) in corners]
+    need(entries, f"row {name} has no figure at the sign-off corners")
+    least = min(entries, key=lambda entry: entry[1])
+    greatest = max(entries, key=lambda entry: entry[1])
+    if least[1] == greatest[1]:
+        return number(least[1])
+    return f"{number(least[1])} ({least[0]}) to {number(greatest[1])} ({greatest[0]})"
+
+
+def servo_section(values, corners):
+    out = ["## Servo mode\n",
+           "With the `servo` pin high, the DC-offset servo senses the output pins, integrates their differential DC "
+           "and injects a correcting current into the first integrating nodes of the low-Q section. The channel then "
+           "has a first-order high-pass corner near 0.4 kHz, and the output's differential DC, from the channel and "
+           "from the mixer alike, is held near zero. The table gives each figure over the three corners in both "
+           "modes, from the same run.\n"]
+    rows = [(label, span_text(values, default, corners), span_text(values, servo, corners), unit)
+            for label, default, servo, unit in SERVO_PAIRS]
+    out.append(table(("Figure", "Servo off", "Servo on", "Unit"), rows) + "\n")
+    out.append("Turn the servo on when your receiver tolerates losing the band below about 1 kHz: a zero-IF channel "
+               "whose modulation carries little energy near DC, where the servo keeps the ADC's range for the signal "
+               "and removes the DC of LO self-mixing and of the mixer, up to about ±80 mV at the output together with the channel's own offset. Leave it off for a signal "
+               "with content near DC, or while you measure the channel's own offset. After the pin rises, allow "
+               "3 ms for the output to settle within 1 mV. The pin is static and a floating pin reads low.\n")
+    return out
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(description="write doc/datasheet.md and its plots from a sign-off run")
     parser.add_argument("signoff", type=Path, help="sign-off folder of mbagmc")
@@ -864,8 +908,9 @@ def document(facts):
     out.append("## Output offset\n")
     offset_text = ", ".join(f"{number(offset[corner], 3)} mV at {corner}" for corner in corners if corner in offset)
     out.append(f"The differential output offset at the default code, before any trim, has a sigma of {offset_text} "
-               f"over {facts['offset_row'].get('samples', '?')} mismatch samples. The channel has no offset "
-               "correction, so your ADC or the digital baseband must remove it.\n")
+               f"over {facts['offset_row'].get('samples', '?')} mismatch samples with the servo off. With the servo "
+               "off your ADC or the digital baseband must remove it; the servo mode below removes it in the "
+               "channel.\n")
     if split:
         blocks = [line for line in split if line["block"] not in ("every block", "no mismatch")]
         blocks.sort(key=lambda line: -float(line["sigma_mv"]))
@@ -882,6 +927,9 @@ def document(facts):
         out.append(table(("Block", "Sigma (mV)", "Share of variance"), split_rows) + "\n")
     else:
         out.append("The split of this sigma by block was not run for this build of the datasheet.\n")
+
+    # servo mode
+    out.extend(servo_section(facts["values"], corners))
 
     # area
     out.append("## Area\n")

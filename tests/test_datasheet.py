@@ -81,3 +81,23 @@ def test_spice_value_with_parameters():
     assert datasheet.spice_value("{units*10u}", names) == pytest.approx(80e-6)
     assert datasheet.spice_value("{(re-20)/260*rw}", names) == pytest.approx(3370 / 260 * 4e-6)
     assert datasheet.spice_value("20.97p", names) == pytest.approx(20.97e-12)
+
+
+# servo mode beside the default mode
+
+def test_servo_span_gives_both_ends_in_either_order():
+    corners = ["tt", "slow_cold", "fast_hot"]
+    values = {"a": [("tt", 42.0, "", ""), ("slow_cold", 37.7, "", ""), ("fast_hot", 45.4, "", "")],
+              "b": [("fast_hot", 45.4, "", ""), ("tt", 42.0, "", ""), ("slow_cold", 37.7, "", "")]}
+    for name in ("a", "b"):
+        text = datasheet.span_text(values, name, corners)
+        print(text)
+        assert text.startswith("37.7 (slow_cold) to 45.4 (fast_hot)")
+    assert datasheet.span_text(values, None, corners) == "none"
+
+
+def test_servo_span_needs_its_row():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.span_text({}, "servo_noise_10k", ["tt"])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.span_text({"a": [("crossing", 1.0, "", "")]}, "a", ["tt"])
