@@ -65,6 +65,8 @@ datasheet: build/layout/biquad_1.gds
 	$(PYTHON) doc/datasheet.py $(RUN_MBAGMC) $(RUN_SECTION) $(RUN_COMMIT) $(LONG_RECORDS) \
 		$(if $(NOT_IN_RUN),--not-in-run $(NOT_IN_RUN)) $(if $(OFFSET_SPLIT),--offset-split $(OFFSET_SPLIT))
 
-# offset with mismatch on one block at a time, 30 samples each at tt, about ten minutes
+# offset with mismatch on one block at a time, 30 samples each at tt, about ten minutes;
+# OFFSET_BENCH=servo_offset splits the residual offset with the servo on
+OFFSET_BENCH ?= offset
 offset-split:
-	$(PYTHON) doc/offset_split.py $(RUN_MBAGMC) build/offset_split
+	$(PYTHON) doc/offset_split.py $(RUN_MBAGMC) build/offset_split/$(OFFSET_BENCH) --bench $(OFFSET_BENCH)

@@ -13,6 +13,9 @@ from pathlib import Path
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "npn13g2",
                "rppd", "rhigh", "rsil", "cap_cmim"}
 OUTPUT = re.compile(r"^\s*output_mv\s*=\s*(\S+)", re.M)
+# the servo bench prints the differential output in volts as out_0
+SERVO_OUTPUT = re.compile(r"^\s*out_0\s*=\s*(\S+)", re.M)
+BENCHES = {"offset": ("run", OUTPUT, 1.0), "servo_offset": ("servo_offset", SERVO_OUTPUT, 1e3)}
 SUBCKT = re.compile(r"(?im)^\.subckt\s+(\S+)")
 
 
@@ -46,9 +49,20 @@ def only_in(cells, keep):
     return "\n".join(lines) + "\n"
 
 
-def run_one(source, folder, cells):
+def read_output(text, bench):
+    """The differential output in mV that a run of the bench printed, or None."""
+    _, pattern, scale = BENCHES[bench]
+    found = pattern.search(text)
+    return float(found.group(1)) * scale if found else None
+
+
+def run_one(source, folder, cells, bench="offset"):
+    name = BENCHES[bench][0]
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(source / "run.sp", folder / "run.sp")
+
+    # Point the deck at the local copy of the cells, since a command bench includes them by absolute path.
+    deck = (source / f"{name}.sp").read_text().replace(f'"{source / "cells.spice"}"', "cells.spice")
+    (folder / "run.sp").write_text(deck)
 
     # Carry the sign-off's own .spiceinit, because the kit's resistors and MOS devices are OSDI
     # models that it loads.
@@ -56,10 +70,10 @@ def run_one(source, folder, cells):
     (folder / "cells.spice").write_text(cells)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
     (folder / "run.log").write_text(done.stdout + done.stderr)
-    found = OUTPUT.search(done.stdout)
-    if done.returncode != 0 or not found:
-        raise SplitError(f"{folder}: ngspice gave no output_mv (exit {done.returncode})")
-    return float(found.group(1))
+    value = read_output(done.stdout, bench)
+    if done.returncode != 0 or value is None:
+        raise SplitError(f"{folder}: ngspice gave no output (exit {done.returncode})")
+    return value
 
 
 def sigma(values):
@@ -72,25 +86,29 @@ def main(arguments):
     parser.add_argument("signoff", type=Path, help="sign-off folder of mbagmc")
     parser.add_argument("out", type=Path, help="folder for the runs and offset_split.csv")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--bench", choices=sorted(BENCHES), default="offset",
+                        help="offset (servo off) or servo_offset (servo on)")
     options = parser.parse_args(arguments)
+    bench = options.bench
+    log = BENCHES[bench][0] + ".log"
 
     # find the sign-off samples
-    samples = sorted((options.signoff / "spec/offset").glob(f"{options.corner}_sample_*"),
+    samples = sorted((options.signoff / "spec" / bench).glob(f"{options.corner}_sample_*"),
                      key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if len(samples) < 2:
-        raise SplitError(f"no offset samples at {options.corner} under {options.signoff}")
+        raise SplitError(f"no {bench} samples at {options.corner} under {options.signoff}")
     cells = (samples[0] / "cells.spice").read_text()
     groups = [name.lower() for name in SUBCKT.findall(cells)]
     print(f"{len(samples)} samples at {options.corner}, blocks {', '.join(groups)}", flush=True)
 
     # check the switch against one sample as signed off
-    reference = OUTPUT.search((samples[0] / "run.log").read_text())
-    if not reference:
-        raise SplitError(f"{samples[0]}: no output_mv in run.log")
-    again = run_one(samples[0], options.out / "all" / samples[0].name, cells)
-    if abs(again - float(reference.group(1))) > 1e-3 * max(1.0, abs(again)):
-        raise SplitError(f"rerun of {samples[0].name} gives {again} mV against {reference.group(1)} mV")
-    nominal = run_one(samples[0], options.out / "none", only_in(cells, None))
+    reference = read_output((samples[0] / log).read_text(), bench)
+    if reference is None:
+        raise SplitError(f"{samples[0]}: no output in {log}")
+    again = run_one(samples[0], options.out / "all" / samples[0].name, cells, bench)
+    if abs(again - reference) > 1e-3 * max(1.0, abs(again)):
+        raise SplitError(f"rerun of {samples[0].name} gives {again} mV against {reference} mV")
+    nominal = run_one(samples[0], options.out / "none", only_in(cells, None), bench)
     print(f"rerun {again:.4f} mV as signed off, {nominal:.4f} mV with no mismatch", flush=True)
 
     # run each block alone
@@ -99,17 +117,17 @@ def main(arguments):
         values = []
         for sample in samples:
             text = (sample / "cells.spice").read_text()
-            values.append(run_one(sample, options.out / group / sample.name, only_in(text, group)))
+            values.append(run_one(sample, options.out / group / sample.name, only_in(text, group), bench))
         rows.append((group, sigma(values), len(values)))
         print(f"{group}: sigma {rows[-1][1]:.3f} mV over {len(values)} samples", flush=True)
 
     # write the table
     signed = []
     for sample in samples:
-        found = OUTPUT.search((sample / "run.log").read_text())
-        if not found:
-            raise SplitError(f"{sample}: no output_mv in run.log")
-        signed.append(float(found.group(1)))
+        found = read_output((sample / log).read_text(), bench)
+        if found is None:
+            raise SplitError(f"{sample}: no output in {log}")
+        signed.append(found)
     with open(options.out / "offset_split.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["block", "sigma_mv", "samples", "corner"])
