@@ -9,12 +9,15 @@ XMRS vbp en rd vss sg13_hv_nmos w=2u l=0.5u
 XMPD vbp vbp pd vdd sg13_hv_pmos w=4u l=2u
 XRPD vdd pd vss rhigh w=1u l=54u   ; 77 kOhm, 0.2 V at 2.6 uA, so the legs on vbp follow their bars and not the pmos threshold
 
-* Take the bias of the complementary sources from a replica of one injector side on the
-* injector's own tail, so the sources carry current only while the pair does. An independent
-* bias fed n1 about 22 uA with the pair still off during start-up, which lifted n1 of biquad_2
-* to 1.79 V and gave gfb 1.505 V of VCE at slow_cold.
+* Take the bias of the complementary sources from a replica of one injector side, gated by the
+* injector gates' common mode, so the sources carry current only while the pair can. An
+* independent bias fed n1 about 22 uA with the pair still off during start-up, which lifted n1
+* of biquad_2 to 1.79 V and gave gfb 1.505 V of VCE at slow_cold. The replica has a tail of its
+* own, because on the injector's tail node it opened a second path in the common-mode loop.
 XMCR cd qm cr vss sg13_hv_nmos w=3.33u l=2u   ; a twelfth of one pair side at its gate common mode
-XRCR cr ti vss rppd w=2u l={(1968u-15*(2/1.85*2.006u+0.18u))/16} b=15   ; 1968 um bent, twelve times XRSP, so the replica takes 1/25 of the tail
+XRCR cr tr vss rppd w=2u l={(1968u-15*(2/1.85*2.006u+0.18u))/16} b=15   ; 1968 um bent, twelve times XRSP
+XMRT tr vbn trs vss sg13_hv_nmos w=1.25u l=2u   ; an eighth of a tail unit, a twelfth of the current of one pair side
+XRRT trs vss vss rppd w=2u l={(480u-7*(2/1.85*2.006u+0.18u))/8} b=7   ; 480 um bent, eight times the unit bar
 XMCS vbc en cd vss sg13_hv_nmos w=2u l=0.5u
 XMCD vbc vbc cdd vdd sg13_hv_pmos w=2u l=4u
 XRCD vdd cdd vss rhigh w=2u l={(447u-11*(2/1.85*1.96u+0.18u))/12} b=11   ; 310 kOhm, 0.4 V at 1.3 uA, twice the drop of vbp to halve the current noise of the sources
@@ -108,7 +111,7 @@ XRIT ts vss vss rppd w=6u l=60u
 
 * Feed each side half the tail from vbc, so only differential current reaches n1.
 XMCP injp vbc cp vdd sg13_hv_pmos w=24u l=4u ng=6   ; twelve reference units, half the tail. Long for its flicker
-XRCP vdd cp vss rhigh w=4u l={(71.5u-(2/1.85*3.96u+0.18u))/2} b=1   ; 27.6 kOhm, 4 um wide because the flicker of rhigh carrying DC falls with area. Set on the CM error, 7% above a twelfth of XRCD
+XRCP vdd cp vss rhigh w=4u l={(78.4u-(2/1.85*3.96u+0.18u))/2} b=1   ; 27.6 kOhm, 4 um wide because the flicker of rhigh carrying DC falls with area. Set on the CM error, 7% above a twelfth of XRCD
 XMCN injn vbc cn vdd sg13_hv_pmos w=24u l=4u ng=6
-XRCN vdd cn vss rhigh w=4u l={(71.5u-(2/1.85*3.96u+0.18u))/2} b=1
+XRCN vdd cn vss rhigh w=4u l={(78.4u-(2/1.85*3.96u+0.18u))/2} b=1
 .ends dc_servo

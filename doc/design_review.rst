@@ -298,13 +298,14 @@ servo was built.
      - The loop senses the senp/senn common mode through its own rhigh pair, and the error
        pair is long (1/8 µm), so it crosses near 100 kHz with 77° at tt.
      - ``servo_stability`` (``servo_loop_margin``) at codes 0 and 7 at every corner, swept from
-       1 Hz because the loop is already at -90° at 100 Hz
+       1 mHz because the loop's dominant pole lies near 1 Hz
    * - 33
      - serious
      - With the servo on from a 100 ns supply ramp at code 7, the integrator's output common
        mode followed the slowly rising channel output, so the injector pair stayed off for about
        15 µs while its complementary sources, on a bias of their own, fed n1 of biquad_2 about
        22 µA. n1 rose to 1.79 V and gfb of biquad_2 saw 1.505 V of VCE at slow_cold.
-     - The sources' bias comes from a replica of one injector side on the injector's own tail,
-       so they carry current only while the pair does. The worst case fell to 1.267 V.
+     - The sources' bias comes from a replica of one injector side whose gate sits on the
+       injector gates' common mode, so they carry current only while the pair can. The worst
+       case fell to 1.273 V.
      - ``servo_startup`` (``servo_vce``) at codes 0 and 7 at every corner

@@ -117,7 +117,7 @@ def stability(setup):
     for code in (0, 7):
         for mode, other in (("v", "i"), ("i", "v")):
             lines += [f"alterparam code={code}", f"alterparam t{mode}_servo=1", f"alterparam t{other}_servo=0",
-                      "reset", "ac dec 20 1 1g", f"let vxr = real(v({node}))", f"let vxi = imag(v({node}))",
+                      "reset", "ac dec 20 1m 1g", f"let vxr = real(v({node}))", f"let vxi = imag(v({node}))",
                       f"let ivr = real(i({source}))", f"let ivi = imag(i({source}))",
                       f"wrdata tian_{code}_{mode}.txt vxr vxi ivr ivi", "destroy all"]
     lines.append(".endc")

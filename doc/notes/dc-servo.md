@@ -6,7 +6,7 @@
 
 The integrator takes the outputs through two rhigh resistors R_i into an sg13_hv pmos pair. A second stage of nmos common-source devices drives five 5 pF cap_cmim per side back to the inputs. The common-mode loop holds the amplifier outputs (qp, qn) one nmos VGS above the senp/senn common mode. It senses the output CM through two 2 MΩ rhigh bars into the nmos follower XMQ and compares the shifted value (qs) with the senp/senn CM, which it senses through two more 2 MΩ bars. Because the follower sits on the common mode, its noise does not reach the differential output. The outputs then sit at about 1.68 V, which puts the injector tail near 0.45 V at every corner. C_i carries about 0.9 V of DC, which is common mode only. The CM error amplifier drives the first-stage load gates through the bar XRO, which is where a stability testbench cuts the loop.
 
-The injector is a pair of 40/2 µm nmos over 21.3 kΩ rppd each, with a common tail of three vbn units. Two pmos sources return half the tail to each side, so only differential current reaches n1. They hang on their own bias line vbc, a pmos diode over 310 kΩ of rhigh fed by a replica of one injector side (a twelfth of its width over twelve times its degeneration, gated by the common mode of the injector gates) on the injector's own tail. The replica takes 1/25 of the tail, so the sources carry current only while the pair does, and their bars drop about 0.4 V, twice the drop of vbp. The current noise of a degenerated source falls with that drop, and the noise of the shared diode is common mode. The bars are 4 µm wide, because the flicker noise of rhigh carrying DC falls with its area. Every other pmos leg of the cell hangs on vbp, which comes from a quarter vbn unit into a pmos diode over 0.2 V of rhigh.
+The injector is a pair of 40/2 µm nmos over 21.3 kΩ rppd each, with a common tail of three vbn units. Two pmos sources return half the tail to each side, so only differential current reaches n1. They hang on their own bias line vbc, a pmos diode over 310 kΩ of rhigh fed by a replica of one injector side (a twelfth of its width over twelve times its degeneration, with its gate on the common mode of the injector gates) on an eighth of a tail unit of its own. The replica conducts only while the injector gates sit high enough for the pair to conduct, so the sources follow the pair, and their bars drop about 0.4 V, twice the drop of vbp. The current noise of a degenerated source falls with that drop, and the noise of the shared diode is common mode. The bars are 4 µm wide, because the flicker noise of rhigh carrying DC falls with its area. Every other pmos leg of the cell hangs on vbp, which comes from a quarter vbn unit into a pmos diode over 0.2 V of rhigh.
 
 When en is low, vbp and vbc are pulled to vdd, the tail and reference legs are opened, the C_i are shorted and x1, x2 and da are pulled low, so the cell draws only leakage. The injector gates then rest at the input common mode through the C_i switches, so the tail node ti and the shifted sense qs are pulled up to vdd instead of down. A pull-down on ti would let the pair draw current from n1.
 
@@ -39,8 +39,8 @@ Connect injp to n1p and injn to n1n. A current into n1p raises outp - outn, and 
 | XMIP, XMIN | nmos 40/2 µm, ng = 4 | injector pair, 80 µm² each for its flicker |
 | XRSP, XRSN | rppd 2 µm × 164 µm (b = 3) | injector degeneration, 21.3 kΩ |
 | XMIT, XRIT | nmos 30/2 µm ng = 3, rppd 6 µm × 60 µm | injector tail, three units |
-| XMCR, XRCR, XMCD, XRCD | nmos 3.33/2 µm over rppd 2 µm × 1968 µm (b = 15) on ti, pmos 2/4 µm, rhigh 2 µm × 447 µm (b = 11) | vbc, 1/25 of the tail, about 1.2 µA and 0.4 V at tt |
-| XMCP, XMCN | pmos 24/4 µm ng = 6, rhigh 4 µm × 71.5 µm (b = 1) | complementary sources, half the tail each |
+| XMCR, XRCR, XMRT, XRRT, XMCD, XRCD | nmos 3.33/2 µm over rppd 2 µm × 1968 µm (b = 15), an eighth tail unit, pmos 2/4 µm, rhigh 2 µm × 447 µm (b = 11) | vbc, 1.3 µA and 0.4 V at tt |
+| XMCP, XMCN | pmos 24/4 µm ng = 6, rhigh 4 µm × 78.4 µm (b = 1) | complementary sources, half the tail each |
 
 XRCP and XRCN are 7% longer than a twelfth of XRCD. The length was set on the injected CM error at the three corners, because the bars differ in width and the reference sees more VDS than the sources.
 
@@ -100,7 +100,7 @@ The channel figures with the servo on come from `cd /work/main && signoff sim si
 
 The input offset was not simulated. From the kit's mismatch parameters (4.5 mV·µm for hv pmos, 7 mV·µm for hv nmos) the pair gives 0.25 mV sigma and the loads about 1.1 mV sigma before they are divided by the ratio of load gm to pair gm.
 
-The tables above were taken before vbc moved onto the replica. With the replica, `signoff sim benches/blocks/servo.toml servo_dc` gives a common-mode current error of 0.02 µA at tt, -0.37 µA at slow_cold and 0.29 µA at fast_hot with the bars at 72.7 µm. With the bars at 71.5 µm, `signoff sim signoff/mbagmc.toml servo_dc` gives an n1 shift of 4.5, 14.0 and 10.0 mV and a servo current of 42.0, 29.5 and 55.6 µA, and `servo_response` at fast_hot gives 45.4 nV/√Hz.
+The tables above were taken before vbc moved onto the replica. With the replica and the bars at 78.4 µm, `signoff sim signoff/mbagmc.toml servo_dc` gives an n1 shift of -2.5 mV at tt, +5.7 mV at slow_cold and -6.9 mV at fast_hot and a servo current of 43.3, 30.5 and 57.2 µA, and `servo_stability` gives 78.6°, 80.3° and 76.9°.
 
 ## Testbenches
 
@@ -127,7 +127,8 @@ The tables above were taken before vbc moved onto the replica. With the replica,
 | `alter ... dc={vdd}` failed in `servo_loop` | `{vdd}` inside `.control` reads a vector named vdd, which was not saved | read v(vdd) into a variable first |
 | the first cut added 32.3 nV/√Hz at 10 kHz at fast_hot, and the channel read 50.9 nV/√Hz against 50 | besides R_i (20.9), the complementary sources over 0.2 V of 1 µm rhigh (13.8, mostly the flicker of the short bars and of the pmos), the pmos level-shift followers and their sources (13.6), the input pair and loads (11), and the injector pair's flicker (9.5) | own bias line vbc with 0.4 V on 4 µm bars and 4 µm long sources, the level shift moved into the CM loop so the integrator drives the injector directly, a 40/2 µm injector pair, an 80/4 µm input pair and C_i of 25 pF. The cell now adds 21.0 nV/√Hz, and the channel reads 45.4 nV/√Hz |
 | `servo_stability` stopped at slow_cold with a positive loop at 1 Hz | first-stage loads at 4/40 µm put the CM loop's dominant pole far below 1 Hz, so a small extra lag took the phase at 1 Hz past -90° | loads back at 4/20 µm, phase at 1 Hz -76° and margin 81° |
-| with the servo on from a 100 ns supply ramp at code 7, gfb of biquad_2 reached 1.505 V of VCE at slow_cold (`servo_startup`) | the integrator's output common mode follows the channel's output, which rises slowly at code 7, so the injector pair stayed off for about 15 µs while the complementary sources, on their own bias, fed n1 about 22 µA. n1 of biquad_2 rose to 1.79 V with the bases of gfb near 1.0 V | vbc comes from a replica of one injector side on the injector's own tail, so the sources follow the pair. The worst servo start-up VCE fell to 1.267 V at slow_cold |
+| with the servo on from a 100 ns supply ramp at code 7, gfb of biquad_2 reached 1.505 V of VCE at slow_cold (`servo_startup`) | the integrator's output common mode follows the channel's output, which rises slowly at code 7, so the injector pair stayed off for about 15 µs while the complementary sources, on their own bias, fed n1 about 22 µA. n1 of biquad_2 rose to 1.79 V with the bases of gfb near 1.0 V | vbc comes from a replica of one injector side with its gate on the injector gates' common mode, so the sources follow the pair. The worst servo start-up VCE fell to 1.273 V at slow_cold |
+| with the replica's source on the injector's own tail node, the servo's common-mode loop read -180° at 1 mHz in `servo_stability` (an open-loop right-half-plane pole), so the margin could not be taken | the replica and the pair shared ti, which closed a second path from the injector gates' common mode into the bias of the sources | the replica has its own eighth of a tail unit. The loop reads 0° at 1 mHz again, and the sweep starts there |
 
 ## Open items
 
