@@ -202,14 +202,18 @@ def startup_runs(ramp_label=None):
 
 
 def startup(setup, ramp_label):
+    startup_set(setup, startup_runs(ramp_label), "mbagmc startup")
+
+
+def startup_set(setup, runs, title):
+    """Run start-up cases side by side and print each one's core current ratio and largest VCE."""
     probes = netlist.npn_probes(setup.netlist, "xdut")
     extra = ["v(xdut.xbias.rb_hi)", "v(xdut.xbias.rb_lo)", "v(xref.rb_hi)", "v(xref.rb_lo)"]
-    runs = startup_runs(ramp_label)
 
     def one(run):
         name, parameters = run
         body = with_probes(spice.deck_body("benches/startup.sp", parameters), probes, extra)
-        return name, spice.values(spice.run(setup, name, spice.compose(setup, "mbagmc startup", body)))
+        return name, spice.values(spice.run(setup, name, spice.compose(setup, title, body)))
 
     with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
         results = list(pool.map(one, runs))

@@ -1,6 +1,5 @@
 """Channel benches in the servo mode"""
 
-import concurrent.futures
 import re
 import sys
 
@@ -152,25 +151,7 @@ def startup_runs():
 
 
 def startup(setup):
-    probes = netlist.npn_probes(setup.netlist, "xdut")
-    extra = ["v(xdut.xbias.rb_hi)", "v(xdut.xbias.rb_lo)", "v(xref.rb_hi)", "v(xref.rb_lo)"]
-    runs = startup_runs()
-
-    def one(run):
-        name, parameters = run
-        body = benches.with_probes(spice.deck_body("benches/startup.sp", parameters), probes, extra)
-        return name, spice.values(spice.run(setup, name, spice.compose(setup, "mbagmc servo startup", body)))
-
-    with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
-        results = list(pool.map(one, runs))
-
-    for name, found in results:
-        if "current_ratio" not in found:
-            raise spice.SimulationError(f"{name}: no core current ratio printed")
-        device, worst = netlist.worst_vce(found, probes)
-        print(f"{name}: largest VCE in {device}")
-        print(f"current_ratio = {found['current_ratio']:.5f}")
-        print(f"vce_max_v = {worst:.4f}")
+    benches.startup_set(setup, startup_runs(), "mbagmc servo startup")
 
 
 BENCHES = {"servo_offset": offset, "servo_dc": dc, "servo_response": response, "servo_settling": settling,
