@@ -66,6 +66,19 @@ Each figure comes from `bash .ci/run` (`make test`, which runs `signoff run` on 
 | DRC of the drawn section | zero errors | 0 | | layout |
 | LVS of the drawn section | match | match | | layout |
 
+The table above has not yet been redrawn from a later run. `bash .ci/run` in a fresh clone of 8ca049a, after the C_fix re-size and with the servo built, took 22 min 21 s on 8 cores and 142.3 CPU minutes (user plus system). There, every row of the specification held in the default mode (servo pin low) on the extracted section, and so did the project rows apart from `servo_offset_sigma`, which stands in `signoff/pending`. The search then held code 3 at tt (0.995 MHz), code 0 at slow_cold (1.0104 MHz) and code 7 at fast_hot (0.9827 MHz). Over mismatch the trimmed cutoff read 0.9978 to 1.0228 MHz at slow_cold and 0.9765 to 1.0205 MHz at fast_hot (extracted). With the servo on, the same run and `signoff sim` runs of that commit's cell gave these figures (extracted section, every other block schematic):
+
+| Row (project) | Limit | tt / slow_cold / fast_hot |
+|---|---|---|
+| input-referred noise at 10 kHz | at most 50 nV/√Hz | 42.0 / 37.7 / 45.4 |
+| high-pass corner | 0.2 to 2 kHz | 0.431 / 0.268 / 0.730 |
+| passband gain at 100 kHz | ±0.5 dB | -0.082 / -0.069 / -0.090 |
+| largest npn13G2 VCE, servo on from a 100 ns ramp or the pin rising | at most 1.5 V | 1.287 / 1.273 / 1.335 |
+| servo common-mode loop margin | at least 55° | 78.6 / 80.3 / 76.9 |
+| biquad_2 n1 common mode, servo on against off | within 20 mV | 2.4 / 5.7 / 6.9 |
+| output 3 ms after the pin rises, against its final value | at most 1 mV | 0.010 / 0.209 / 0.000 |
+| supply current added by the servo (reported) | none | 43.3 / 30.5 / 57.2 µA |
+
 The trim search holds code 2 at tt, code 0 at slow_cold and code 6 at fast_hot. The output offset sigma at tt rose from 10.5 mV on commit cd72dfb to 11.9 mV on 1cdc702, which changed the reference drops and the layout; the cause was not isolated. Against the schematic the extraction moved the cutoff down by 0.9 to 2.9% over the codes and corners on commit 12e7229, which the search takes out (see `doc/notes/layout.md`).
 
 Each block's shortest testbench, the section's Q and the channel's response, power, start-up and channel transient were also run once outside CI at four crossings of process, supply, temperature and passives (`benches/crossings/`, see `doc/notes/crossings.md`). Every row held. The crossings showed that the vcas and vclamp reference drops followed the rhigh sheet, which left 10 mV of VCE margin in the base-low follower at ff, 85 C with the resistors at wcs. The drops are now rppd dividers (see `doc/notes/out-buffer.md`). The supply power reached 2.44 mW at fast_hot in those runs, before the new drops added 13 µA to the core at tt. The specification sets power at typical only.

@@ -132,6 +132,8 @@ The tables above were taken before vbc moved onto the replica. With the replica 
 
 ## Open items
 
+- In `bash .ci/run` on 8ca049a, sample 3 of the 30 mismatch samples of `servo_offset` at slow_cold fell back to a transient operating point. With nodesets on the servo's nodes it converges at 0.06 mV of output offset, but with n1 of biquad_2 at 1.615 V, and samples 1 and 2 put n1 at 1.619 and 1.552 V against about 1.52 V with the servo off. So the complementary sources' current against the injector pair is not held over mismatch, or a second operating point exists. The row stands in `signoff/pending`.
+
 - The input offset has not been run with mismatch samples.
 - The 2 MHz twin injector switched with `bw` is not built.
 - The CM loop was checked with the integrator at zero output only, not at the ends of its range.
