@@ -66,7 +66,7 @@ Each figure comes from `bash .ci/run` (`make test`, which runs `signoff run` on 
 | DRC of the drawn section | zero errors | 0 | | layout |
 | LVS of the drawn section | match | match | | layout |
 
-The table above has not yet been redrawn from a later run. `bash .ci/run` in a fresh clone of 8ca049a, after the C_fix re-size and with the servo built, took 22 min 21 s on 8 cores and 142.3 CPU minutes (user plus system). There, every row of the specification held in the default mode (servo pin low) on the extracted section, and so did the project rows apart from `servo_offset_sigma`, which stands in `signoff/pending`. The search then held code 3 at tt (0.995 MHz), code 0 at slow_cold (1.0104 MHz) and code 7 at fast_hot (0.9827 MHz). Over mismatch the trimmed cutoff read 0.9978 to 1.0228 MHz at slow_cold and 0.9765 to 1.0205 MHz at fast_hot (extracted). With the servo on, the same run and `signoff sim` runs of that commit's cell gave these figures (extracted section, every other block schematic):
+The table above has not yet been redrawn from a later run. `bash .ci/run` in a fresh clone of 8ca049a, after the C_fix re-size and with the servo built, took 22 min 21 s on 8 cores and 142.3 CPU minutes (user plus system). The run on 0f86827, which only lists `servo_offset_sigma` as pending, ended SIGNOFF OPEN with exit 0 in 28 min 31 s and 176.8 CPU minutes, with the same benches; that is over the 150 CPU minutes that a 2-core machine can afford, and the cause of the spread between the two runs was not isolated. There, every row of the specification held in the default mode (servo pin low) on the extracted section, and so did the project rows apart from `servo_offset_sigma`, which stands in `signoff/pending`. The search then held code 3 at tt (0.995 MHz), code 0 at slow_cold (1.0104 MHz) and code 7 at fast_hot (0.9827 MHz). Over mismatch the trimmed cutoff read 0.9978 to 1.0228 MHz at slow_cold and 0.9765 to 1.0205 MHz at fast_hot (extracted). With the servo on, the same run and `signoff sim` runs of that commit's cell gave these figures (extracted section, every other block schematic):
 
 | Row (project) | Limit | tt / slow_cold / fast_hot |
 |---|---|---|
