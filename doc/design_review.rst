@@ -309,3 +309,14 @@ servo was built.
        injector gates' common mode, so they carry current only while the pair can. The worst
        case fell to 1.273 V.
      - ``servo_startup`` (``servo_vce``) at codes 0 and 7 at every corner
+   * - 34
+     - moderate
+     - One slow_cold mismatch sample of ``servo_offset`` found no operating point with the servo
+       on: Newton's method, gmin stepping and source stepping failed on the closed servo loop
+       from a cold start, and the transient fall-back stopped before the 48 ms integrator had
+       settled (9.3 mV of output offset when run again by hand on the schematic).
+     - Each servo-on point is reached from the servo-off point by a DC sweep of the pin's
+       source in 20 steps. The sample converges at 0.057 mV, and the other samples give the
+       same figures as a plain op. A run that still falls back to a transient operating point
+       fails.
+     - ``servo_offset`` (``servo_offset_sigma``, 30 samples) and ``servo_dc`` at every corner

@@ -12,6 +12,8 @@ INPUT_DC = 0.06
 SETTLING_DC = 0.03
 # The servo's common-mode amplifier drives its load gates through this rppd bar.
 BAR = ("da", "cmg")
+# steps of the servo pin's source from 0 V to vdd when the servo is turned on in a DC sweep
+PIN_STEPS = 20
 TRANSIENT_OP = re.compile(r"transient op", re.I)
 
 
@@ -23,13 +25,24 @@ def converged(output, name):
 
 
 def operating_points(setup, name, steps, expressions):
-    """Print each expression at the operating point of each step of the response deck."""
+    """Print each expression at the operating point of each step of the response deck.
+
+    A step with the servo on is reached from the operating point with the servo off by a DC
+    sweep of the pin's source, each point starting from the one before. A plain op of the closed
+    servo loop failed to converge in one slow_cold mismatch sample, and its transient fall-back
+    stopped long before the integrator, with its 48 ms time constant, had settled.
+    """
     lines = [".control", "set num_threads=1"]
     for index, step in enumerate(steps):
-        lines += [f"alterparam {parameter}={value}" for parameter, value in step]
+        servo = dict(step).get("servo_on", 0)
+        lines += [f"alterparam {parameter}={0 if parameter == 'servo_on' else value}" for parameter, value in step]
         lines += ["reset", "op"]
+        if servo:
+            lines += ["let pin_top = v(vdd)", f"let pin_step = pin_top/{PIN_STEPS}",
+                      "dc vsv 0 $&pin_top $&pin_step"]
         for label, expression in expressions.items():
-            lines += [f"let {label}_{index} = {expression}", f"print {label}_{index}"]
+            value = f"({expression})[length(v(outp))-1]" if servo else expression
+            lines += [f"let {label}_{index} = {value}", f"print {label}_{index}"]
     lines.append(".endc")
     body = benches.circuit("benches/response.sp") + "\n".join(lines) + "\n"
     output = spice.run(setup, name, spice.compose(setup, f"mbagmc {name}", body))
@@ -47,8 +60,11 @@ OUTPUT = {"out": "v(outp)-v(outn)", "n1": "(v(xdut.injp)+v(xdut.injn))/2", "supp
 
 
 def offset(setup):
-    found = operating_points(setup, "servo_offset", [[("code", OFFSET_CODE), ("servo_on", 1)]], OUTPUT)[0]
+    steps = [[("code", OFFSET_CODE), ("servo_on", on)] for on in (0, 1)]
+    off, found = operating_points(setup, "servo_offset", steps, OUTPUT)
     print(f"output_mv = {found['out'] * 1e3:.4f}")
+    print(f"output with the servo off: {off['out'] * 1e3:+.4f} mV")
+    print(f"n1 common mode of biquad_2 {off['n1']:.4f} V with the servo off, {found['n1']:.4f} V on")
 
 
 def dc(setup):
