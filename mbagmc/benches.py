@@ -140,6 +140,7 @@ def distortion(setup):
     print(f"output_amplitude_mv = {figures['output_amplitude_mv']:.3f}")
     print(f"hd3_dbc = {figures['hd3_dbc']:.3f}")
     print(f"hd2_dbc = {figures['hd2_dbc']:.3f}")
+    return code, response, figures
 
 
 def channel(setup):
@@ -176,7 +177,7 @@ def with_probes(text, probes, extra_saves=()):
 
 # Bound the 1 ms ramp's step to 1/20000 of the run, because at 1/4000 the HBT
 # self-heating model stalls there at slow_cold.
-STARTUP_RAMPS = (("100n", 100e-9, 4000), ("10u", 10e-6, 4000), ("1m", 1e-3, 20000))
+STARTUP_RAMPS = (("100n", 100e-9, 4000), ("10u", 10e-6, 4000), ("1m", 1e-3, 10000))
 
 # Run each ramp as a bench of its own, so the long 1 ms runs go side by side with the rest. The
 # 1 ms ramps take the locked row's bench, because signoff starts its benches in the order of the

@@ -336,8 +336,18 @@ def compare(setup):
     print(f"noise_ratio_model = {ratio:.4f}")
     print(f"noise_ratio_error_db = {error_db(ratio, transistor['ratio_1k_100k']):.3f}")
 
-    # compare the channel HD3 at the distortion bench's drive
-    transistor = benches.distortion_figures(setup, code, own)
+    # run two tones through the model
+    time, out = model_two_tone(setup, cells, channel, code, response)
+    for tone in TONES:
+        level = measure.tone_amplitude(time, out, tone, *WINDOW)
+        print(f"tone at {tone / 1e3:g} kHz: {level * 1e3:.3f} mV peak")
+    print(f"im3_dbc = {im3_dbc(time, out, *TONES, *WINDOW):.3f}")
+
+
+def distortion(setup):
+    """The distortion bench, with the model channel's HD3 compared on the same transistor run."""
+    code, _, transistor = benches.distortion(setup)
+    cells, channel = extract(setup)
     time, out = model_tone(setup, cells, channel, code, transistor["input_amplitude_mv"] / 1e3)
     behavioural = measure.harmonic_dbc(time, out, 100e3, 3, *benches.DISTORTION_WINDOW)
     level = measure.tone_amplitude(time, out, 100e3, *benches.DISTORTION_WINDOW)
@@ -347,21 +357,14 @@ def compare(setup):
     print(f"channel_hd3_model_dbc = {behavioural:.3f}")
     print(f"channel_hd3_error_db = {behavioural - transistor['hd3_dbc']:.3f}")
 
-    # run two tones through the model
-    time, out = model_two_tone(setup, cells, channel, code, response)
-    for tone in TONES:
-        level = measure.tone_amplitude(time, out, tone, *WINDOW)
-        print(f"tone at {tone / 1e3:g} kHz: {level * 1e3:.3f} mV peak")
-    print(f"im3_dbc = {im3_dbc(time, out, *TONES, *WINDOW):.3f}")
-
 
 def main(arguments):
-    if arguments:
-        print("usage: python3 -m mbagmc.model", file=sys.stderr)
+    if arguments not in ([], ["distortion"]):
+        print("usage: python3 -m mbagmc.model [distortion]", file=sys.stderr)
         return 2
     setup = spice.Setup()
     try:
-        compare(setup)
+        (distortion if arguments else compare)(setup)
     except (spice.SimulationError, measure.MeasureError, KeyError, OSError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1

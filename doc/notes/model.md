@@ -30,7 +30,7 @@ A cell's HD3 at amplitude A is c3/c1 of a degree-15 Chebyshev fit of the swept c
 
 ## Comparison
 
-You compile the model with `make model` and run the bench with `signoff sim signoff/mbagmc.toml model --corner CORNER`. It searches the trim code on transistors, and compares the model channel with transistors at that code: cutoff, each cell's HD3 at 50 and 200 mV peak and its compression point, the channel's input-referred noise at 10 kHz and its 1 kHz over 100 kHz ratio (against the `noise` bench's deck), and the channel's HD3 at the drive of the `distortion` bench. Every error has a row. The figures below come from runs of that command on the tree of commit 76c6697, tt on the schematic (`--schematic`) and the other corners on the extracted biquad_1.
+You compile the model with `make model` and run the bench with `signoff sim signoff/mbagmc.toml model --corner CORNER`. It searches the trim code on transistors, and compares the model channel with transistors at that code: cutoff, each cell's HD3 at 50 and 200 mV peak and its compression point, the channel's input-referred noise at 10 kHz and its 1 kHz over 100 kHz ratio (against the `noise` bench's deck), and the channel's HD3 at the drive of the `distortion` bench. Every error has a row. The channel's HD3 is compared inside the `distortion` bench (`python3 -m mbagmc.model distortion`), on the same transistor run that gives the specification's HD3 row, so the transistor tone runs once a corner and a fault aimed at `model_cutoff` does not rerun it. The figures below come from runs of that command on the tree of commit 76c6697, tt on the schematic (`--schematic`) and the other corners on the extracted biquad_1.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|

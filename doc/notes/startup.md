@@ -24,6 +24,6 @@ The first clamp gate was vbn itself. It held the tail only near 0.1 to 0.2 V, be
 
 An operating point with the supply at 0 V stalled in the HBT's self-heating model, which gets no current, and `channel` stopped before its first step. `startup`, `channel` and `distortion` therefore start their transients with `uic`, so all nodes begin at 0 V with the supply. `power` keeps its operating point, because there `uic` stepped the input pins from 0 V to 1.50 V at once and stalled the same model.
 
-On the 1 ms ramp, the bias core relaxes at about 430 kHz while the supply passes 0.87 V. Its start-up kicks the core on, the core cannot hold at that supply and falls back, and the cycle repeats until the supply is high enough. At reltol 1e-4 the output follower's self-heating then received NaN and the run stopped with a time step too small. The 100 ns ramp at fast_hot stalled the same way just after the supply reached 2.625 V. `startup` runs at the ngspice default reltol of 1e-3 and an abstol of 100 pA, with its step bounded to 1/4000 of the run, and to 1/20000 on the 1 ms ramp, which stalled at slow_cold with the coarser step.
+On the 1 ms ramp, the bias core relaxes at about 430 kHz while the supply passes 0.87 V. Its start-up kicks the core on, the core cannot hold at that supply and falls back, and the cycle repeats until the supply is high enough. At reltol 1e-4 the output follower's self-heating then received NaN and the run stopped with a time step too small. The 100 ns ramp at fast_hot stalled the same way just after the supply reached 2.625 V. `startup` runs at the ngspice default reltol of 1e-3 and an abstol of 100 pA, with its step bounded to 1/4000 of the run, and to 1/10000 on the 1 ms ramp, which stalled at slow_cold with a step of 1/4000. It first ran at 1/20000. At 1/10000, `signoff sim signoff/mbagmc.toml startup` gives the same current ratio and the same largest VCE to within 0.1 mV at tt, slow_cold and fast_hot as the CI run on 8ca049a at 1/20000, and slow_cold also runs through at 1/7000, so the step has margin there. The four 1 ms runs of a corner then take 6 to 10 CPU minutes instead of about 16.
 
 On the 100 ns ramp at fast_hot the output follower of the positive side reached 1.466 V of VCE at code 7, 34 mV inside the limit. Its base was still at 0 V, so VCE was the collector voltage, and the collector followed vcas, which the start-up kick lifted to 2.24 V for about 100 ns, 0.35 V above its level once vbn was up. vcas now leaves bias_core through 400 kΩ of rhigh into 2 pF of cap_cmim (0.8 µs). The same case then gives 0.97 V in the follower, and the largest VCE of all `startup` runs is gin's, 1.344 V at fast_hot, 1.257 V at slow_cold and 1.262 V at tt, with biquad_1 still on its schematic (`signoff sim signoff/mbagmc.toml startup --corner CORNER`, run before the section was drawn).
