@@ -58,14 +58,16 @@ RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
 LONG_RECORDS ?=
 NOT_IN_RUN ?=
 OFFSET_SPLIT ?=
+SERVO_OFFSET_SPLIT ?=
 
 .PHONY: datasheet offset-split
 
 datasheet: build/layout/biquad_1.gds
 	$(PYTHON) doc/datasheet.py $(RUN_MBAGMC) $(RUN_SECTION) $(RUN_COMMIT) $(LONG_RECORDS) \
-		$(if $(NOT_IN_RUN),--not-in-run $(NOT_IN_RUN)) $(if $(OFFSET_SPLIT),--offset-split $(OFFSET_SPLIT))
+		$(if $(NOT_IN_RUN),--not-in-run $(NOT_IN_RUN)) $(if $(OFFSET_SPLIT),--offset-split $(OFFSET_SPLIT)) \
+		$(if $(SERVO_OFFSET_SPLIT),--servo-offset-split $(SERVO_OFFSET_SPLIT))
 
-# offset with mismatch on one block at a time, 30 samples each at tt, about ten minutes;
+# offset with mismatch on one block at a time, 30 samples each at tt, eight ngspice runs side by side;
 # OFFSET_BENCH=servo_offset splits the residual offset with the servo on
 OFFSET_BENCH ?= offset
 offset-split:

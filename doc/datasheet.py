@@ -574,7 +574,38 @@ def span_text(values, name, corners):
     return f"{number(least[1])} ({least[0]}) to {number(greatest[1])} ({greatest[0]})"
 
 
-def servo_section(values, corners):
+def read_split(folder):
+    """The rows of offset_split.csv in a folder written by make offset-split, or None without one."""
+    if folder is None:
+        return None
+    path = folder / "offset_split.csv"
+    need(path.is_file(), f"{path} is missing")
+    with open(path, newline="") as handle:
+        split = list(csv.DictReader(handle))
+    try:
+        sigmas = [float(line["sigma_mv"]) for line in split if line["block"] != "no mismatch"]
+    except (KeyError, ValueError):
+        raise DatasheetError(f"{path}: a sigma is missing or not a number") from None
+    need(sigmas and min(sigmas) >= 0, f"{path}: no split or a negative sigma")
+    need(any(line["block"] == "every block" for line in split), f"{path}: no row for every block")
+    return split
+
+
+def split_table(split):
+    """The split's blocks by falling sigma, with their share, the root sum of squares and every block together."""
+    blocks = [line for line in split if line["block"] not in ("every block", "no mismatch")]
+    blocks.sort(key=lambda line: -float(line["sigma_mv"]))
+    every = next(line for line in split if line["block"] == "every block")
+    total = math.sqrt(sum(float(line["sigma_mv"]) ** 2 for line in blocks))
+    need(total > 0, "the split's blocks add up to no sigma")
+    rows = [(block_name(line["block"]), sigma_text(float(line["sigma_mv"])),
+             f"{float(line['sigma_mv']) ** 2 / total ** 2 * 100:.0f}%") for line in blocks]
+    rows.append(("root sum of squares", number(total, 3), ""))
+    rows.append(("every block together", number(float(every["sigma_mv"]), 3), ""))
+    return table(("Block", "Sigma (mV)", "Share of variance"), rows) + "\n"
+
+
+def servo_section(values, corners, split):
     out = ["## Servo mode\n",
            "With the `servo` pin high, the DC-offset servo senses the output pins, integrates their differential DC "
            "and injects a correcting current into the first integrating nodes of the low-Q section. The channel then "
@@ -589,6 +620,15 @@ def servo_section(values, corners):
                "and removes the DC of LO self-mixing and of the mixer, up to about ±80 mV at the output together with the channel's own offset. Leave it off for a signal "
                "with content near DC, or while you measure the channel's own offset. After the pin rises, allow "
                "3 ms for the output to settle within 1 mV. The pin is static and a floating pin reads low.\n")
+    if split:
+        every = next(line for line in split if line["block"] == "every block")
+        out.append(f"The residual offset with the servo on splits as below. The split reruns the servo's offset "
+                   f"testbench of the same run on its {every['samples']} samples at {every['corner']}, with mismatch "
+                   "on one block at a time, as for the offset with the servo off.\n")
+        out.append(split_table(split))
+    else:
+        out.append("The split of the residual offset with the servo on was not run for this build of the "
+                   "datasheet.\n")
     return out
 
 
@@ -601,6 +641,8 @@ def main(arguments):
     parser.add_argument("--not-in-run", default="", help="comma-separated rows that may be missing from the run")
     parser.add_argument("--layout", type=Path, default=ROOT / "build/layout/biquad_1.gds")
     parser.add_argument("--offset-split", type=Path, help="folder written by make offset-split")
+    parser.add_argument("--servo-offset-split", type=Path,
+                        help="folder written by make offset-split OFFSET_BENCH=servo_offset")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     options = parser.parse_args(arguments)
     absent = {name for name in options.not_in_run.split(",") if name}
@@ -690,18 +732,8 @@ def main(arguments):
                        if row.get("statistic") and row["figure"].startswith("offset.")), None)
     need(offset_row is not None and offset_row["name"] in values, "no offset sigma row in the run")
     offset = {corner_of(where): value for where, value, _, _ in values[offset_row["name"]]}
-    split = None
-    if options.offset_split:
-        path = options.offset_split / "offset_split.csv"
-        need(path.is_file(), f"{path} is missing")
-        with open(path, newline="") as handle:
-            split = list(csv.DictReader(handle))
-        try:
-            sigmas = [float(line["sigma_mv"]) for line in split if line["block"] != "no mismatch"]
-        except (KeyError, ValueError):
-            raise DatasheetError(f"{path}: a sigma is missing or not a number") from None
-        need(sigmas and min(sigmas) >= 0, f"{path}: no split or a negative sigma")
-        need(any(line["block"] == "every block" for line in split), f"{path}: no row for every block")
+    split = read_split(options.offset_split)
+    servo_split = read_split(options.servo_offset_split)
 
     # area
     step(f"measuring {options.layout}")
@@ -912,24 +944,17 @@ def document(facts):
                "off your ADC or the digital baseband must remove it; the servo mode below removes it in the "
                "channel.\n")
     if split:
-        blocks = [line for line in split if line["block"] not in ("every block", "no mismatch")]
-        blocks.sort(key=lambda line: -float(line["sigma_mv"]))
         every = next(line for line in split if line["block"] == "every block")
         out.append(f"The split below reruns the offset testbench of the same run on its {every['samples']} samples at "
                    f"{every['corner']}, with mismatch on one block at a time (the kit's `mm_ok` switched off on every "
                    "other device). The blocks of biquad_2 are taken by kind, and biquad_1 is one extracted block. "
                    "A block that moves only the common mode adds nothing to the differential offset.\n")
-        total = math.sqrt(sum(float(line["sigma_mv"]) ** 2 for line in blocks))
-        split_rows = [(block_name(line["block"]), sigma_text(float(line["sigma_mv"])),
-                       f"{float(line['sigma_mv']) ** 2 / total ** 2 * 100:.0f}%") for line in blocks]
-        split_rows.append(("root sum of squares", number(total, 3), ""))
-        split_rows.append(("every block together", number(float(every["sigma_mv"]), 3), ""))
-        out.append(table(("Block", "Sigma (mV)", "Share of variance"), split_rows) + "\n")
+        out.append(split_table(split))
     else:
         out.append("The split of this sigma by block was not run for this build of the datasheet.\n")
 
     # servo mode
-    out.extend(servo_section(facts["values"], corners))
+    out.extend(servo_section(facts["values"], corners, facts["servo_split"]))
 
     # area
     out.append("## Area\n")

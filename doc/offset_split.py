@@ -2,6 +2,7 @@
 """Output offset split by block"""
 
 import argparse
+import concurrent.futures
 import csv
 import math
 import re
@@ -13,8 +14,9 @@ from pathlib import Path
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "npn13g2",
                "rppd", "rhigh", "rsil", "cap_cmim"}
 OUTPUT = re.compile(r"^\s*output_mv\s*=\s*(\S+)", re.M)
-# the servo bench prints the differential output in volts as out_0
-SERVO_OUTPUT = re.compile(r"^\s*out_0\s*=\s*(\S+)", re.M)
+# the servo bench prints the differential output in volts as out_0 with the servo off and as
+# out_1 with it on
+SERVO_OUTPUT = re.compile(r"^\s*out_1\s*=\s*(\S+)", re.M)
 BENCHES = {"offset": ("run", OUTPUT, 1.0), "servo_offset": ("servo_offset", SERVO_OUTPUT, 1e3)}
 SUBCKT = re.compile(r"(?im)^\.subckt\s+(\S+)")
 
@@ -86,6 +88,7 @@ def main(arguments):
     parser.add_argument("signoff", type=Path, help="sign-off folder of mbagmc")
     parser.add_argument("out", type=Path, help="folder for the runs and offset_split.csv")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--jobs", type=int, default=8, help="ngspice runs side by side, one thread each")
     parser.add_argument("--bench", choices=sorted(BENCHES), default="offset",
                         help="offset (servo off) or servo_offset (servo on)")
     options = parser.parse_args(arguments)
@@ -112,14 +115,16 @@ def main(arguments):
     print(f"rerun {again:.4f} mV as signed off, {nominal:.4f} mV with no mismatch", flush=True)
 
     # run each block alone
+    def one(group, sample):
+        text = (sample / "cells.spice").read_text()
+        return run_one(sample, options.out / group / sample.name, only_in(text, group), bench)
+
     rows = []
-    for group in groups:
-        values = []
-        for sample in samples:
-            text = (sample / "cells.spice").read_text()
-            values.append(run_one(sample, options.out / group / sample.name, only_in(text, group), bench))
-        rows.append((group, sigma(values), len(values)))
-        print(f"{group}: sigma {rows[-1][1]:.3f} mV over {len(values)} samples", flush=True)
+    with concurrent.futures.ThreadPoolExecutor(options.jobs) as pool:
+        for group in groups:
+            values = list(pool.map(lambda sample: one(group, sample), samples))
+            rows.append((group, sigma(values), len(values)))
+            print(f"{group}: sigma {rows[-1][1]:.3f} mV over {len(values)} samples", flush=True)
 
     # write the table
     signed = []
