@@ -46,12 +46,12 @@ Every operating point with the servo on must converge by itself. A run whose log
 | held code | 3 | 0 | 7 |
 | step: peak, mV | 33.22 | 33.36 | 33.04 |
 | step: time of the peak after the step, µs | 0.90 | 0.87 | 0.92 |
-| step: final value, µV | 5.12 | 3.37 | 9.32 |
-| step: within 1 mV of the final value, ms | 1.262 | 2.035 | 0.744 |
-| step: within 0.1 mV of the final value, ms | 2.118 | 3.415 | 1.249 |
-| high-pass corner at -40 C, kHz | 0.3667 | 0.2664 | 0.5431 |
-| high-pass corner at 27 C, kHz | 0.4293 | 0.3109 | 0.6362 |
-| high-pass corner at 85 C, kHz | 0.4891 | 0.3540 | 0.7275 |
+| step: final value, µV | 5.10 | 3.36 | 9.29 |
+| step: within 1 mV of the final value, ms | 1.257 | 2.027 | 0.741 |
+| step: within 0.1 mV of the final value, ms | 2.110 | 3.401 | 1.244 |
+| high-pass corner at -40 C, kHz | 0.3683 | 0.2675 | 0.5454 |
+| high-pass corner at 27 C, kHz | 0.4310 | 0.3120 | 0.6390 |
+| high-pass corner at 85 C, kHz | 0.4908 | 0.3549 | 0.7304 |
 
 The step first follows the low-pass response, with its overshoot near 1 µs, and then decays with a single time constant of 0.37 ms at tt (0.60 ms at slow_cold, 0.22 ms at fast_hot), which is the high-pass corner at the corner's own temperature. The final value is the step over the loop gain A g_s / G, within 1%.
 
@@ -59,15 +59,11 @@ The high-pass corner rises by 33 to 34% from -40 to 85 C at every corner. It fol
 
 | Temperature | R_i, MΩ | C_i, pF | A, dB | g_s, µS | I_max, µA | g_s / G |
 |---|---|---|---|---|---|---|
-| tt, -40 C | 2.2063 | 25.011 | 95.52 | 15.858 | 12.270 | 0.1271 |
-| tt, 27 C | 1.8965 | 25.016 | 93.18 | 15.812 | 15.496 | 0.1280 |
-| tt, 85 C | 1.6571 | 25.022 | 90.40 | 15.573 | 18.185 | 0.1276 |
+| tt, -40 C | 2.2063 | 25.011 | 95.52 | 15.927 | 12.299 | 0.1277 |
+| tt, 27 C | 1.8965 | 25.016 | 93.18 | 15.876 | 15.769 | 0.1285 |
+| tt, 85 C | 1.6571 | 25.022 | 90.40 | 15.629 | 18.658 | 0.1280 |
 
-These figures come from runs on the working tree on top of commit fde0675, in which `cells/dc_servo.spice` (a change of the bias of the servo's complementary sources that is not part of these records), `mbagmc/long.py`, `mbagmc/model_servo.py` and `signoff/mbagmc.toml` differed from it. The three corners were run side by side with
-
-    signoff sim benches/long.toml long --corner C --out /tmp/long_helper/run/C/signoff
-
-and collected with `python3 -m mbagmc.long collect /tmp/long_helper/run tt slow_cold fast_hot`, which is what `make long` runs in `build/long`. Each corner took 75 to 80 s, and the whole run 83 s. The other figures of that run differ a little from the table under Results, which comes from an older commit (the trim code at tt is now 3).
+These figures come from `make long` on commit 6b4a12e, with no file differing from it, which ran the three corners side by side in 1 min 42 s. They are copied from `build/long/table.md` and `build/long/C/records.json`.
 
 ## Running the records
 
@@ -109,6 +105,8 @@ The figures come from `make long` on commit c0a783c, with no file differing from
 | HD3 at 50 mVpp, dBc | -85.9 | -80.9 | -89.0 |
 | HD3 at 200 mVpp, dBc | -61.3 | -56.0 | -64.5 |
 | HD3 at 400 mVpp, dBc | -47.6 | -40.7 | -51.4 |
+
+`make long` on commit 6b4a12e, after the C_fix re-size and with the held codes at 3, 0 and 7, gives every figure of this table within 0.5 dB or 2% of the values above, apart from the overloaded IM3 at 300 mV per tone (-2.0 dBc at tt and +10.1 dBc at slow_cold). Its full table is `build/long/table.md` of that run.
 
 IM3 rises 2.0 to 2.1 dB per dB up to 40 mV per tone, and faster above. At 300 mV per tone (600 mV at the peak of the envelope) the channel is overloaded at tt and slow_cold. The tones come out at 466 and 209 mV at tt, and at 431 and 40 mV at slow_cold, so the IM3 figure there describes the overload and not a third-order product. HD2 and the even harmonics read -87 to -95 dBc, which is the noise in their lobes, because the model has no even-order term. HD3 at 200 mVpp lies within 0.6 dB of the transistor `distortion` figures given in "Behavioural channel model" (section Comparison).
 
