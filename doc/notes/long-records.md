@@ -106,7 +106,7 @@ The figures come from `make long` on commit c0a783c, with no file differing from
 | HD3 at 200 mVpp, dBc | -61.3 | -56.0 | -64.5 |
 | HD3 at 400 mVpp, dBc | -47.6 | -40.7 | -51.4 |
 
-`make long` on commit 6b4a12e, after the C_fix re-size and with the held codes at 3, 0 and 7, gives every figure of this table within 0.5 dB or 2% of the values above, apart from the overloaded IM3 at 300 mV per tone (-2.0 dBc at tt and +10.1 dBc at slow_cold). Its full table is `build/long/table.md` of that run.
+`make long` on commit 6b4a12e, after the C_fix re-size and with the held codes at 3, 0 and 7, gives every figure of this table within 0.5 dB of the values above and the IIP3 within 2.3%, apart from IM3 at 300 mV per tone (-2.0 dBc at tt and +10.1 dBc at slow_cold, both overloaded, and -21.0 dBc at fast_hot). The floor moved by less than 1%. Its full table is `build/long/table.md` of that run.
 
 IM3 rises 2.0 to 2.1 dB per dB up to 40 mV per tone, and faster above. At 300 mV per tone (600 mV at the peak of the envelope) the channel is overloaded at tt and slow_cold. The tones come out at 466 and 209 mV at tt, and at 431 and 40 mV at slow_cold, so the IM3 figure there describes the overload and not a third-order product. HD2 and the even harmonics read -87 to -95 dBc, which is the noise in their lobes, because the model has no even-order term. HD3 at 200 mVpp lies within 0.6 dB of the transistor `distortion` figures given in "Behavioural channel model" (section Comparison).
 
