@@ -87,13 +87,13 @@ The model rows come from the Verilog-A channel in `model/`, compiled with OpenVA
 
 ## Layout
 
-biquad_1 is drawn whole by `layout/biquad_1.py`, which places the cells drawn by `layout/parts/` (cap_array, gm_cell at 8 and 5 units, cmfb_amp) on two rows around one channel of Metal3 tracks. `make layout` writes `build/layout/biquad_1.gds`, which is never committed, and `make picture` writes the picture below from it. The section measures 669.6 × 432.2 µm (289 405 µm², the figure `biquad_1.area_um2`), which is 3.5% under the plan's ceiling of 300 000 µm². `signoff/biquad_1.toml` judges it alone: DRC, LVS, extraction and its Q. `doc/notes/layout.md` gives the floorplan, the matching and what the extraction moved.
+biquad_1 is drawn whole by `layout/biquad_1.py`, which places the cells drawn by `layout/parts/` (cap_array, gm_cell at 8 and 5 units, cmfb_amp) on two rows around one channel of Metal3 tracks. `make layout` writes `build/layout/biquad_1.gds`, which is never committed, and `make picture` writes the picture below from it. The section measures 660.3 × 427.7 µm (282 401 µm², the figure `biquad_1.area_um2`, as `make layout` prints it), which is 5.9% under the plan's ceiling of 300 000 µm². `signoff/biquad_1.toml` judges it alone: DRC, LVS, extraction and its Q. `doc/notes/layout.md` gives the floorplan, the matching and what the extraction moved.
 
 ![biquad_1 layout](doc/biquad_1_layout.png)
 
 ## Planted faults
 
-Five planted faults under `tests/faults/` check that the sign-off catches a slip in each guarded part. Each circuit fault patches the cell file and the layout with the same slip and rebuilds the layout. The model fault patches the Verilog-A source and rebuilds the model.
+Six planted faults under `tests/faults/` check that the sign-off catches a slip in each guarded part. Each circuit fault in biquad_1 patches the cell file and the layout with the same slip and rebuilds the layout. The model fault patches the Verilog-A source and rebuilds the model. The servo fault patches dc_servo, which has no layout yet.
 
 | Fault | Configuration | Slip | Check that must fail |
 |---|---|---|---|
@@ -102,6 +102,7 @@ Five planted faults under `tests/faults/` check that the sign-off catches a slip
 | `clamp_from_supply` | mbagmc | the tail clamps fed from vdd, as in the first cut | startup_fast_vce (the 100 ns ramps, the shortest start-up bench) |
 | `gq_drawn_straight` | biquad_1 | the damping cell gq drawn with its inputs straight, layout only | LVS |
 | `model_tanh_over_vt` | mbagmc | the model pair's tanh argument taken over VT in place of 2VT | model_cutoff |
+| `injector_crossed` | mbagmc | the drains of the servo's injector pair crossed, so the servo loop turns positive | servo_input_offset |
 
 ## Long records and datasheet
 
