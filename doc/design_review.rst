@@ -320,3 +320,50 @@ servo was built.
        same figures as a plain op. A run that still falls back to a transient operating point
        fails.
      - ``servo_offset`` (``servo_offset_sigma``, 30 samples) and ``servo_dc`` at every corner
+
+Second bandwidth
+----------------
+
+The 2 MHz mode has first cuts of its three new cells, each in its own block testbenches outside CI
+(``benches/blocks/twin.toml`` and ``benches/blocks/cmfb_twin.toml``). The channel does not use
+them yet, so every row below stays open under ``second_bandwidth`` in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 32 25 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 28
+     - serious
+     - A twin diode in cmfb_amp that shared the drive side's current would leave each load unit
+       about half a tail unit's current. In ``cmfb_twin_dc`` such a diode takes the node to 0.60 V
+       at tt, with load over tail current of 0.59.
+     - ``cmfb_twin`` gives the twin diode its own switched sink of one diode current, behind a copy
+       of the drive-side device so that the sink sees the same VDS. Load over tail current is 0.999
+       in both modes.
+     - ``cmfb_twin_dc`` at tt, slow_cold and fast_hot, block level only
+   * - 30
+     - serious
+     - With its gates left biased, a twin tail opened only at its drain still moved vbn by 80 to
+       120 mV at each bw edge, for about 340 ns with the channel's eight pairs on one bias.
+     - The twin tail is split in halves, one opened at its drain and one at the foot of its bar,
+       so their charge on vbn largely cancels (at most 32 mV). The bw driver orders the enables by
+       logic, with 56 to 82 ns between them.
+     - ``twin_edge`` and ``twin_vbn`` at tt, slow_cold and fast_hot, block level only
+   * - 35
+     - serious
+     - An off 8-unit twin adds about 217 fF a side to its node (load overlap and drain junction),
+       not the plan's 60 fF, so the C_fix re-size of finding 26 would fall short.
+     - Open. The re-size must take the measured figure.
+     - ``twin_cap`` at tt, slow_cold and fast_hot
+   * - 36
+     - serious
+     - At each bw edge the node common mode moves by 489 mV (bw rising) and 398 mV (bw falling) at
+       code 0 at tt, and takes about 7 µs to settle, because the twin tail draws its current at once
+       while its load waits for its source node to charge through R_S.
+     - Open. The twin must bring its load current up with its tail current.
+     - ``cmfb_twin_edge`` at tt
