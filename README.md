@@ -30,56 +30,60 @@ With the `servo` pin high, a DC-offset servo senses the output pins, integrates 
 
 ## Results
 
-Each figure comes from `bash .ci/run` (`make test`, which runs `signoff run` on both configurations) in a fresh clone of commit 1cdc702, at the three sign-off corners: tt (2.5 V, 27 C), slow_cold (ss, 2.375 V, -40 C, resistor, capacitor and HBT corners wcs) and fast_hot (ff, 2.625 V, 85 C, bcs). The worst corner is given, and mismatch rows take the worst of 10 samples at each corner. In the column "From", "extracted" means biquad_1 as extracted from its layout by signoff (Magic, capacitance only) with every other block on its schematic and estimated wire loads. `doc/datasheet.md` gives the least, typical and greatest figure of every row from the same run.
+Each figure comes from `bash .ci/run` (`make test`, which runs `signoff run` on both configurations) in a fresh clone of commit 6532583, at the three sign-off corners: tt (2.5 V, 27 C), slow_cold (ss, 2.375 V, -40 C, resistor, capacitor and HBT corners wcs) and fast_hot (ff, 2.625 V, 85 C, bcs). It ended SIGNOFF PASS on both configurations. The worst corner is given, and mismatch rows take the worst of 10 samples at each corner. In the column "From", "extracted" means biquad_1 as extracted from its layout by signoff (Magic, capacitance only) with every other block on its schematic and estimated wire loads. Every row of the specification is taken with the `servo` pin low. `doc/datasheet.md` gives the least, typical and greatest figure of every row from the same run.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| cutoff after trim, 27 C, 2.5 V | 0.95 to 1.05 MHz | 0.971 MHz (range 0.971 to 1.019) | slow_cold | extracted |
-| cutoff with the code held, 2.375 to 2.625 V, -40 to 85 C | 0.90 to 1.10 MHz | 0.957 MHz (range 0.957 to 1.030) | slow_cold | extracted |
-| cutoff at the default code (spread, reported) | none | 0.789 to 1.179 MHz | slow_cold, fast_hot | extracted |
-| passband gain at 100 kHz | ±0.5 dB | -0.098 dB | fast_hot | extracted |
-| attenuation at 4 MHz | at least 40 dB | 47.4 dB | tt | extracted |
-| cutoff after trim, mismatch | 0.95 to 1.05 MHz | 0.961 to 1.027 MHz | slow_cold | extracted |
-| cutoff with the code held, mismatch | 0.90 to 1.10 MHz | 0.948 to 1.038 MHz | slow_cold | extracted |
-| passband gain at 100 kHz, mismatch | ±0.5 dB | -0.117 dB | fast_hot | extracted |
-| attenuation at 4 MHz, mismatch | at least 40 dB | 47.0 dB | tt | extracted |
+| cutoff after trim, 27 C, 2.5 V | 0.95 to 1.05 MHz | 0.983 MHz (range 0.983 to 1.010) | fast_hot | extracted |
+| cutoff with the code held, 2.375 to 2.625 V, -40 to 85 C | 0.90 to 1.10 MHz | 0.970 MHz (range 0.970 to 1.023) | fast_hot | extracted |
+| cutoff at the default code (spread, reported) | none | 0.821 to 1.226 MHz | slow_cold, fast_hot | extracted |
+| passband gain at 100 kHz | ±0.5 dB | -0.108 dB | fast_hot | extracted |
+| attenuation at 4 MHz | at least 40 dB | 47.4 dB | slow_cold | extracted |
+| cutoff after trim, mismatch | 0.95 to 1.05 MHz | 0.977 to 1.023 MHz | fast_hot, slow_cold | extracted |
+| cutoff with the code held, mismatch | 0.90 to 1.10 MHz | 0.964 to 1.036 MHz | slow_cold | extracted |
+| passband gain at 100 kHz, mismatch | ±0.5 dB | -0.135 dB | fast_hot | extracted |
+| attenuation at 4 MHz, mismatch | at least 40 dB | 46.8 dB | slow_cold | extracted |
 | input-referred noise at 10 kHz | at most 50 nV/√Hz | 40.9 nV/√Hz | fast_hot | extracted |
 | noise at 1 kHz over noise at 100 kHz | at most 1.5 | 1.33 | tt | extracted |
-| output noise, 10 kHz to 1 MHz (stretch) | at most 40 µV | 36.3 µV | fast_hot | extracted |
-| HD3, 100 kHz, 200 mVpp differential output | at most -45 dBc (stretch -55) | -55.8 dBc | slow_cold | extracted |
+| output noise, 10 kHz to 1 MHz (stretch) | at most 40 µV | 36.2 µV | fast_hot | extracted |
+| HD3, 100 kHz, 200 mVpp differential output | at most -45 dBc (stretch -55) | -56.1 dBc | slow_cold | extracted |
 | supply power | at most 2.0 mW | 1.78 mW | tt | extracted |
-| 4 MHz blocker rejection (function, typical) | at least 40 dB | 47.5 dB | tt | extracted |
-| 100 kHz tone gain beside the blocker | ±0.5 dB | -0.22 dB | slow_cold | extracted |
+| 4 MHz blocker rejection (function, typical) | at least 40 dB | 48.4 dB | tt | extracted |
+| 100 kHz tone gain beside the blocker | ±0.5 dB | -0.23 dB | slow_cold | extracted |
 | largest npn13G2 VCE, supply ramp through full-scale signal | at most 1.5 V | 1.14 V | slow_cold | extracted |
-| largest npn13G2 VCE over every start-up run (project row) | at most 1.5 V | 1.344 V | fast_hot | extracted |
-| common-mode loop phase margin, codes 0 and 7 | at least 55° | 62.9° | fast_hot | extracted |
+| largest npn13G2 VCE over every start-up run (project rows) | at most 1.5 V | 1.345 V | fast_hot | extracted |
+| common-mode loop phase margin, codes 0 and 7 | at least 55° | 63.0° | fast_hot | extracted |
 | core current after each supply ramp over its started value | 0.95 to 1.05 | 1.000 | every corner | extracted |
-| output offset, one sigma of 30 samples at code 3 (reported) | none | 9.2 to 14.3 mV | the three corners | extracted |
-| model against transistors on cutoff | at most 3 % | 1.35 % | slow_cold | model, extracted |
+| output offset, one sigma of 30 samples at code 3 (reported) | none | 9.3 to 14.3 mV | the three corners | extracted |
+| model against transistors on cutoff | at most 3 % | 1.32 % | slow_cold | model, extracted |
 | model against transistors on each cell's HD3, 50 and 200 mV peak (project rows) | ±1.5 dB | -0.29 dB | fast_hot | model |
 | model against transistors on each cell's 1 dB compression point (project rows) | ±1 dB | 0.055 dB | fast_hot | model |
 | model against transistors on noise at 10 kHz (project row) | ±1 dB | -0.064 dB | slow_cold | model, extracted |
 | model against transistors on the 1 kHz over 100 kHz noise ratio (project row) | ±1 dB | -0.286 dB | fast_hot | model, extracted |
-| model against transistors on the channel's HD3 (project row) | ±1.5 dB | -0.179 dB | fast_hot | model, extracted |
-| two-tone in-band IM3 from the model (reported) | none | -58.1 dBc | slow_cold | model |
-| Q of the drawn section alone, code 3 | 1.24 to 1.37 | 1.284 (range 1.284 to 1.289) | fast_hot | extracted section alone |
+| model against transistors on the channel's HD3 (project row) | ±1.5 dB | -0.172 dB | fast_hot | model, extracted |
+| two-tone in-band IM3 from the model (reported) | none | -58.4 dBc | slow_cold | model |
+| Q of the drawn section alone, code 3 | 1.24 to 1.37 | 1.283 (range 1.283 to 1.289) | fast_hot | extracted section alone |
 | DRC of the drawn section | zero errors | 0 | | layout |
 | LVS of the drawn section | match | match | | layout |
 
-The table above has not yet been redrawn from a later run. `bash .ci/run` in a fresh clone of 8ca049a, after the C_fix re-size and with the servo built, took 22 min 21 s on 8 cores and 142.3 CPU minutes (user plus system). The run on 0f86827, which only lists `servo_offset_sigma` as pending, ended SIGNOFF OPEN with exit 0 in 28 min 31 s and 176.8 CPU minutes, with the same benches; that is over the 150 CPU minutes that a 2-core machine can afford, and the cause of the spread between the two runs was not isolated. There, every row of the specification held in the default mode (servo pin low) on the extracted section, and so did the project rows apart from `servo_offset_sigma`, which stands in `signoff/pending`. The search then held code 3 at tt (0.995 MHz), code 0 at slow_cold (1.0104 MHz) and code 7 at fast_hot (0.9827 MHz). Over mismatch the trimmed cutoff read 0.9978 to 1.0228 MHz at slow_cold and 0.9765 to 1.0205 MHz at fast_hot (extracted). With the servo on, the same run and `signoff sim` runs of that commit's cell gave these figures (extracted section, every other block schematic):
+With the `servo` pin high, the same run gave these figures for the project's servo rows (extracted section, every other block schematic):
 
 | Row (project) | Limit | tt / slow_cold / fast_hot |
 |---|---|---|
-| input-referred noise at 10 kHz | at most 50 nV/√Hz | 42.0 / 37.7 / 45.4 |
-| high-pass corner | 0.2 to 2 kHz | 0.431 / 0.268 / 0.730 |
+| residual output offset, one sigma of 30 samples at code 3 | at most 1.5 mV | 0.469 / 0.463 / 0.468 |
+| output with ±60 mV of differential DC at the input | at most 2 mV | 0.010 / 0.007 / 0.019 |
+| high-pass corner, held code | 0.2 to 2 kHz | 0.431 / 0.268 / 0.730 |
 | passband gain at 100 kHz | ±0.5 dB | -0.082 / -0.069 / -0.090 |
-| largest npn13G2 VCE, servo on from a 100 ns ramp or the pin rising | at most 1.5 V | 1.287 / 1.273 / 1.335 |
-| servo common-mode loop margin | at least 55° | 78.6 / 80.3 / 76.9 |
-| biquad_2 n1 common mode, servo on against off | within 20 mV | 2.4 / 5.7 / 6.9 |
+| input-referred noise at 10 kHz | at most 50 nV/√Hz | 42.0 / 37.7 / 45.4 |
 | output 3 ms after the pin rises, against its final value | at most 1 mV | 0.010 / 0.209 / 0.000 |
+| biquad_2 n1 common mode, servo on against off | within 20 mV | 2.4 / 5.7 / 6.9 |
+| servo common-mode loop margin, codes 0 and 7 | at least 55° | 78.6 / 80.3 / 76.9 |
+| largest npn13G2 VCE, servo on from a 100 ns ramp or the pin rising | at most 1.5 V | 1.287 / 1.273 / 1.335 |
+| model against transistors on the high-pass corner | at most 10 % | 0.100 % worst (fast_hot) |
+| noise at 1 kHz over noise at 100 kHz (reported) | none | 3.19 / 2.43 / 4.42 |
 | supply current added by the servo (reported) | none | 43.3 / 30.5 / 57.2 µA |
 
-The trim search holds code 2 at tt, code 0 at slow_cold and code 6 at fast_hot. The output offset sigma at tt rose from 10.5 mV on commit cd72dfb to 11.9 mV on 1cdc702, which changed the reference drops and the layout; the cause was not isolated. Against the schematic the extraction moved the cutoff down by 0.9 to 2.9% over the codes and corners on commit 12e7229, which the search takes out (see `doc/notes/layout.md`).
+The trim search holds code 3 at tt, code 0 at slow_cold and code 7 at fast_hot, the end of the range. The run took 23 min 15 s on 8 cores and 176.1 CPU minutes (user plus system, as `time` prints it), with no other work on the machine. That is over the 150 CPU minutes that a 2-core machine can afford inside CI's 120-minute limit. Against the run on 8ca049a (142.3 CPU minutes) the servo's offset bench grew from about 6.5 to 25 minutes of run time, because each servo-on operating point is now reached by a sweep of the pin, and every unchanged bench ran about 20% longer, which was not explained. The shorter 1 ms start-up step and the model's HD3 comparison inside the distortion bench saved about 20 minutes of run time (see `doc/notes/bench-runs.md`).
 
 Each block's shortest testbench, the section's Q and the channel's response, power, start-up and channel transient were also run once outside CI at four crossings of process, supply, temperature and passives (`benches/crossings/`, see `doc/notes/crossings.md`). Every row held. The crossings showed that the vcas and vclamp reference drops followed the rhigh sheet, which left 10 mV of VCE margin in the base-low follower at ff, 85 C with the resistors at wcs. The drops are now rppd dividers (see `doc/notes/out-buffer.md`). The supply power reached 2.44 mW at fast_hot in those runs, before the new drops added 13 µA to the core at tt. The specification sets power at typical only.
 

@@ -23,3 +23,20 @@ Three changes shortened it, with no row, corner, condition or sample dropped:
 | the held grid of `response` sets code and supply in one step and takes 27 C and 2.5 V from the search | eight AC runs a sample in place of twelve, with the same figures to five digits |
 
 `bash .ci/run` in a fresh clone of 3d0c2c8, which has all three changes, gave SIGNOFF PASS on both configurations in 19 minutes 35 s, 113.6 CPU minutes (user plus system), with the spec check at 846 s and the faults at 309 s. Two simulations of other work ran beside it. In that run the 1 ms ramps still started last, at 422 to 454 s, and ended at 843 s. The 1 ms ramps now belong to the bench of the locked row `startup`, so they start among the first.
+
+With the servo in, the runs grew again. The table gives the summed run time of each bench, from the time stamps of its run folders (the spans of the runs, not CPU time, so a bench that runs its own decks side by side counts once), for the CI runs on 8ca049a and on 6532583.
+
+| Bench | 8ca049a, min | 6532583, min |
+|---|---|---|
+| `response` (33 runs) | 25.1 | 30.1 |
+| `servo_offset` (90 runs) | 6.5 | 25.3 |
+| `channel` | 18.6 | 23.3 |
+| `startup` (1 ms ramps) | 20.0 | 14.1 |
+| `distortion` | 7.7 | 10.5 |
+| `offset` (90 runs) | 9.1 | 10.2 |
+| `model` | 14.4 | 5.2 |
+| `model_tanh_over_vt` fault, its three runs | 10.6 | 3.0 |
+
+Two changes shortened their benches. The 1 ms start-up ramps run with a step of 1/10000 of the run in place of 1/20000, with the same figures (see "Start-up and the npn13G2 VCE limit"). The model's channel HD3 is compared inside the `distortion` bench on its own transistor run, so the `model` bench and the fault aimed at `model_cutoff` no longer run the 3.5-minute transistor tone. Against that, each servo-on operating point of `servo_offset` and `servo_dc` is now reached by a DC sweep of the pin from the servo-off point (see "DC-offset servo"), which took a run of that bench from 4.3 s to 16.9 s on average. The benches that did not change ran about 20% longer in the later run, which was not explained. No other work ran beside it.
+
+`bash .ci/run` in a fresh clone of 6532583 ended SIGNOFF PASS on both configurations in 23 min 15 s and 176.1 CPU minutes (user plus system), with the spec check at 1184 s and the faults at 188 s. That is over the target of 150 CPU minutes. Shorter sweeps do not help: on the slow_cold sample that needed it, a sweep in 4 or 8 steps took as long as one in 20, because the first points of every sweep fall back to gmin stepping. The next step is to find why they do, or to start the servo-on point from the servo-off solution in another way.
