@@ -197,9 +197,12 @@ def read_table(path):
 
 
 def held_tables(run):
-    """Map (temp, vdd, code) to each AC table that the held-code decks wrote."""
+    """Map (temp, vdd, code) to each AC table that the search and held-code decks wrote.
+
+    The held grid takes 27 C and 2.5 V from the search, so that point's table is a search table.
+    """
     tables = {}
-    for deck in sorted(run.glob("held_*.sp")):
+    for deck in sorted(run.glob("search.sp")) + sorted(run.glob("held_*.sp")):
         temp = vdd = code = None
         for line in deck.read_text().splitlines():
             if match := re.match(r"^\.temp\s+(\S+)", line):

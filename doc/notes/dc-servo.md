@@ -133,6 +133,8 @@ The tables above were taken before vbc moved onto the replica. With the replica 
 
 ## Open items
 
+- The residual offset with the servo on is almost all the servo's own. `make offset-split OFFSET_BENCH=servo_offset` on the CI run of 6532583 gives 0.413 mV of sigma from dc_servo alone and under 0.01 mV from every other block, against 0.469 mV with every block together, at tt. The remainder comes with the blocks together and was not split further.
+
 - n1 of biquad_2 moves with the servo by +6.2 mV on average and 7.8 mV of sigma over the 30 slow_cold mismatch samples (from -15.0 to +19.8 mV), against 5.7 mV at the nominal sample, from the same run. The `servo_n1_shift` row judges the nominal sample only. The spread comes from the complementary sources' mismatch against the injector tail, by estimate about 4.6% of sigma a side (7.8 mV times the 44 µS a side of n1's common-mode loop, over 7.5 µA). The n1 common mode itself spreads from 1.405 to 1.618 V over those samples with the servo off, from biquad_2's own mismatch.
 
 - The input offset has not been run with mismatch samples.
