@@ -175,7 +175,7 @@ def with_probes(text, probes, extra_saves=()):
     return text.replace("* npn probes\n", netlist.vce_lines(probes)).replace("* saved nodes\n", saves)
 
 
-# Bound the 1 ms ramp's step to 1/20000 of the run, because at 1/4000 the HBT
+# Bound the 1 ms ramp's step to 1/10000 of the run, because at 1/4000 the HBT
 # self-heating model stalls there at slow_cold.
 STARTUP_RAMPS = (("100n", 100e-9, 4000), ("10u", 10e-6, 4000), ("1m", 1e-3, 10000))
 
