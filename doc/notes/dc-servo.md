@@ -129,13 +129,13 @@ The tables above were taken before vbc moved onto the replica. With the replica 
 | `servo_stability` stopped at slow_cold with a positive loop at 1 Hz | first-stage loads at 4/40 µm put the CM loop's dominant pole far below 1 Hz, so a small extra lag took the phase at 1 Hz past -90° | loads back at 4/20 µm, phase at 1 Hz -76° and margin 81° |
 | with the servo on from a 100 ns supply ramp at code 7, gfb of biquad_2 reached 1.505 V of VCE at slow_cold (`servo_startup`) | the integrator's output common mode follows the channel's output, which rises slowly at code 7, so the injector pair stayed off for about 15 µs while the complementary sources, on their own bias, fed n1 about 22 µA. n1 of biquad_2 rose to 1.79 V with the bases of gfb near 1.0 V | vbc comes from a replica of one injector side with its gate on the injector gates' common mode, so the sources follow the pair. The worst servo start-up VCE fell to 1.273 V at slow_cold |
 | with the replica's source on the injector's own tail node, the servo's common-mode loop read -180° at 1 mHz in `servo_stability` (an open-loop right-half-plane pole), so the margin could not be taken | the replica and the pair shared ti, which closed a second path from the injector gates' common mode into the bias of the sources | the replica has its own eighth of a tail unit. The loop reads 0° at 1 mHz again, and the sweep starts there |
-| in `bash .ci/run` on 8ca049a, sample 3 of the 30 slow_cold mismatch samples of `servo_offset` fell back to a transient operating point. Run again by hand on the schematic, that fall-back read 9.3 mV of output offset | Newton's method, gmin stepping and source stepping all failed on the closed servo loop from a cold start (singular matrix at the Miller nodes z1, z2 and at qm). The transient fall-back stopped long before the integrator, with its 48 ms time constant, had settled. The servo itself was not at fault: n1 of biquad_2 sits at 1.616 V with the servo off in that sample too | the servo benches reach each servo-on point from the servo-off point by a DC sweep of the pin's source in 20 steps, each starting from the one before. Sample 3 converges at 0.057 mV, and the other 29 samples give the same figures as a plain op. `signoff sim signoff/mbagmc.toml servo_offset --corner slow_cold --samples 30` gives 0.463 mV of sigma |
+| in `bash .ci/run` on 8ca049a, sample 3 of the 30 slow_cold mismatch samples of `servo_offset` fell back to a transient operating point. Run again by hand on the schematic, that fall-back read 9.3 mV of output offset | Newton's method, gmin stepping and source stepping all failed on the closed servo loop from a cold start (singular matrix at the Miller nodes z1, z2 and at qm). The transient fall-back stopped long before the integrator, with its 48 ms time constant, had settled. The servo itself was not at fault: n1 of biquad_2 sits at 1.616 V with the servo off in that sample too | the servo benches reach each servo-on point from the servo-off point by a DC sweep of the pin's source in 20 steps, each starting from the one before. Sample 3 converges at 0.057 mV, and the other 29 samples give the same figures as a plain op. `signoff sim signoff/mbagmc.toml servo_offset --corner slow_cold --samples 30` on commit 79d8de4 gives 0.463 mV of sigma (extracted biquad_1, every other block schematic), as does the CI run on 6532583 |
 
 ## Open items
 
 - The residual offset with the servo on is almost all the servo's own. `make offset-split OFFSET_BENCH=servo_offset` on the CI run of 6532583 gives 0.413 mV of sigma from dc_servo alone and under 0.01 mV from every other block, against 0.469 mV with every block together, at tt. The remainder comes with the blocks together and was not split further.
 
-- n1 of biquad_2 moves with the servo by +6.2 mV on average and 7.8 mV of sigma over the 30 slow_cold mismatch samples (from -15.0 to +19.8 mV), against 5.7 mV at the nominal sample, from the same run. The `servo_n1_shift` row judges the nominal sample only. The spread comes from the complementary sources' mismatch against the injector tail, by estimate about 4.6% of sigma a side (7.8 mV times the 44 µS a side of n1's common-mode loop, over 7.5 µA). The n1 common mode itself spreads from 1.405 to 1.618 V over those samples with the servo off, from biquad_2's own mismatch.
+- n1 of biquad_2 moves with the servo by +6.2 mV on average and 7.8 mV of sigma over the 30 slow_cold mismatch samples (from -15.0 to +19.8 mV), against 5.7 mV at the nominal sample, from the same `signoff sim` run on commit 79d8de4 (extracted biquad_1, every other block schematic). The `servo_n1_shift` row judges the nominal sample only. The spread comes from the complementary sources' mismatch against the injector tail, by estimate about 4.6% of sigma a side (7.8 mV times the 44 µS a side of n1's common-mode loop, over 7.5 µA). The n1 common mode itself spreads from 1.405 to 1.618 V over those samples with the servo off, from biquad_2's own mismatch.
 
 - The input offset has not been run with mismatch samples.
 - The 2 MHz twin injector switched with `bw` is not built.
