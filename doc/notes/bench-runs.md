@@ -40,3 +40,5 @@ With the servo in, the runs grew again. The table gives the summed run time of e
 Two changes shortened their benches. The 1 ms start-up ramps run with a step of 1/10000 of the run in place of 1/20000, with the same figures (see "Start-up and the npn13G2 VCE limit"). The model's channel HD3 is compared inside the `distortion` bench on its own transistor run, so the `model` bench and the fault aimed at `model_cutoff` no longer run the 3.5-minute transistor tone. Against that, each servo-on operating point of `servo_offset` and `servo_dc` is now reached by a DC sweep of the pin from the servo-off point (see "DC-offset servo"), which took a run of that bench from 4.3 s to 16.9 s on average. The benches that did not change ran about 20% longer in the later run, which was not explained. No other work ran beside it.
 
 `bash .ci/run` in a fresh clone of 6532583 ended SIGNOFF PASS on both configurations in 23 min 15 s and 176.1 CPU minutes (user plus system), with the spec check at 1184 s and the faults at 188 s. That is over the target of 150 CPU minutes. Shorter sweeps do not help: on the slow_cold sample that needed it, a sweep in 4 or 8 steps took as long as one in 20, because the first points of every sweep fall back to gmin stepping. Starting the sweep at 0.4 vdd, below the pin's threshold, took 25.3 s against 32.5 s on slow_cold sample 1, with the same output to the last printed digit, which was not enough to try in CI. The next step is to find why the first points fall back to gmin stepping, or to start the servo-on point from the servo-off solution in another way.
+
+A second run in a fresh clone of 19b96c1, with the same benches, ended SIGNOFF PASS in 30 min 30 s and 231.8 CPU minutes, with the spec check at 1548 s and the faults at 254 s. That is over the 30-minute target as well. Only light editing ran beside it.
