@@ -315,10 +315,13 @@ servo was built.
        on: Newton's method, gmin stepping and source stepping failed on the closed servo loop
        from a cold start, and the transient fall-back stopped before the 48 ms integrator had
        settled (9.3 mV of output offset when run again by hand on the schematic).
-     - Each servo-on point is reached from the servo-off point by a DC sweep of the pin's
-       source in 20 steps. The sample converges at 0.057 mV, and the other samples give the
-       same figures as a plain op. A run that still falls back to a transient operating point
-       fails.
+     - Each servo-on point is first solved as a plain op with ``noopiter`` (gmin stepping from
+       the start, without the 100 plain Newton iterations that failed at every corner), which
+       converges in that sample at 0.057 mV. Where a plain op still falls back to a transient
+       one, the run is repeated with each servo-on point reached from the servo-off point by a
+       DC sweep of the pin's source in 20 steps. Over the 30 slow_cold samples the plain op and
+       the sweep agree within 3e-11 V. A run whose sweep falls back to a transient operating
+       point fails.
      - ``servo_offset`` (``servo_offset_sigma``, 30 samples) and ``servo_dc`` at every corner
 
 Second bandwidth

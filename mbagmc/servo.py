@@ -24,18 +24,20 @@ def converged(output, name):
     return output
 
 
-def operating_points(setup, name, steps, expressions):
+def operating_points(setup, name, steps, expressions, sweep=False):
     """Print each expression at the operating point of each step of the response deck.
 
-    A step with the servo on is reached from the operating point with the servo off by a DC
-    sweep of the pin's source, each point starting from the one before. A plain op of the closed
-    servo loop failed to converge in one slow_cold mismatch sample, and its transient fall-back
-    stopped long before the integrator, with its 48 ms time constant, had settled.
+    A step with the servo on is first solved as a plain operating point. Where that falls back
+    to a transient one (one slow_cold mismatch sample did), whose run stops long before the
+    integrator, with its 48 ms time constant, has settled, the run is repeated with every
+    servo-on step reached from the servo-off point by a DC sweep of the pin's source, each point
+    starting from the one before. Where both converged, they agreed to seven digits.
     """
     lines = [".control", "set num_threads=1"]
     for index, step in enumerate(steps):
-        servo = dict(step).get("servo_on", 0)
-        lines += [f"alterparam {parameter}={0 if parameter == 'servo_on' else value}" for parameter, value in step]
+        servo = dict(step).get("servo_on", 0) and sweep
+        lines += [f"alterparam {parameter}={0 if servo and parameter == 'servo_on' else value}"
+                  for parameter, value in step]
         lines += ["reset", "op"]
         if servo:
             lines += ["let pin_top = v(vdd)", f"let pin_step = pin_top/{PIN_STEPS}",
@@ -45,13 +47,18 @@ def operating_points(setup, name, steps, expressions):
             lines += [f"let {label}_{index} = {value}", f"print {label}_{index}"]
     lines.append(".endc")
     body = benches.circuit("benches/response.sp") + "\n".join(lines) + "\n"
-    output = spice.run(setup, name, spice.compose(setup, f"mbagmc {name}", body))
-    found = spice.values(converged(output, name))
+    run = f"{name}_sweep" if sweep else name
+    output = spice.run(setup, run, spice.compose(setup, f"mbagmc {run}", body))
+    if TRANSIENT_OP.search(output) and not sweep:
+        print(f"{name}: a plain operating point fell back to a transient one; "
+              "the servo-on steps are reached by a sweep of the pin", flush=True)
+        return operating_points(setup, name, steps, expressions, sweep=True)
+    found = spice.values(converged(output, run))
     values = []
     for index in range(len(steps)):
         missing = [label for label in expressions if f"{label}_{index}" not in found]
         if missing:
-            raise spice.SimulationError(f"{name}: {', '.join(missing)} not printed for step {index}")
+            raise spice.SimulationError(f"{run}: {', '.join(missing)} not printed for step {index}")
         values.append({label: found[f"{label}_{index}"] for label in expressions})
     return values
 

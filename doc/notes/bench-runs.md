@@ -42,3 +42,11 @@ Two changes shortened their benches. The 1 ms start-up ramps run with a step of 
 `bash .ci/run` in a fresh clone of 6532583 ended SIGNOFF PASS on both configurations in 23 min 15 s and 176.1 CPU minutes (user plus system), with the spec check at 1184 s and the faults at 188 s. That is over the target of 150 CPU minutes. Shorter sweeps do not help: on the slow_cold sample that needed it, a sweep in 4 or 8 steps took as long as one in 20, because the first points of every sweep fall back to gmin stepping. Starting the sweep at 0.4 vdd, below the pin's threshold, took 25.3 s against 32.5 s on slow_cold sample 1, with the same output to the last printed digit, which was not enough to try in CI. The next step is to find why the first points fall back to gmin stepping, or to start the servo-on point from the servo-off solution in another way.
 
 A second run in a fresh clone of 19b96c1, with the same benches, ended SIGNOFF PASS in 30 min 30 s and 231.8 CPU minutes, with the spec check at 1548 s and the faults at 254 s. That is over the 30-minute target as well. Only light editing ran beside it.
+
+### Operating points without the plain Newton attempt
+
+Timed by hand on slow_cold sample 3 of `servo_offset` (extracted biquad_1, one ngspice run at a time): loading the channel takes about 1.5 s, and one operating point about 5.2 s, in 539 Newton iterations. The first 100 are ngspice's plain attempt, which failed in every run looked at, with 400 plain iterations as well, before dynamic gmin stepping found the point in 439. An AC sweep of 175 points adds well under a second, so the trim search and the held grid cost their operating points. With `noopiter` in the channel's `[spice]` options, gmin stepping starts at once: one operating point takes about 2.9 s, an AC run of the search deck 4.4 s against 7.2 s, and the output agrees to seven digits (0.320753 mV servo off in both). Larger or smaller gmin factors (100, 3) and source stepping alone were slower, and the last did not converge.
+
+The nodes that stop the plain attempt are spread over biquad_1 and the output followers: a `.nodeset` of every node of the solution converged in 14 iterations, one of only the thermal nodes, or of any one block's nodes, did not help. A nodeset of the whole channel would be a stored solution, so it was not used.
+
+With `noopiter`, the plain servo-on operating point of slow_cold sample 3 converges as well, at the same 0.057 mV as the sweep. `servo_offset` and `servo_dc` therefore solve each servo-on point as a plain op and repeat a run with the pin sweep only where it falls back to a transient one. `signoff sim signoff/mbagmc.toml servo_offset --corner slow_cold` (30 samples) took 58 s in place of 217 s, with no sweep run and every sample within 3e-11 V of the sweep's output, and `servo_dc`, `servo_response`, `servo_settling` and `stability` at slow_cold gave the figures of the CI run on 6532583.

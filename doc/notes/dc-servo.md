@@ -129,7 +129,7 @@ The tables above were taken before vbc moved onto the replica. With the replica 
 | `servo_stability` stopped at slow_cold with a positive loop at 1 Hz | first-stage loads at 4/40 µm put the CM loop's dominant pole far below 1 Hz, so a small extra lag took the phase at 1 Hz past -90° | loads back at 4/20 µm, phase at 1 Hz -76° and margin 81° |
 | with the servo on from a 100 ns supply ramp at code 7, gfb of biquad_2 reached 1.505 V of VCE at slow_cold (`servo_startup`) | the integrator's output common mode follows the channel's output, which rises slowly at code 7, so the injector pair stayed off for about 15 µs while the complementary sources, on their own bias, fed n1 about 22 µA. n1 of biquad_2 rose to 1.79 V with the bases of gfb near 1.0 V | vbc comes from a replica of one injector side with its gate on the injector gates' common mode, so the sources follow the pair. The worst servo start-up VCE fell to 1.273 V at slow_cold |
 | with the replica's source on the injector's own tail node, the servo's common-mode loop read -180° at 1 mHz in `servo_stability` (an open-loop right-half-plane pole), so the margin could not be taken | the replica and the pair shared ti, which closed a second path from the injector gates' common mode into the bias of the sources | the replica has its own eighth of a tail unit. The loop reads 0° at 1 mHz again, and the sweep starts there |
-| in `bash .ci/run` on 8ca049a, sample 3 of the 30 slow_cold mismatch samples of `servo_offset` fell back to a transient operating point. Run again by hand on the schematic, that fall-back read 9.3 mV of output offset | Newton's method, gmin stepping and source stepping all failed on the closed servo loop from a cold start (singular matrix at the Miller nodes z1, z2 and at qm). The transient fall-back stopped long before the integrator, with its 48 ms time constant, had settled. The servo itself was not at fault: n1 of biquad_2 sits at 1.616 V with the servo off in that sample too | the servo benches reach each servo-on point from the servo-off point by a DC sweep of the pin's source in 20 steps, each starting from the one before. Sample 3 converges at 0.057 mV, and the other 29 samples give the same figures as a plain op. `signoff sim signoff/mbagmc.toml servo_offset --corner slow_cold --samples 30` on commit 79d8de4 gives 0.463 mV of sigma (extracted biquad_1, every other block schematic), as does the CI run on 6532583 |
+| in `bash .ci/run` on 8ca049a, sample 3 of the 30 slow_cold mismatch samples of `servo_offset` fell back to a transient operating point. Run again by hand on the schematic, that fall-back read 9.3 mV of output offset | Newton's method, gmin stepping and source stepping all failed on the closed servo loop from a cold start (singular matrix at the Miller nodes z1, z2 and at qm). The transient fall-back stopped long before the integrator, with its 48 ms time constant, had settled. The servo itself was not at fault: n1 of biquad_2 sits at 1.616 V with the servo off in that sample too | the servo benches reach each servo-on point from the servo-off point by a DC sweep of the pin's source in 20 steps, each starting from the one before. Sample 3 converges at 0.057 mV, and the other 29 samples give the same figures as a plain op. `signoff sim signoff/mbagmc.toml servo_offset --corner slow_cold --samples 30` on commit 79d8de4 gives 0.463 mV of sigma (extracted biquad_1, every other block schematic), as does the CI run on 6532583. The sweep cost a servo-on point about 20 s against 5 s for a plain op. With `noopiter` in the channel's options (gmin stepping without the failing plain Newton attempt first) the plain servo-on op of sample 3 converges too, at the same 0.057 mV; the benches now try the plain op first and repeat a run with the sweep only where it falls back to a transient one. `signoff sim signoff/mbagmc.toml servo_offset --corner slow_cold` gives 0.463 mV of sigma with no sweep, and every sample's output within 3e-11 V of the sweep's, in 58 s against 217 s |
 
 ## Open items
 
