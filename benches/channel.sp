@@ -2,6 +2,7 @@ mbagmc channel
 * power-up, then a 100 kHz tone with a 4 MHz blocker of equal amplitude, one trim code
 
 .param servo_on=0
+.param bw_on=0
 .param code=3
 .param b0={code-2*floor(code/2)}
 .param b1={floor(code/2)-2*floor(code/4)}
@@ -20,6 +21,9 @@ RT2 pin2 trim2 1k
 VSV pinsv 0 pwl(0 0 10u {vdd*servo_on})
 RSV pinsv servo 1k
 
+VBW pinbw 0 pwl(0 0 10u {vdd*bw_on})
+RBW pinbw bw 1k
+
 * mixer output, 500 ohm per side, 200 mVpp differential of each tone
 VCM cm 0 1.5
 VSP sp cm sin(0 0.05 100k)
@@ -29,7 +33,7 @@ VBN bn sn sin(0 -0.05 4meg)
 RSP bp inp 500
 RSN bn inn 500
 
-XDUT inp inn outp outn trim0 trim1 trim2 servo vdd 0 mbagmc
+XDUT inp inn outp outn trim0 trim1 trim2 servo bw vdd 0 mbagmc
 
 CLP outp 0 2p
 CLN outn 0 2p

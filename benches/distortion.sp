@@ -2,6 +2,7 @@ mbagmc distortion
 * 100 kHz tone sized for 200 mVpp differential at the output, one trim code
 
 .param servo_on=0
+.param bw_on=0
 .param code=3
 .param amplitude=0.1
 .param b0={code-2*floor(code/2)}
@@ -21,6 +22,9 @@ RT2 pin2 trim2 1k
 VSV pinsv 0 pwl(0 0 2u {vdd*servo_on})
 RSV pinsv servo 1k
 
+VBW pinbw 0 pwl(0 0 2u {vdd*bw_on})
+RBW pinbw bw 1k
+
 * mixer output, 500 ohm per side at 1.50 V
 VCM cm 0 1.5
 VSP sp cm sin(0 {amplitude/2} 100k)
@@ -28,7 +32,7 @@ VSN sn cm sin(0 {-amplitude/2} 100k)
 RSP sp inp 500
 RSN sn inn 500
 
-XDUT inp inn outp outn trim0 trim1 trim2 servo vdd 0 mbagmc
+XDUT inp inn outp outn trim0 trim1 trim2 servo bw vdd 0 mbagmc
 
 CLP outp 0 2p
 CLN outn 0 2p

@@ -1,6 +1,7 @@
 mbagmc offset
 * differential output offset at the default code, before any trim
 .param servo_on=0
+.param bw_on=0
 
 VDD vdd 0 {vdd}
 VT0 pin0 0 {vdd}
@@ -13,6 +14,9 @@ RT2 0 trim2 1k
 VSV pinsv 0 {vdd*servo_on}
 RSV pinsv servo 1k
 
+VBW pinbw 0 {vdd*bw_on}
+RBW pinbw bw 1k
+
 VCM cm 0 1.5
 RSP cm inp 500
 RSN cm inn 500
@@ -21,7 +25,7 @@ RSN cm inn 500
 .include cells/biquad_2.spice
 .include cells/mbagmc.spice
 
-XDUT inp inn outp outn trim0 trim1 trim2 servo vdd 0 mbagmc
+XDUT inp inn outp outn trim0 trim1 trim2 servo bw vdd 0 mbagmc
 
 CLP outp 0 2p
 CLN outn 0 2p

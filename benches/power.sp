@@ -1,6 +1,7 @@
 mbagmc power
 * idle supply current after a supply ramp, default trim code driven on the pins
 .param servo_on=0
+.param bw_on=0
 
 VDD vdd 0 pwl(0 0 10u {vdd})
 VT0 pin0 0 pwl(0 0 10u {vdd})
@@ -13,6 +14,9 @@ RT2 0 trim2 1k
 VSV pinsv 0 {vdd*servo_on}
 RSV pinsv servo 1k
 
+VBW pinbw 0 {vdd*bw_on}
+RBW pinbw bw 1k
+
 * mixer output at rest, 500 ohm per side
 VCM cm 0 1.5
 RSP cm inp 500
@@ -22,7 +26,7 @@ RSN cm inn 500
 .include cells/biquad_2.spice
 .include cells/mbagmc.spice
 
-XDUT inp inn outp outn trim0 trim1 trim2 servo vdd 0 mbagmc
+XDUT inp inn outp outn trim0 trim1 trim2 servo bw vdd 0 mbagmc
 
 CLP outp 0 2p
 CLN outn 0 2p

@@ -2,6 +2,7 @@ mbagmc response
 * AC response at one trim code, for the trim search and the held-code grid
 
 .param servo_on=0
+.param bw_on=0
 .param input_dc=0
 .param code=3
 .param tag=0
@@ -22,6 +23,9 @@ RT2 pin2 trim2 1k
 VSV pinsv 0 {vdd*servo_on}
 RSV pinsv servo 1k
 
+VBW pinbw 0 {vdd*bw_on}
+RBW pinbw bw 1k
+
 * mixer output, 500 ohm per side at 1.50 V, with its own differential DC
 VCM cm 0 1.5
 VSP sp cm dc {input_dc/2} ac 0.5
@@ -29,7 +33,7 @@ VSN sn cm dc {-input_dc/2} ac -0.5
 RSP sp inp 500
 RSN sn inn 500
 
-XDUT inp inn outp outn trim0 trim1 trim2 servo vdd 0 mbagmc
+XDUT inp inn outp outn trim0 trim1 trim2 servo bw vdd 0 mbagmc
 
 * ADC sampling capacitance
 CLP outp 0 2p

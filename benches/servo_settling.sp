@@ -1,6 +1,7 @@
 mbagmc servo settling
 * servo pin rising from the operating point with the servo off, DC at the input
 
+.param bw_on=0
 .param code=3
 .param input_dc=30m
 .param servo_final=0
@@ -23,6 +24,9 @@ RT2 pin2 trim2 1k
 VSV pinsv 0 pwl(0 {vdd*servo_final} {trise} {vdd*servo_final} {trise+10n} {vdd})
 RSV pinsv servo 1k
 
+VBW pinbw 0 {vdd*bw_on}
+RBW pinbw bw 1k
+
 * mixer output, 500 ohm per side at 1.50 V, with its own differential DC
 VCM cm 0 1.5
 VSP sp cm {input_dc/2}
@@ -30,7 +34,7 @@ VSN sn cm {-input_dc/2}
 RSP sp inp 500
 RSN sn inn 500
 
-XDUT inp inn outp outn trim0 trim1 trim2 servo vdd 0 mbagmc
+XDUT inp inn outp outn trim0 trim1 trim2 servo bw vdd 0 mbagmc
 
 CLP outp 0 2p
 CLN outn 0 2p

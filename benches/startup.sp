@@ -2,6 +2,7 @@ mbagmc startup
 * supply ramp with the input common mode rising before or after it, then the input falling to 0 V
 
 .param servo_on=0
+.param bw_on=0
 .param servo_rise=0
 .param tservo=1
 .param code=0
@@ -28,12 +29,15 @@ RT2 pin2 trim2 1k
 VSV pinsv 0 pwl(0 0 {tsupply} 0 {tsupply+tramp} {vdd*servo_on} {tservo} {vdd*servo_on} {tservo+10n} {vdd*max(servo_on,servo_rise)})
 RSV pinsv servo 1k
 
+VBW pinbw 0 pwl(0 0 {tsupply} 0 {tsupply+tramp} {vdd*bw_on})
+RBW pinbw bw 1k
+
 * mixer output common mode, 500 ohm per side, rising in 1 us and falling in 10 ns
 VCM cm 0 pwl(0 0 {tinput} 0 {tinput+1u} 1.5 {tdrop} 1.5 {tdrop+10n} 0)
 RSP cm inp 500
 RSN cm inn 500
 
-XDUT inp inn outp outn trim0 trim1 trim2 servo vdd 0 mbagmc
+XDUT inp inn outp outn trim0 trim1 trim2 servo bw vdd 0 mbagmc
 
 CLP outp 0 2p
 CLN outn 0 2p

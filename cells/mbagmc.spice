@@ -1,13 +1,14 @@
 * mbagmc channel
 
-.subckt mbagmc inp inn outp outn trim0 trim1 trim2 servo vdd vss
+.subckt mbagmc inp inn outp outn trim0 trim1 trim2 servo bw vdd vss
 Xbias vbn vcm vcas vclamp vdd vss bias_core
 Xtrim trim0 trim1 trim2 t0 t1 t2 vdd vss trim_driver
 Xmode servo en enb vdd vss mode_driver
+Xbw bw ent entb enl enlb vdd vss bw_driver
 
 * high-Q section first, so its noise peak is filtered by the low-Q section
 Xb1 inp inn m1p m1n vcm vbn vclamp t0 t1 t2 vdd vss biquad_1
-Xb2 m1p m1n m2p m2n vcm vbn vclamp t0 t1 t2 vdd vss injp injn biquad_2
+Xb2 m1p m1n m2p m2n vcm vbn vclamp t0 t1 t2 ent enlb vdd vss injp injn biquad_2
 Xbuf m2p m2n outp outn vbn vcas vdd vss out_buffer
 
 * offset servo from the output pins into the n1 nodes of biquad_2
@@ -29,4 +30,8 @@ Cw10 en vss 50f
 Cw11 enb vss 50f
 Cw12 injp vss 30f
 Cw13 injn vss 30f
+
+* wire load estimate for the bandwidth enables, which reach every twin
+Cw14 ent vss 150f
+Cw15 enlb vss 150f
 .ends mbagmc

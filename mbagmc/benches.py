@@ -90,16 +90,16 @@ def response(setup):
     print(f"attenuation_4m_db = {passband - measure.gain_db(*own, 4e6):.3f}")
 
 
-def noise_figures(setup, code):
+def noise_figures(setup, code, bw_on=0, band=1e6):
     """Input-referred noise at one code, and the spectra behind it."""
-    body = spice.deck_body("benches/noise.sp", {"code": code})
+    body = spice.deck_body("benches/noise.sp", {"code": code, "bw_on": bw_on})
     spice.run(setup, "noise", spice.compose(setup, "mbagmc noise", body))
     table = spice.read_table(setup.folder / "noise.txt")
     frequency = table["frequency"]
     density, output = table["inoise_spectrum"], table["onoise_spectrum"]
     ratio = measure.value_at(frequency, density, 1e3) / measure.value_at(frequency, density, 100e3)
     return {"input_10k_nv": measure.value_at(frequency, density, 10e3) * 1e9, "ratio_1k_100k": ratio,
-            "output_integrated_uv": measure.integrated_rms(frequency, output, 10e3, 1e6) * 1e6}
+            "output_integrated_uv": measure.integrated_rms(frequency, output, 10e3, band) * 1e6}
 
 
 def noise(setup):
@@ -119,10 +119,10 @@ def distortion_drive(response):
     return 0.1 / 10 ** (measure.gain_db(*response, 100e3) / 20)
 
 
-def distortion_figures(setup, code, response):
+def distortion_figures(setup, code, response, bw_on=0):
     """HD2 and HD3 of the 100 kHz tone at 200 mVpp differential output, at one code."""
     amplitude = distortion_drive(response)
-    body = spice.deck_body("benches/distortion.sp", {"code": code, "amplitude": f"{amplitude:.6g}"})
+    body = spice.deck_body("benches/distortion.sp", {"code": code, "amplitude": f"{amplitude:.6g}", "bw_on": bw_on})
     spice.run(setup, "distortion", spice.compose(setup, "mbagmc distortion", body))
     table = spice.read_table(setup.folder / "distortion.txt")
     time, out = table["time"], table["out"]
@@ -141,6 +141,43 @@ def distortion(setup):
     print(f"hd3_dbc = {figures['hd3_dbc']:.3f}")
     print(f"hd2_dbc = {figures['hd2_dbc']:.3f}")
     return code, response, figures
+
+
+def response_wide(setup):
+    """The 2 MHz mode at the code that the 1 MHz search holds."""
+    code, _ = search(setup)
+    print(f"trim_code = {code}")
+    own = None
+    for temp in GRID_TEMPS:
+        steps = [[("code", code), ("bw_on", 1), ("vdd", vdd)] for vdd in GRID_VDDS]
+        found = dict(zip(GRID_VDDS, sweep(setup, f"wide_{temp:+.0f}", temp, SEARCH_VDD, steps)))
+        for vdd in GRID_VDDS:
+            frequency, magnitude = found[vdd]
+            value = measure.cutoff_hz(frequency, magnitude)
+            print(f"2 MHz mode held at {temp:g} C, {vdd:g} V")
+            if math.isclose(temp, SEARCH_TEMP) and math.isclose(vdd, SEARCH_VDD):
+                print(f"wide_cutoff_mhz = {value / 1e6:.5f}")
+            print(f"wide_held_cutoff_mhz = {value / 1e6:.5f}")
+            if math.isclose(temp, setup.temp) and math.isclose(vdd, setup.vdd):
+                own = (frequency, magnitude)
+    if own is None:
+        own = sweep(setup, "wide_own", setup.temp, setup.vdd, [[("code", code), ("bw_on", 1)]])[0]
+    passband = measure.gain_db(*own, 100e3)
+    print(f"wide_gain_100k_db = {passband:.4f}")
+    print(f"wide_attenuation_8m_db = {passband - measure.gain_db(*own, 8e6):.3f}")
+
+    figures = noise_figures(setup, code, bw_on=1, band=2e6)
+    print(f"wide_input_10k_nv = {figures['input_10k_nv']:.3f}")
+    print(f"wide_output_integrated_uv = {figures['output_integrated_uv']:.3f}")
+
+
+def distortion_wide(setup):
+    code, _ = search(setup)
+    response = sweep(setup, "wide_gain", setup.temp, setup.vdd, [[("code", code), ("bw_on", 1)]])[0]
+    figures = distortion_figures(setup, code, response, bw_on=1)
+    print(f"trim_code = {code}")
+    print(f"wide_output_amplitude_mv = {figures['output_amplitude_mv']:.3f}")
+    print(f"wide_hd3_dbc = {figures['hd3_dbc']:.3f}")
 
 
 def channel(setup):
@@ -239,12 +276,12 @@ def cut(text, near, far, label):
     return bar.sub(lambda match: "\n".join([f"{match[1]}{near} {point}{match[3]}"] + probe), text), point
 
 
-def probed_section(section, probes, copies, amplifier):
-    """One biquad with a Tian probe at the output bar of each of its two cmfb_amp."""
+def probed_section(section, probes, copies, amplifiers):
+    """One biquad with a Tian probe at the output bar of each of its two common-mode amplifiers."""
     cell = re.search(r"(?im)^\.subckt\s+(\w+)", section)[1].lower()
     instance = "xb1" if cell == "biquad_1" else "xb2"
-    amplifiers = re.compile(r"(?im)^(x\S+)((?:\s+\S+){7}\s+)cmfb_amp\b")
-    count = len(amplifiers.findall(section))
+    pattern = re.compile(r"(?im)^(x\S+)((?:\s+\S+){7,9}\s+)(cmfb_amp|cmfb_twin)\b")
+    count = len(pattern.findall(section))
 
     # Cut a drawn section's bars in place, since its netlist is flat.
     if count == 0:
@@ -254,32 +291,35 @@ def probed_section(section, probes, copies, amplifier):
             probes.append((label, f"xdut.{instance}.{point}", f"v.xdut.{instance}.vtian_{label}"))
         return section
     if count != 2:
-        raise spice.SimulationError(f"{cell}: found {count} cmfb_amp instances, not 2")
+        raise spice.SimulationError(f"{cell}: found {count} common-mode amplifiers, not 2")
 
-    # Give each schematic instance its own cut copy of cmfb_amp.
+    # Give each schematic instance its own cut copy of its amplifier.
     def rename(match):
-        name = match[1].lower()
+        name, kind = match[1].lower(), match[3].lower()
         label = f"{cell}_{name}"
-        copy, point = cut(amplifier, "drive", "vcmfb", label)
-        copies.append(re.sub(r"(?im)^(\.subckt\s+|\.ends\s+)cmfb_amp\b", rf"\g<1>cmfb_amp_{label}", copy))
+        if kind not in amplifiers:
+            raise spice.SimulationError(f"{cell}: the netlist has no subcircuit {kind}")
+        copy, point = cut(amplifiers[kind], "drive", "vcmfb", label)
+        copies.append(re.sub(rf"(?im)^(\.subckt\s+|\.ends\s+){kind}\b", rf"\g<1>{kind}_{label}", copy))
         probes.append((label, f"xdut.{instance}.{name}.{point}", f"v.xdut.{instance}.{name}.vtian_{label}"))
-        return f"{match[1]}{match[2]}cmfb_amp_{label}"
+        return f"{match[1]}{match[2]}{kind}_{label}"
 
-    return amplifiers.sub(rename, section)
+    return pattern.sub(rename, section)
 
 
 def probed_levels(setup):
     """Copies of the netlist and the upper levels with a Tian probe in every common-mode loop"""
     probes, copies, paths = [], [], []
     text = setup.netlist.read_text()
-    amplifier = spice.subcircuit(text, "cmfb_amp")[0]
+    amplifiers = {kind: spice.subcircuit(text, kind)[0] for kind in ("cmfb_amp", "cmfb_twin")
+                  if re.search(rf"(?im)^\.subckt\s+{kind}\s", text)}
     if re.search(r"(?im)^\.subckt\s+biquad_1\s", text):
         found = spice.subcircuit(text, "biquad_1")
-        text = text[:found.start()] + probed_section(found[0], probes, copies, amplifier) + text[found.end():]
+        text = text[:found.start()] + probed_section(found[0], probes, copies, amplifiers) + text[found.end():]
     for level in spice.missing_levels(setup.netlist):
         level_text = (spice.ROOT / level).read_text()
         if "biquad" in level:
-            level_text = probed_section(level_text, probes, copies, amplifier)
+            level_text = probed_section(level_text, probes, copies, amplifiers)
         path = setup.folder / Path(level).name
         path.write_text(level_text)
         paths.append(path)
@@ -288,7 +328,7 @@ def probed_levels(setup):
     return probes, [netlist_copy] + paths
 
 
-def stability(setup):
+def stability(setup, bw_on=0):
     setup.folder.mkdir(parents=True, exist_ok=True)
     probes, paths = probed_levels(setup)
     labels = [label for label, _, _ in probes]
@@ -297,7 +337,7 @@ def stability(setup):
     for code in (0, 7):
         for label, node, source in probes:
             for mode in ("v", "i"):
-                lines += [f"alterparam code={code}"]
+                lines += [f"alterparam code={code}", f"alterparam bw_on={bw_on}"]
                 lines += [f"alterparam t{kind}_{other}={1 if (other == label and kind == mode) else 0}"
                           for other in labels for kind in ("v", "i")]
                 name = f"tian_{code}_{label}_{mode}"
@@ -320,11 +360,16 @@ def stability(setup):
             gain = loop.tian(column(voltage, "vx"), column(voltage, "iv"), column(current, "vx"), column(current, "iv"))
             margin, crossing = loop.phase_margin(voltage["frequency"], gain)
             print(f"{label} at code {code}: crossing {crossing / 1e6:.3f} MHz")
-            print(f"phase_margin_deg = {margin:.2f}")
+            print(f"{'phase_margin_deg' if bw_on == 0 else 'phase_margin_wide_deg'} = {margin:.2f}")
+
+
+def stability_wide(setup):
+    stability(setup, bw_on=1)
 
 
 BENCHES = {"response": response, "noise": noise, "distortion": distortion, "channel": channel,
-           "stability": stability}
+           "stability": stability, "stability_wide": stability_wide, "response_wide": response_wide,
+           "distortion_wide": distortion_wide}
 BENCHES |= {name: functools.partial(startup, ramp_label=label) for name, label in STARTUP_BENCHES.items()}
 
 

@@ -1,7 +1,6 @@
 """Tian probe placement at each cmfb_amp output bar"""
 
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -9,6 +8,7 @@ import pytest
 from mbagmc import benches, spice
 
 CASE = Path(__file__).parent / "cases" / "flat_section.spice"
+TWIN = spice.ROOT / "cells" / "cmfb_twin.spice"
 
 
 def test_cut_keeps_the_bar_and_adds_the_probe():
@@ -37,7 +37,7 @@ def test_cut_refuses_a_missing_or_doubled_bar():
 
 def test_probes_on_flat_section_and_schematic_biquad(tmp_path):
     netlist = tmp_path / "cells.spice"
-    shutil.copy(CASE, netlist)
+    netlist.write_text(CASE.read_text() + TWIN.read_text())
     setup = spice.Setup(header=tmp_path / "header.spice", netlist=netlist, folder=tmp_path)
     probes, paths = benches.probed_levels(setup)
     print(probes)
@@ -47,20 +47,20 @@ def test_probes_on_flat_section_and_schematic_biquad(tmp_path):
     assert [path.name for path in paths] == ["probed_cells.spice", "biquad_2.spice", "mbagmc.spice"]
     cells = paths[0].read_text()
     biquad_2 = paths[1].read_text()
-    assert len(re.findall(r"(?m)^\.subckt cmfb_amp_biquad_2_xcm\d ", cells)) == 2
-    assert re.search(r"(?im)^xcm1\s.*\scmfb_amp_biquad_2_xcm1\s*$", biquad_2)
-    assert not re.search(r"(?im)\scmfb_amp\s*$", biquad_2)
+    assert len(re.findall(r"(?m)^\.subckt cmfb_twin_biquad_2_xcm\d ", cells)) == 2
+    assert re.search(r"(?im)^xcm1\s.*\scmfb_twin_biquad_2_xcm1\s*$", biquad_2)
+    assert not re.search(r"(?im)\scmfb_(amp|twin)\s*$", biquad_2)
 
 
 def test_probes_on_schematic_section_in_the_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
     amplifier = CASE.read_text().split(".ends biquad_1\n")[1]
-    netlist.write_text((spice.ROOT / "cells" / "biquad_1.spice").read_text() + amplifier)
+    netlist.write_text((spice.ROOT / "cells" / "biquad_1.spice").read_text() + amplifier + TWIN.read_text())
     setup = spice.Setup(header=tmp_path / "header.spice", netlist=netlist, folder=tmp_path)
     probes, paths = benches.probed_levels(setup)
     print(probes)
     assert probes[0][1:] == ("xdut.xb1.xcm1.tian_biquad_1_xcm1", "v.xdut.xb1.xcm1.vtian_biquad_1_xcm1")
     assert len(probes) == 4
     cells = paths[0].read_text()
-    assert re.search(r"(?im)^xcm2\s.*\scmfb_amp_biquad_1_xcm2\s*$", cells)
-    assert len(re.findall(r"(?m)^\.subckt cmfb_amp_", cells)) == 4
+    assert re.search(r"(?im)^xcm2\s.*\scmfb_(amp|twin)_biquad_1_xcm2\s*$", cells)
+    assert len(re.findall(r"(?m)^\.subckt cmfb_(amp|twin)_", cells)) == 4

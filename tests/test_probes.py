@@ -10,7 +10,7 @@ import pytest
 
 from mbagmc import netlist, spice
 
-LEAVES = ["gm_cell", "cmfb_amp", "cap_array", "trim_driver", "mode_driver", "out_buffer", "bias_core", "dc_servo"]
+LEAVES = ["gm_cell", "cmfb_amp", "cap_array", "trim_driver", "mode_driver", "out_buffer", "bias_core", "dc_servo", "gm_twin", "cmfb_twin", "bw_driver"]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice")
 MODELS = KIT / "models"
 
@@ -71,7 +71,7 @@ def test_every_npn_in_the_expanded_channel_has_a_probe(tmp_path):
             (("MOSlv", "mos_tt"), ("MOShv", "mos_tt"), ("RES", "res_typ"), ("CAP", "cap_typ"), ("HBT", "hbt_typ"))]
     levels = [f'.include "{spice.ROOT / level}"' for level in spice.LEVELS]
     deck.write_text("\n".join(["expand channel", *libs, f'.include "{cells}"', *levels,
-                               "XDUT inp inn outp outn trim0 trim1 trim2 servo vdd 0 mbagmc",
+                               "XDUT inp inn outp outn trim0 trim1 trim2 servo bw vdd 0 mbagmc",
                                ".control", "listing expand", ".endc", ".end", ""]))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
     expanded = {}
