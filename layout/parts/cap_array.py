@@ -31,6 +31,13 @@ LINE_PITCH = 4.0
 TRACK_WIDTH = 1.0
 TRACK_PITCH = 2.0
 
+# top-plate drop in a plate gap: Metal5 island inset from each cap edge,
+# kept short so the wide-plate space rule does not apply
+ISLAND_INSET = 0.86
+ISLAND_BOTTOM = 1.0
+ISLAND_SPLIT = 3.0
+ISLAND_TOP = 5.0
+
 # trim switches
 SWITCH_LENGTH = 0.45
 SWITCH_Y = 6.0
@@ -60,12 +67,14 @@ VIAS = {
 }
 
 # base group, left half: (column from outside, row) -> (top, bottom)
+# A row may hold two runs of top net, and the outer run drops through a
+# plate gap. This brings each floating half to 1.7 to 2.0 um from the centre
+# line. Nine units a side cannot land on it exactly, because the mirror turns
+# every left p/n unit into a right n/p unit.
 BASE_UNITS = {
-    (0, 1): ("n", "p"),
-    (1, 0): ("p", "n"), (1, 1): ("n", "p"), (1, 2): ("p", "n"),
-    (2, 0): ("p", "n"), (2, 1): ("n", "p"), (2, 2): ("p", "n"),
-    (3, 0): ("p", "vss"), (3, 1): ("n", "vss"), (3, 2): ("p", "n"),
-    (4, 0): ("p", "n"), (4, 1): ("n", "vss"), (4, 2): ("p", "vss"),
+    (1, 0): ("n", "p"), (2, 0): ("n", "vss"), (3, 0): ("n", "p"), (4, 0): ("p", "vss"),
+    (0, 1): ("p", "n"), (1, 1): ("p", "n"), (2, 1): ("n", "p"), (3, 1): ("n", "p"), (4, 1): ("n", "p"),
+    (1, 2): ("p", "n"), (2, 2): ("p", "vss"), (3, 2): ("n", "p"), (4, 2): ("n", "vss"),
 }
 BASE_COLUMNS, BASE_ROWS = 5, 3
 BASE_DUMMIES = [(0, 0), (0, 2)]
@@ -88,6 +97,20 @@ def swap_net(net):
     pairs = {"p": "n", "n": "p", "bp0": "bn0", "bn0": "bp0", "bp1": "bn1",
              "bn1": "bp1", "bp2": "bn2", "bn2": "bp2"}
     return pairs.get(net, net)
+
+
+def report_centroids(label, units, columns, side, row_y, column_left):
+    middle = (row_y[0] + row_y[-1] + side) / 2
+    halves = {}
+    for (column, row), (top, bottom) in units.items():
+        x = column_left(column, columns, side) + side / 2
+        y = row_y[row] + side / 2 - middle
+        halves.setdefault((top, bottom), []).append((x, y))
+        halves.setdefault((swap_net(top), swap_net(bottom)), []).append((-x, y))
+    for (top, bottom), points in sorted(halves.items()):
+        x = round(sum(point[0] for point in points) / len(points), 6) + 0.0
+        y = round(sum(point[1] for point in points) / len(points), 6) + 0.0
+        print(f"  {label} {top}/{bottom:4s} {len(points):2d} units, centroid dx={x:+.3f} dy={y:+.3f} um")
 
 
 def snap(value):
@@ -219,17 +242,42 @@ def draw_cap_array(layout, name, cfix):
                     vias("Via4", x1, row_y[row] + 2.0, x2, row_y[row] + side - 2.0, mirror=True, limit=20)
                 track_of(net, x1, x2)
 
-        # join each row's top plates and land them in the channel
+        # split each row into runs of one top net, from the channel outwards
         for row in range(rows):
-            members = [column for (column, r) in units if r == row]
-            net = units[(min(members), row)][0]
+            members = sorted((column for (column, r) in units if r == row), reverse=True)
+            runs = [[members[0]]]
+            for column in members[1:]:
+                if units[(column, row)][0] == units[(runs[-1][0], row)][0]:
+                    runs[-1].append(column)
+                else:
+                    runs.append([column])
             y1, y2 = row_y[row], row_y[row] + side
-            box("TopMetal1", column_left(min(members), columns, side), y1, STRIP_END, y2, mirror=True)
+
+            # land the inner run in the channel
+            net = units[(runs[0][0], row)][0]
+            box("TopMetal1", column_left(runs[0][-1], columns, side), y1, STRIP_END, y2, mirror=True)
             pad_right = P_BUS[1] if net == "p" else N_BUS[1]
             box("Metal5", P_BUS[0], y1 + 1.0, pad_right, y2 - 1.0, mirror=True)
             vias("TopVia1", P_BUS[0] - 0.2, y1 + 1.0, P_BUS[1] + 0.32, y2 - 1.0, mirror=True, limit=6)
             bus = P_BUS if net == "p" else N_BUS
             vias("Via4", bus[0], y1 + 2.0, bus[1], y2 - 2.0, mirror=True, limit=20)
+
+            # drop every outer run through the gap between its two inner units
+            for run in runs[1:]:
+                if len(run) < 2:
+                    raise ValueError(f"row {row}: outer run {run} needs two units for its gap")
+                net = units[(run[0], row)][0]
+                box("TopMetal1", column_left(run[-1], columns, side), y1,
+                    column_left(run[0], columns, side) + side, y2, mirror=True)
+                x1 = column_left(run[1], columns, side) + side + ISLAND_INSET
+                x2 = column_left(run[0], columns, side) - ISLAND_INSET
+                box("Metal5", x1, y1 + ISLAND_BOTTOM, x2, y1 + ISLAND_TOP, mirror=True)
+                middle = (x1 + x2) / 2
+                for bottom in (y1 + ISLAND_SPLIT + 0.3, y1 + ISLAND_SPLIT + 1.14):
+                    box("TopVia1", middle - 0.21, bottom, middle + 0.21, bottom + 0.42, mirror=True)
+                vias("Via4", x1, y1 + ISLAND_BOTTOM, x2, y1 + ISLAND_SPLIT, mirror=True)
+                box("Metal4", x1, line_floor(net), x2, y1 + ISLAND_SPLIT, mirror=True)
+                track_of(net, x1, x2)
 
         # merge dummies into the ring
         for (column, row) in dummies:
@@ -256,6 +304,10 @@ def draw_cap_array(layout, name, cfix):
     draw_group(BASE_UNITS, BASE_DUMMIES, BASE_COLUMNS, BASE_ROWS, base_side, base_y,
                middle_track, lambda net: min(middle_y[net], middle_y[swap_net(net)]))
 
+    # report centroids from the centre line and the group middle
+    report_centroids("trim", TRIM_UNITS, TRIM_COLUMNS, trim_side, trim_y, column_left)
+    report_centroids("base", BASE_UNITS, BASE_COLUMNS, base_side, base_y, column_left)
+
     # dummy ring of narrow bars
     for y in (bar_bottom, bar_middle, bar_top):
         canvas.device("cmim", {"w": um(2 * ring_right), "l": um(BAR_WIDTH)}, ring_left, y)
@@ -277,7 +329,9 @@ def draw_cap_array(layout, name, cfix):
     # central buses; the right half is the mirror image
     lowest_n = min(trim_y[row] for (_, row), (top, _) in TRIM_UNITS.items() if top == "n")
     box("Metal4", P_BUS[0], track_y["pn"], P_BUS[1], base_y[-1] + base_side - 1.0, mirror=True)
-    box("Metal4", N_BUS[0], lowest_n + 1.0, N_BUS[1], base_y[-2] + base_side - 1.0, mirror=True)
+    highest_n = max(base_y[row] for row in range(BASE_ROWS)
+                    if BASE_UNITS[(max(c for (c, r) in BASE_UNITS if r == row), row)][0] == "n")
+    box("Metal4", N_BUS[0], lowest_n + 1.0, N_BUS[1], highest_n + base_side - 1.0, mirror=True)
     box("Metal4", VSS_BUS[0], track_y["vss"], VSS_BUS[1], bar_top + BAR_WIDTH + PLATE_MARGIN)
     middle_track("p", *P_BUS)
     middle_track("n", *N_BUS)
