@@ -31,7 +31,7 @@ The section is 5.9% under the plan's ceiling of 300 000 µm² and 18% over its b
 
 | Devices | As drawn |
 |---|---|
-| C1, C2 | base and trim units in two groups, each trim bit's p and n units with their centroid at the array centre, grounded units common centroid, floating halves alternating by row, a ring of 2 µm dummy bars tied to vss, the right half the mirror of the left with p and n swapped |
+| C1, C2 | base and trim units in two groups, each trim bit's p and n units and the grounded units with their centroid at the centre of their group, floating halves 1.66 µm (C1) and 2.00 µm (C2) off the centre line, because a row may hold two runs of top net and the outer run drops through a plate gap (nine units a side under the mirror cannot reach zero), a ring of 2 µm dummy bars tied to vss, the right half the mirror of the left with p and n swapped. `layout/parts/cap_array.py` prints every centroid |
 | npn pair | side by side in one orientation, a substrate tie between them |
 | RE pair | stacked dummy, REN, REP, dummy |
 | load pmos pair | two-finger devices alternating A and B |
