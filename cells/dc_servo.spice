@@ -1,6 +1,6 @@
 * DC-offset servo
 
-.subckt dc_servo senp senn injp injn en enb vbn vcm vdd vss
+.subckt dc_servo senp senn injp injn en enb ent enlb vbn vcm vdd vss
 
 * pmos bias line from a quarter tail unit
 XMR rd vbn rs vss sg13_hv_nmos w=2.5u l=2u   ; quarter unit at the density of the injector tail
@@ -114,4 +114,51 @@ XMCP injp vbc cp vdd sg13_hv_pmos w=24u l=4u ng=6   ; twelve reference units, ha
 XRCP vdd cp vss rhigh w=4u l={(78.4u-(2/1.85*3.96u+0.18u))/2} b=1   ; 27.6 kOhm, 4 um wide because the flicker of rhigh carrying DC falls with area. Set on the CM error, 7% above a twelfth of XRCD
 XMCN injn vbc cn vdd sg13_hv_pmos w=24u l=4u ng=6
 XRCN vdd cn vss rhigh w=4u l={(78.4u-(2/1.85*3.96u+0.18u))/2} b=1
+
+* twin injector for the 2 MHz mode, a copy of the pair on its own tail
+XMJP injp gp sq vss sg13_hv_nmos w=40u l=2u ng=4   ; as XMIP, so g_s doubles with G
+XMJN injn gn sr vss sg13_hv_nmos w=40u l=2u ng=4
+
+* Join the twin gates to the integrator outputs on enlb and ground them otherwise. With the
+* gates on qp and qn in the 1 MHz mode, an integrator output near vdd turned the off pair on
+* backwards from its raised tail, which fed n1 1.3 uA at fast_hot.
+XMGP gp enlb qp vdd sg13_hv_pmos w=2u l=0.5u
+XMGN gn enlb qn vdd sg13_hv_pmos w=2u l=0.5u
+XMHP gp enlb vss vss sg13_hv_nmos w=1u l=0.5u
+XMHN gn enlb vss vss sg13_hv_nmos w=1u l=0.5u
+
+* Pass the low end of the integrator output with an nmos on the local complement of enlb. The
+* pmos alone left a twin gate floating once its output fell below about 1 V at the end of the range.
+XMEP enl enlb vdd vdd sg13_hv_pmos w=2u l=0.5u
+XMEN enl enlb vss vss sg13_hv_nmos w=1u l=0.5u
+XMKP gp enl qp vss sg13_hv_nmos w=1u l=0.5u
+XMKN gn enl qn vss sg13_hv_nmos w=1u l=0.5u
+XRJP sq tj vss rppd w=2u l={(164u-3*(2/1.85*2.006u+0.18u))/4} b=3   ; as XRSP
+XRJN sr tj vss rppd w=2u l={(164u-3*(2/1.85*2.006u+0.18u))/4} b=3
+
+* Open the twin tail with two switches in series, one on en and one on ent, so it runs only
+* with the servo on in the 2 MHz mode. Each is twice XMIS, so the pair drops what XMIS does.
+XMJS tj en tm vss sg13_hv_nmos w=20u l=0.5u ng=2
+XMJE tm ent tk vss sg13_hv_nmos w=20u l=0.5u ng=2
+XMJT tk vbn tjs vss sg13_hv_nmos w=30u l=2u ng=3   ; three units as XMIT
+XRJT tjs vss vss rppd w=6u l=60u
+
+* Hold the twin tail high while either enable is low, as XMXT does for the main pair.
+XMYS tj en vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMYE tj ent vdd vdd sg13_hv_pmos w=1u l=0.5u
+
+* Hold the nodes between open switches while the servo is off. They floated in the 1 MHz mode
+* and stopped the off operating point at slow_cold.
+XMZT tm enb vss vss sg13_hv_nmos w=1u l=0.5u
+XMUP td en vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMUN te en vdd vdd sg13_hv_pmos w=1u l=0.5u
+
+* Open the twin sources between the supply and their bars on enlb, with the gates. enlb falls
+* after the twin tail turns on and rises before it turns off. vbc at vdd stops them while en is low.
+XSDP td enlb vdd vdd sg13_hv_pmos w=40u l=0.4u ng=4   ; about 140 ohm, 0.5% of the bar
+XSDN te enlb vdd vdd sg13_hv_pmos w=40u l=0.4u ng=4
+XMDP injp vbc dp vdd sg13_hv_pmos w=24u l=4u ng=6   ; as XMCP, half the twin tail
+XRDP td dp vss rhigh w=4u l={(78.0u-(2/1.85*3.96u+0.18u))/2} b=1   ; as XRCP less 0.4 um, which gives back the resistance of XSDP
+XMDN injn vbc dn vdd sg13_hv_pmos w=24u l=4u ng=6
+XRDN te dn vss rhigh w=4u l={(78.0u-(2/1.85*3.96u+0.18u))/2} b=1
 .ends dc_servo

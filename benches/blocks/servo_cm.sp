@@ -20,6 +20,8 @@ vdd vdd 0 {vdd}
 vcm vcm 0 1.5
 ven en 0 {vdd}
 venb enb 0 0
+vent ent 0 0
+venlb enlb 0 {vdd}
 
 * channel outputs: npn followers from vcm with three-unit sinks
 xqp vdd vcm senp 0 npn13G2 Nx=1
@@ -33,7 +35,7 @@ csn senn 0 2p
 vinjp injp 0 1.5
 vinjn injn 0 1.5
 
-xdut senp senn injp injn en enb vbn vcm vdd 0 dc_servo
+xdut senp senn injp injn en enb ent enlb vbn vcm vdd 0 dc_servo
 
 .control
 set num_threads=1
@@ -55,6 +57,8 @@ op
 let vcut = v(xdut.cut)
 let vgate = v(xdut.cmg)
 print vcut vgate
+let vhigh = v(vdd)
+set vh = "$&vhigh"
 
 * run the voltage injection
 echo "servo_cm: voltage injection"
@@ -78,5 +82,37 @@ let cm_margin_deg = 180 + ph
 let cm_crossing_khz = fu/1e3
 let cm_gain_db = db(mag_loop[0])
 print cm_margin_deg cm_crossing_khz cm_gain_db
+
+* Repeat both injections in the 2 MHz mode, where the twin pair loads the integrator outputs.
+echo "servo_cm: 2 MHz mode, voltage injection"
+alterparam tv=1
+alterparam ti=0
+reset
+alter vent dc=$vh
+alter venlb dc=0
+op
+let wide_twin_tail = v(xdut.tj)
+print wide_twin_tail
+ac dec 40 1 1g
+let tvv = -v(xdut.cut)/v(xdut.cmg)
+set wplot = $curplot
+
+echo "servo_cm: 2 MHz mode, current injection"
+alterparam tv=0
+alterparam ti=1
+reset
+alter vent dc=$vh
+alter venlb dc=0
+ac dec 40 1 1g
+let tii = i(v.xdut.vtian)/(1-i(v.xdut.vtian))
+let loop = ({$wplot}.tvv*tii-1)/({$wplot}.tvv+tii+2)
+let mag_loop = mag(loop)
+let phase_loop = 180/pi*cph(loop)
+meas ac wide_fu when mag_loop=1 fall=1
+meas ac wide_ph find phase_loop at=wide_fu
+let wide_cm_margin_deg = 180 + wide_ph
+let wide_cm_crossing_khz = wide_fu/1e3
+let wide_cm_gain_db = db(mag_loop[0])
+print wide_cm_margin_deg wide_cm_crossing_khz wide_cm_gain_db
 .endc
 .end

@@ -13,6 +13,8 @@ vcell vcell 0 {vdd}
 vcm vcm 0 1.5
 ven en 0 {vdd}
 venb enb 0 0
+vent ent 0 0
+venlb enlb 0 {vdd}
 
 * channel outputs: npn followers from vcm with three-unit sinks
 vdif dif 0 0
@@ -29,7 +31,7 @@ csn senn 0 2p
 vinjp injp 0 1.5
 vinjn injn 0 1.5
 
-xdut senp senn injp injn en enb vbn vcm vcell 0 dc_servo
+xdut senp senn injp injn en enb ent enlb vbn vcm vcell 0 dc_servo
 
 * channel G: a D = 6.5 cell with its outputs held at vcm
 vgp gp 0 1.5
@@ -40,6 +42,11 @@ vgon gon 0 1.5
 xa8 gsp gsn vcm vbn gcm vdd 0 cmfb_amp
 vgsp gsp 0 1.5
 vgsn gsn 0 1.5
+
+* twin of the channel cell on its own held outputs, on in the 2 MHz mode
+xt8 bp bn gtp gtn gcm vbn 0 ent enlb vdd 0 gm_twin units=8 re=3390
+vgtp gtp 0 1.5
+vgtn gtn 0 1.5
 
 * R_i replica
 vri ri 0 1
@@ -123,5 +130,61 @@ let range_max_mv = 1e3*inj_max_ua/g_channel_us
 let cm_error_plus_ua = 1e6*icm_at_plus
 print loop_gain_db int_gain_db gs_us g_channel_us ratio_gs
 print range_plus_ua range_minus_ua range_mv inj_max_ua range_max_mv cm_error_plus_ua offset_sys_uv qd_top qd_bottom
+set gsone = "$&gs_us"
+set rangeone = "$&range_mv"
+
+* switch to the 2 MHz mode, tail first
+echo "servo_dc: operating point, on, 2 MHz mode"
+alter vent dc=$vh
+alter venlb dc=0
+op
+let wide_supply_on_ua = -1e6*i(vcell)
+let wide_inj_cm_error_ua = 1e6*(i(vinjp)+i(vinjn))/2
+let wide_q_cm = (v(xdut.qp)+v(xdut.qn))/2
+let wide_vtail = v(xdut.ti)
+let wide_twin_tail = v(xdut.tj)
+let wide_comp_drop = v(vcell)-v(xdut.dp)
+let wide_switch_drop_mv = 1e3*(v(vcell)-v(xdut.td))
+print wide_supply_on_ua wide_inj_cm_error_ua wide_q_cm wide_vtail wide_twin_tail wide_comp_drop wide_switch_drop_mv
+
+echo "servo_dc: operating point, off, 2 MHz mode"
+alter ven dc=0
+alter venb dc=$vh
+op
+let wide_supply_off_ua = -1e6*i(vcell)
+let wide_inj_off_na = 1e9*(i(vinjp)+i(vinjn))/2
+print wide_supply_off_ua wide_inj_off_na
+
+* sweep the input difference in the 2 MHz mode, G from the cell and its twin
+echo "servo_dc: input sweep, 2 MHz mode"
+alter ven dc=$vh
+alter venb dc=0
+dc vdif -3m 3m 10u
+let qd = v(xdut.qp)-v(xdut.qn)
+let idf = (i(vinjp)-i(vinjn))/2
+let icm = (i(vinjp)+i(vinjn))/2
+let gch = (i(vgop)-i(vgon)+i(vgtp)-i(vgtn))/2
+let gs = deriv(idf)/deriv(qd)
+meas dc wide_vin_zero when qd=0 cross=1
+meas dc wide_gs_zero find gs at=wide_vin_zero
+meas dc wide_inj_top max idf
+meas dc wide_inj_bottom min idf
+meas dc wide_inj_at_plus find idf when qd=0.67
+meas dc wide_inj_at_minus find idf when qd=-0.67
+meas dc wide_icm_at_plus find icm when qd=0.67
+let g_channel = (gch[301]-gch[299])/20u
+let wide_g_channel_us = abs(1e6*g_channel)
+let wide_gs_us = abs(1e6*wide_gs_zero)
+let wide_ratio_gs = wide_gs_us/wide_g_channel_us
+let gs_mode_ratio = wide_gs_us/$gsone
+let wide_range_plus_ua = -1e6*wide_inj_at_plus
+let wide_range_minus_ua = -1e6*wide_inj_at_minus
+let wide_range_mv = 1e3*min(abs(wide_range_plus_ua), abs(wide_range_minus_ua))/wide_g_channel_us
+let range_mode_ratio = wide_range_mv/$rangeone
+let wide_range_max_mv = 1e3*min(abs(wide_inj_top), abs(wide_inj_bottom))*1e6/wide_g_channel_us
+let wide_cm_error_plus_ua = 1e6*wide_icm_at_plus
+let wide_offset_sys_uv = 1e6*wide_vin_zero
+print wide_gs_us wide_g_channel_us wide_ratio_gs gs_mode_ratio
+print wide_range_plus_ua wide_range_minus_ua wide_range_mv range_mode_ratio wide_range_max_mv wide_cm_error_plus_ua wide_offset_sys_uv
 .endc
 .end

@@ -14,6 +14,8 @@ vdd vdd 0 {vdd}
 vcm vcm 0 1.5
 ven en 0 {vdd}
 venb enb 0 0
+vent ent 0 0
+venlb enlb 0 {vdd}
 
 * noiseless channel outputs
 vsenp senp 0 dc 0.75 ac 1
@@ -25,7 +27,7 @@ vinjn injn 0 1.5
 hop out mid vinjp {0.5/g_ch}
 hon mid 0 vinjn {-0.5/g_ch}
 
-xdut senp senn injp injn en enb vbn vcm vdd 0 dc_servo
+xdut senp senn injp injn en enb ent enlb vbn vcm vdd 0 dc_servo
 
 * R_i replicas: one biased for its value, one fed by an AC current for its own noise
 vri ri 0 1
@@ -40,6 +42,8 @@ let ri_ohm = -1/i(vri)
 let kt4 = 4*1.380649e-23*(@biu[temp]+273.15)
 set riohm = "$&ri_ohm"
 set fourkt = "$&kt4"
+let vhigh = v(vdd)
+set vh = "$&vhigh"
 
 * find the transfer from senp to the output
 echo "servo_noise: transfer"
@@ -68,5 +72,23 @@ noise v(rn) iriac dec 1 1k 10k
 setplot noise3
 let ri_thermal_ratio = onoise_spectrum[0]^2/($fourkt*$riohm)
 print ri_thermal_ratio
+
+* Repeat the cell noise in the 2 MHz mode, with the twin on and twice the channel G.
+echo "servo_noise: 2 MHz mode, cell noise"
+alterparam g_ch=250u
+reset
+alter vent dc=$vh
+alter venlb dc=0
+ac dec 1 100 100k
+let hmag = mag(v(out))
+let h10k = hmag[2]
+set widemid = "$&h10k"
+noise v(out) vsenp dec 1 100 100k
+setplot noise5
+let wide_out_100_nv = 1e9*onoise_spectrum[0]
+let wide_out_10k_nv = 1e9*onoise_spectrum[2]
+let wide_ri_10k_nv = 1e9*sqrt(2*$fourkt*$riohm)*$widemid
+let wide_other_10k_nv = sqrt(wide_out_10k_nv^2-wide_ri_10k_nv^2)
+print wide_out_100_nv wide_out_10k_nv wide_ri_10k_nv wide_other_10k_nv
 .endc
 .end

@@ -19,7 +19,7 @@ ESENN senn bn dif 0 -0.5
 EINJP injp 0 vcm 0 1
 EINJN injn 0 vcm 0 1
 
-Xservo senp senn injp injn en enb vbn vcm vdd 0 dc_servo
+Xservo senp senn injp injn en enb 0 vdd vbn vcm vdd 0 dc_servo
 
 .control
 set num_threads=1
