@@ -30,7 +30,7 @@ csp senp 0 2p
 csn senn 0 2p
 
 * n1 nodes held together, at 1.5 V unless swept
-vinjp injp 0 1.5
+vinjp injp 0 dc 1.5 ac 1
 vinjn injn injp 0
 
 xdut senp senn injp injn en enb ent enlb vbn vcm vdd 0 dc_servo
@@ -61,6 +61,11 @@ let main_cm_ua = 1e6*(i(vinjp)+i(v.xdut.vtwinp)+i(v.xdut.vtwinn))/2
 let twin_gate_cm = (v(xdut.qp)+v(xdut.qn))/2
 let off_tail = v(xdut.tj)
 print off_on_p_na off_on_n_na main_cm_ua twin_gate_cm off_tail
+
+* measure the capacitance that the off twin puts on each n1 node
+ac lin 1 1meg 1meg
+let off_cap_ff = 1e15*imag(i(v.xdut.vtwinp))/(2*pi*1e6)
+print off_cap_ff
 
 * sweep n1 over the range that the channel can put it in
 echo "servo_twin: 1 MHz mode, servo on, n1 sweep"
@@ -95,6 +100,9 @@ op
 let twin_cm_ua = -1e6*(i(v.xdut.vtwinp)+i(v.xdut.vtwinn))/2
 let main_wide_cm_ua = 1e6*(i(vinjp)+i(v.xdut.vtwinp)+i(v.xdut.vtwinn))/2
 print twin_cm_ua main_wide_cm_ua
+ac lin 1 1meg 1meg
+let on_cap_ff = 1e15*imag(i(v.xdut.vtwinp))/(2*pi*1e6)
+print on_cap_ff
 
 * hold the edge gap, twin tail on and its sources off
 echo "servo_twin: edge gap"
