@@ -19,6 +19,8 @@ Connect injp to n1p and injn to n1n. A current into n1p raises outp - outn, and 
 | `senp`, `senn` | outp, outn of the channel | sensed outputs, about 0.75 V common mode |
 | `injp`, `injn` | n1p, n1n of `biquad_2` | differential correction current |
 | `en`, `enb` | mode driver | en high and enb low turn the servo on |
+| `ent` | `ent` of bw_driver | twin tail enable, high in the 2 MHz mode |
+| `enlb` | `enlb` of bw_driver | twin gate and source enable, low in the 2 MHz mode |
 | `vbn` | bias_core | tail unit gate |
 | `vcm` | bias_core | not connected inside, kept for the interface |
 | `vdd`, `vss` | supplies | |
@@ -131,6 +133,77 @@ The tables above were taken before vbc moved onto the replica. With the replica 
 | with the replica's source on the injector's own tail node, the servo's common-mode loop read -180° at 1 mHz in `servo_stability` (an open-loop right-half-plane pole), so the margin could not be taken | the replica and the pair shared ti, which closed a second path from the injector gates' common mode into the bias of the sources | the replica has its own eighth of a tail unit. The loop reads 0° at 1 mHz again, and the sweep starts there |
 | in `bash .ci/run` on 8ca049a, sample 3 of the 30 slow_cold mismatch samples of `servo_offset` fell back to a transient operating point. Run again by hand on the schematic, that fall-back read 9.3 mV of output offset | Newton's method, gmin stepping and source stepping all failed on the closed servo loop from a cold start (singular matrix at the Miller nodes z1, z2 and at qm). The transient fall-back stopped long before the integrator, with its 48 ms time constant, had settled. The servo itself was not at fault: n1 of biquad_2 sits at 1.616 V with the servo off in that sample too | the servo benches reach each servo-on point from the servo-off point by a DC sweep of the pin's source in 20 steps, each starting from the one before. Sample 3 converges at 0.057 mV, and the other 29 samples give the same figures as a plain op. `signoff sim signoff/mbagmc.toml servo_offset --corner slow_cold --samples 30` on commit 79d8de4 gives 0.463 mV of sigma (extracted biquad_1, every other block schematic), as does the CI run on 6532583. The sweep cost a servo-on point about 20 s against 5 s for a plain op. With `noopiter` in the channel's options (gmin stepping without the failing plain Newton attempt first) the plain servo-on op of sample 3 converges too, at the same 0.057 mV; the benches now try the plain op first and repeat a run with the sweep only where it falls back to a transient one. `signoff sim signoff/mbagmc.toml servo_offset --corner slow_cold` gives 0.463 mV of sigma with no sweep, and every sample's output within 3e-11 V of the sweep's, in 58 s against 217 s |
 
+## 2 MHz mode
+
+In the 2 MHz mode every channel transconductor is joined by its twin, so G doubles. The servo then needs twice the g_s to keep g_s / G, and hence its high-pass corner, and twice the injected current to keep the same correction range at the output. `dc_servo` therefore contains a twin injector, a copy of XMIP, XMIN and their bars on a tail of three units of its own (XMJT, XRJT), with complementary sources XMDP, XMDN on vbc of the same size as XMCP, XMCN. The twin shares the injector gates' drive, the vbc line and n1, and nothing of the main injector's bias changes, so the 1 MHz mode runs on exactly the devices it had before.
+
+The twin is on only while en is high in the 2 MHz mode. Its tail is opened by two series nmos switches, XMJS on en and XMJE on ent, each twice the width of XMIS, so the pair drops what XMIS drops and the two tails stay matched. Its sources are opened at the supply end of their bars by XSDP, XSDN on enlb, as in `gm_twin`. XSDP adds about 140 Ω, so XRDP and XRDN are 0.4 µm shorter than XRCP. While en is low, vbc sits at vdd and stops the twin sources in both modes.
+
+The twin gates are not tied to qp and qn. A transmission gate (XMGP with XMKP, XMGN with XMKN) joins them to the integrator outputs while enlb is low, and XMHP, XMHN ground them otherwise. The nmos half of each gate is driven by enl, a local inverter on enlb (XMEP, XMEN). Because enlb falls after ent rises and rises before ent falls, the twin pair conducts only while its sources are on, and the bw edge gap passes with the twin drawing no current from n1. The twin tail is held at vdd while either enable is low (XMYS, XMYE), and the nodes between open switches are held while the servo is off (XMZT, XMUP, XMUN).
+
+You connect `ent` and `enlb` to the outputs of the one `bw_driver` of the channel. The twin adds about 10 µm² of switch gate to `ent` and 37 µm² to `enlb`.
+
+### Results
+
+Every figure comes from `signoff sim benches/blocks/servo.toml BENCH --corner CORNER --out /tmp/servo_runs/new_BENCH_CORNER`, run from the project root on commit 0c3a5ad. Figures are given for the 1 MHz mode (ent low, enlb high) and the 2 MHz mode (ent high, enlb low). In the 2 MHz mode `servo_dc` takes G from a units = 8 gm_cell and its gm_twin together, and the stand-in of `servo_loop` has G = 250 µS and its pole at 2 MHz. A positive current flows into n1.
+
+| Figure | Bench | Mode | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| g_s, µS | `servo_dc` | 1 MHz | 15.73 | 13.84 | 17.43 |
+| | | 2 MHz | 31.46 | 27.68 | 34.87 |
+| g_s in the 2 MHz mode over the 1 MHz mode | `servo_dc` | | 2.0000 | 2.0000 | 2.0000 |
+| G, µS | `servo_dc` | 1 MHz | 123.07 | 112.97 | 135.21 |
+| | | 2 MHz | 246.04 | 225.87 | 270.28 |
+| g_s / G | `servo_dc` | 1 MHz | 0.1278 | 0.1225 | 0.1289 |
+| | | 2 MHz | 0.1279 | 0.1225 | 0.1290 |
+| injected current at ±0.67 V of integrator output, as output correction, mV | `servo_dc` | 1 MHz | 83.8 | 82.0 | 85.3 |
+| | | 2 MHz | 83.9 | 82.1 | 85.3 |
+| largest injected current, as output correction, mV | `servo_dc` | 1 MHz | 124.8 | 96.8 | 148.9 |
+| | | 2 MHz | 124.9 | 96.9 | 149.0 |
+| injector CM current into n1 at 1.5 V, µA a side | `servo_dc` | 1 MHz | -0.058 | +0.152 | -0.312 |
+| | | 2 MHz | -0.119 | +0.312 | -0.651 |
+| twin alone, on, µA a side | `servo_twin` | 2 MHz | -0.061 | +0.160 | -0.339 |
+| off twin into each n1, servo on, n1 from 1.2 V to 1.8 V, nA | `servo_twin` | 1 MHz | 0.0022 | 0.0000021 | 0.489 |
+| off twin into each n1, servo off, nA | `servo_twin` | both | 0.00004 | 0.0000001 | 0.012 |
+| twin CM current in the edge gap (tail on, enlb high), µA a side | `servo_twin` | | 0.000002 | 0.000000 | 0.0004 |
+| twin capacitance on each n1, fF | `servo_twin` | 1 MHz | 23.2 | 23.5 | 22.9 |
+| | | 2 MHz | 42.1 | 38.1 | 47.6 |
+| drop on XSDP, mV | `servo_dc` | 2 MHz | 2.19 | 1.81 | 2.52 |
+| supply current with the servo on, µA | `servo_dc` | 1 MHz | 42.05 | 30.38 | 54.63 |
+| | | 2 MHz | 72.35 | 52.33 | 93.90 |
+| supply current with the servo off, nA | `servo_dc` | 1 MHz | 0.002 | 0.00004 | 0.36 |
+| | | 2 MHz | 0.002 | 0.00004 | 0.34 |
+| residual output offset with 30 mV at the input, µV | `servo_loop` | both | 5.3 | 3.8 | 8.7 |
+| residual with ±100 mV at the input, mV | `servo_loop` | both | 0.019 | 12.5 | 0.030 |
+| n1 common mode, on against off, 44 µS a side, mV | `servo_loop` | 1 MHz | -1.36 | +3.41 | -7.10 |
+| | | 2 MHz | -2.76 | +7.00 | -14.80 |
+| high-pass corner in the stand-in, Hz | `servo_loop` | 1 MHz | 418.6 | 236.7 | 781.2 |
+| | | 2 MHz | 421.5 | 238.4 | 786.1 |
+| output offset 3 ms after en rises, against final, mV | `servo_loop` | 1 MHz | 0.0108 | 0.336 | 0.00001 |
+| | | 2 MHz | 0.0108 | 0.338 | 0.00001 |
+| CM loop phase margin, deg | `servo_cm` | 1 MHz | 78.58 | 80.25 | 76.78 |
+| | | 2 MHz | 78.39 | 80.07 | 76.57 |
+| CM loop crossing, kHz | `servo_cm` | both | 77.6 | 65.7 | 89.9 |
+| cell noise at the channel output, 10 kHz, nV/√Hz | `servo_noise` | 1 MHz | 14.21 | 9.93 | 20.99 |
+| | | 2 MHz | 13.18 | 8.97 | 19.96 |
+
+The twin adds 30.3 µA at tt, 21.9 µA at slow_cold and 39.3 µA at fast_hot in the 2 MHz mode, and nothing measurable in the 1 MHz mode. The twin's own CM current follows the main injector's within 0.03 µA at every corner, so the CM current into n1 doubles with the mode, as does the n1 shift in the stand-in, whose common-mode hold stays at 44 µS a side. The corner moves by 0.7% because the stand-in's pole at 2 MHz attenuates the 100 kHz reference less (0.9989 against 0.9954 at tt), while g_s / G changes by 0.04%.
+
+Every 1 MHz figure of the four older benches was compared with a run of the same benches on d4fa827. The figures agree within 0.1%, apart from figures at the solver's resolution (differential currents of pA, offsets below 1 µV, currents with the servo off below 1 nA) and the fast_hot CM current, which moves by 0.5 nA a side (the off twin's leakage, 11 µV at n1).
+
+### Problems met
+
+| Problem | Cause | Fix |
+|---|---|---|
+| With the twin gates on qp and qn, the largest injected current in the 1 MHz mode fell from 20.13 µA to 18.87 µA at fast_hot, and the CM margin by 0.19° | the off pair's tail was held at vdd, so an integrator output near vdd turned the pair on backwards from its tail into n1. The off gates also loaded qp and qn. | twin gates switched on enlb and grounded in the 1 MHz mode. Both figures are back to their values on d4fa827 |
+| with a pmos alone as gate switch, `servo_loop` fell back to a transient operating point at ±100 mV of input in the 2 MHz mode at slow_cold | at the end of the range one integrator output fell below about 1 V, which turned the pmos off and left the twin gate floating | an nmos on a local complement of enlb beside each pmos |
+| the servo-off operating point of `servo_dc` failed at slow_cold in the 1 MHz mode | the node between XMJS and XMJE and the nodes between XSDP, XSDN and their bars floated with every switch open | XMZT pulls the first low on enb, and XMUP, XMUN pull the others up on en |
+| with XRDP at the 78.4 µm of XRCP, the twin's CM current was -0.116 µA a side at tt against -0.058 µA for the main injector | the 140 Ω of XSDP in series with the bar | XRDP and XRDN shortened to 78.0 µm. The twin now reads within 0.03 µA of the main injector at every corner. At 77.6 µm it read -0.004, +0.204 and -0.274 µA, further from the main injector at every corner |
+
+### Limits
+
+The mode edge was not simulated with `bw_driver` and the servo on, and neither was power-up with `bw` high. The twin's mismatch against the main injector and the n1 shift over mismatch samples in the 2 MHz mode were not run. The off twin adds about 23 fF to each n1 of `biquad_2`, which C_fix does not include yet. The channel's `Xservo` line needs `ent` and `enlb` after `enb`.
+
 ## Open items
 
 - The residual offset with the servo on is almost all the servo's own. `make offset-split OFFSET_BENCH=servo_offset` on the CI run of 6532583 gives 0.413 mV of sigma from dc_servo alone and under 0.01 mV from every other block, against 0.469 mV with every block together, at tt. The remainder comes with the blocks together and was not split further.
@@ -138,7 +211,6 @@ The tables above were taken before vbc moved onto the replica. With the replica 
 - n1 of biquad_2 moves with the servo by +6.2 mV on average and 7.8 mV of sigma over the 30 slow_cold mismatch samples (from -15.0 to +19.8 mV), against 5.7 mV at the nominal sample, from the same `signoff sim` run on commit 79d8de4 (extracted biquad_1, every other block schematic). The `servo_n1_shift` row judges the nominal sample only. The spread comes from the complementary sources' mismatch against the injector tail, by estimate about 4.6% of sigma a side (7.8 mV times the 44 µS a side of n1's common-mode loop, over 7.5 µA). The n1 common mode itself spreads from 1.405 to 1.618 V over those samples with the servo off, from biquad_2's own mismatch.
 
 - The input offset has not been run with mismatch samples.
-- The 2 MHz twin injector switched with `bw` is not built.
 - The CM loop was checked with the integrator at zero output only, not at the ends of its range.
 - The servo current at fast_hot (57.3 µA in the channel) leaves 2.7 µA to the 60 µA limit.
 - By estimate, the wider injector pair adds about 15 fF of drain capacitance a side on n1 against the first cut. This was not extracted, and C_fix of `biquad_2` does not include it.
