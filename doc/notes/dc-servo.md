@@ -200,9 +200,25 @@ Every 1 MHz figure of the four older benches was compared with a run of the same
 | the servo-off operating point of `servo_dc` failed at slow_cold in the 1 MHz mode | the node between XMJS and XMJE and the nodes between XSDP, XSDN and their bars floated with every switch open | XMZT pulls the first low on enb, and XMUP, XMUN pull the others up on en |
 | with XRDP at the 78.4 µm of XRCP, the twin's CM current was -0.116 µA a side at tt against -0.058 µA for the main injector | the 140 Ω of XSDP in series with the bar | XRDP and XRDN shortened to 78.0 µm. The twin now reads within 0.03 µA of the main injector at every corner. At 77.6 µm it read -0.004, +0.204 and -0.274 µA, further from the main injector at every corner |
 
+### Mode edges
+
+`servo_edge` closes the servo around the stand-in of `servo_loop` with 30 mV at the input, adds 10 pF to each n1 node, and drives `ent` and `enlb` from a `bw_driver` whose pin rises at 20 µs and falls at 60 µs through 1 kΩ. The stand-in's G doubles with `ent`. The bias is the lone diode of the other block benches, so its vbn moves far more than the channel's, which carries every tail gate. The figures come from `signoff sim benches/blocks/servo.toml servo_edge --corner CORNER --out /tmp/servo_runs/new_servo_edge_CORNER` on commit d9b5bdf.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| integrator output CM, dip at the rising edge, mV | -282 | -271 | -292 |
+| n1 common mode, rising edge, dip / peak against rest, mV | -91.1 / +1.1 | -47.2 / +3.6 | -134.6 / +1.0 |
+| n1 common mode, falling edge, peak against rest, mV | +38.3 | +24.0 | +64.4 |
+| output, rising edge, least / largest, mV | -5.45 / +7.68 | -12.84 / +10.66 | -5.62 / +6.51 |
+| output, falling edge, largest, mV | 5.30 | 6.14 | 4.48 |
+| output 39 µs after the rising / falling edge, µV | 8.4 / -0.6 | -7.4 / -13.2 | 11.8 / -0.5 |
+| vbn, dip / peak, mV | -112 / +131 | -110 / +108 | -112 / +151 |
+
+The twin gates charge from ground to about 1.7 V off the integrator outputs when enlb falls, which pulls the output CM down by about 0.28 V for a few microseconds. The n1 dip on the rising edge comes at the same moment. How it splits between the vbc replica, whose gate follows that CM, and the injector tails was not run. The dip adds to the channel twins' own rising-edge dip of n1 in the same direction. The output is back within 20 µV of its rest 39 µs after each edge.
+
 ### Limits
 
-The mode edge was not simulated with `bw_driver` and the servo on, and neither was power-up with `bw` high. The twin's mismatch against the main injector and the n1 shift over mismatch samples in the 2 MHz mode were not run. The off twin adds about 23 fF to each n1 of `biquad_2`, which C_fix does not include yet. The channel's `Xservo` line needs `ent` and `enlb` after `enb`.
+Power-up with `bw` high was not simulated. The rising-edge dip of n1 has not been run in the channel, and the vbn kick has not been run on the channel's bias. The twin's mismatch against the main injector and the n1 shift over mismatch samples in the 2 MHz mode were not run. The off twin adds about 23 fF to each n1 of `biquad_2`, which C_fix does not include yet. The channel's `Xservo` line needs `ent` and `enlb` after `enb`.
 
 ## Open items
 
