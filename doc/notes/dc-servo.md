@@ -108,10 +108,12 @@ The tables above were taken before vbc moved onto the replica. With the replica 
 
 | Bench | What it does |
 |---|---|
-| `servo_dc` | operating point on and off (with the output CM, the tail node and the drop on the complementary bars), then an input sweep of ±3 mV with n1 held at 1.5 V for the integrator gain, g_s, the range and a units = 8 gm_cell for G |
+| `servo_dc` | operating point on and off in both modes (with the output CM, the tail node and the drop on the complementary bars), then an input sweep of ±3 mV with n1 held at 1.5 V for the integrator gain, g_s, the range and a units = 8 gm_cell for G |
 | `servo_loop` | closes the servo around a behavioural channel (I/G into the output through a 1 MHz pole, npn followers with 2 pF, n1 held by 44 µS a side) for the residual offset, the n1 shift, the AC corner and a 3.2 ms transient with en rising at 0.1 ms and 30 mV at the input |
 | `servo_cm` | cuts the CM loop at XRO in a copy of the cell and combines a voltage and a current injection (Tian) |
 | `servo_noise` | `.noise` of the cell alone at the channel output (I/G with G = 125 µS), and a lone rhigh replica against 4kTR |
+| `servo_twin` | splits the twin drains from injp and injn in a copy of the cell, through two zero-volt sources, for the twin's own current and capacitance on n1 in every state of en, ent and enlb |
+| `servo_edge` | the servo in the stand-in of `servo_loop` with the twin switched by a `bw_driver` while running |
 
 `servo_cm` edits its copy of the cell with `shell` lines, because the bar sits inside the cell. ngspice drops quotes, backslashes, braces and everything after `//` from a shell line, so the edits are written without them, and the two probe lines are taken from a subcircuit in the deck. signoff strips comments from the composed deck, so they can't carry the probe lines.
 
