@@ -3,6 +3,8 @@ mbagmc startup
 
 .param servo_on=0
 .param bw_on=0
+.param bw_after=-1
+.param tbw=1
 .param servo_rise=0
 .param tservo=1
 .param code=0
@@ -29,7 +31,7 @@ RT2 pin2 trim2 1k
 VSV pinsv 0 pwl(0 0 {tsupply} 0 {tsupply+tramp} {vdd*servo_on} {tservo} {vdd*servo_on} {tservo+10n} {vdd*max(servo_on,servo_rise)})
 RSV pinsv servo 1k
 
-VBW pinbw 0 pwl(0 0 {tsupply} 0 {tsupply+tramp} {vdd*bw_on})
+VBW pinbw 0 pwl(0 0 {tsupply} 0 {tsupply+tramp} {vdd*bw_on} {tbw} {vdd*bw_on} {tbw+10n} {vdd*(bw_after < 0 ? bw_on : bw_after)})
 RBW pinbw bw 1k
 
 * mixer output common mode, 500 ohm per side, rising in 1 us and falling in 10 ns

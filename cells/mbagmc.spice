@@ -12,7 +12,7 @@ Xb2 m1p m1n m2p m2n vcm vbn vclamp t0 t1 t2 ent enlb vdd vss injp injn biquad_2
 Xbuf m2p m2n outp outn vbn vcas vdd vss out_buffer
 
 * offset servo from the output pins into the n1 nodes of biquad_2
-Xservo outp outn injp injn en enb vbn vcm vdd vss dc_servo
+Xservo outp outn injp injn en enb ent enlb vbn vcm vdd vss dc_servo
 
 * wire load estimate for the long bias and trim nets
 Cw1 vbn vss 200f

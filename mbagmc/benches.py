@@ -239,6 +239,24 @@ def startup_runs(ramp_label=None):
     return runs
 
 
+def startup_wide_runs():
+    """2 MHz cases: on from a 100 ns supply ramp, and the pin stepping either way while the channel runs."""
+    runs = []
+    timing = {"tsupply": "2e-06", "tinput": "1e-07", "points": 4000}
+    for code in (0, 7):
+        runs.append((f"wide_ramp_{code}", {"code": code, "bw_on": 1, "tramp": "1e-07", "tdrop": "4.21e-05",
+                                           "tstop": "6.21e-05", **timing}))
+        for label, before, after in (("rise", 0, 1), ("fall", 1, 0)):
+            runs.append((f"wide_{label}_{code}", {"code": code, "bw_on": before, "bw_after": after, "tbw": "3e-05",
+                                                  "tramp": "1e-05", "tdrop": "6.2e-05", "tstop": "8.2e-05",
+                                                  **timing}))
+    return runs
+
+
+def startup_wide(setup):
+    startup_set(setup, startup_wide_runs(), "mbagmc startup in the 2 MHz mode")
+
+
 def startup(setup, ramp_label):
     startup_set(setup, startup_runs(ramp_label), "mbagmc startup")
 
@@ -369,7 +387,7 @@ def stability_wide(setup):
 
 BENCHES = {"response": response, "noise": noise, "distortion": distortion, "channel": channel,
            "stability": stability, "stability_wide": stability_wide, "response_wide": response_wide,
-           "distortion_wide": distortion_wide}
+           "distortion_wide": distortion_wide, "startup_wide": startup_wide}
 BENCHES |= {name: functools.partial(startup, ramp_label=label) for name, label in STARTUP_BENCHES.items()}
 
 
