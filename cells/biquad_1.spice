@@ -1,15 +1,21 @@
 * high-Q biquad
 
-.subckt biquad_1 inp inn outp outn vcm vbn vclamp t0 t1 t2 vdd vss
+.subckt biquad_1 inp inn outp outn vcm vbn vclamp t0 t1 t2 ent enlb vdd vss
 * input, feedback, damping and forward transconductors
 Xgin inp inn n1p n1n cm1 vbn vclamp vdd vss gm_cell units=8 re=3390
 Xgfb outn outp n1p n1n cm1 vbn vclamp vdd vss gm_cell units=8 re=3390
 Xgq n1n n1p n1p n1n cm1 vbn vclamp vdd vss gm_cell units=5 re=3000
 Xgfw n1p n1n outp outn cm2 vbn vclamp vdd vss gm_cell units=5 re=3000
 
+* twins, on in the 2 MHz mode
+Xgint inp inn n1p n1n cm1 vbn vclamp ent enlb vdd vss gm_twin units=8 re=3390
+Xgfbt outn outp n1p n1n cm1 vbn vclamp ent enlb vdd vss gm_twin units=8 re=3390
+Xgqt n1n n1p n1p n1n cm1 vbn vclamp ent enlb vdd vss gm_twin units=5 re=3000
+Xgfwt n1p n1n outp outn cm2 vbn vclamp ent enlb vdd vss gm_twin units=5 re=3000
+
 * common-mode loops
-Xcm1 n1p n1n vcm vbn cm1 vdd vss cmfb_amp
-Xcm2 outp outn vcm vbn cm2 vdd vss cmfb_amp
+Xcm1 n1p n1n vcm vbn cm1 ent enlb vdd vss cmfb_twin
+Xcm2 outp outn vcm vbn cm2 ent enlb vdd vss cmfb_twin
 
 * integrating capacitors, Q = sqrt(C1/C2) = 1.3066
 Xc1 n1p n1n t0 t1 t2 vss cap_array cfix=20.13p
