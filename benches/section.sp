@@ -13,6 +13,11 @@ RT0 pin0 trim0 1k
 RT1 pin1 trim1 1k
 RT2 0 trim2 1k
 
+* twins off, the 1 MHz mode
+VENLB pinlb 0 {vdd}
+RENLB pinlb enlb 1k
+RENT 0 ent 1k
+
 * bias and trim drive from their schematics
 Xbias vbn vcm vcas vclamp vdd 0 bias_core
 Xtrim trim0 trim1 trim2 t0 t1 t2 vdd 0 trim_driver
@@ -24,7 +29,11 @@ VSN sn cm dc 0 ac -0.5
 RSP sp inp 500
 RSN sn inn 500
 
-XDUT inp inn outp outn vcm vbn vclamp t0 t1 t2 vdd 0 biquad_1
+XDUT inp inn outp outn vcm vbn vclamp t0 t1 t2 ent enlb vdd 0 biquad_1
+
+* Start both loops near their common mode. With the twins off, the plain solver and gmin
+* stepping did not find the operating point.
+.nodeset v(outp)=1.5 v(outn)=1.5 v(xdut.n1p)=1.5 v(xdut.n1n)=1.5 v(xdut.cm1)=1.3 v(xdut.cm2)=1.3
 
 * biquad_2's input cell as the load, its collectors held at the common mode and its loads off
 VLOAD lcm 0 1.5

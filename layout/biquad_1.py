@@ -19,8 +19,9 @@ import pya
 import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
 
 from cap_array import draw_cap_array
-from cmfb_amp import draw_cmfb_amp
+from cmfb_twin import draw_cmfb_twin
 from gm_cell import draw_gm_cell
+from gm_twin import draw_gm_twin
 
 # floorplan
 CELL_GAP = 3.0
@@ -31,30 +32,40 @@ DROP = 1.6
 # channel tracks on Metal3, from the strip upwards: (net, width)
 TRACKS = [("vss", 1.4), ("vdd", 1.4), ("vbn", 0.7), ("vclamp", 0.7), ("vcm", 0.7), ("inp", 0.7), ("inn", 0.7),
           ("cm1", 0.7), ("cm2", 0.7), ("outp", 0.7), ("outn", 0.7), ("n1p", 0.7), ("n1n", 0.7),
-          ("t0", 0.7), ("t1", 0.7), ("t2", 0.7)]
+          ("t0", 0.7), ("t1", 0.7), ("t2", 0.7), ("ent", 0.7), ("enlb", 0.7)]
 TRACK_SPACE = 0.5
-PORTS = ["inp", "inn", "outp", "outn", "vcm", "vbn", "vclamp", "t0", "t1", "t2", "vdd", "vss"]
+PORTS = ["inp", "inn", "outp", "outn", "vcm", "vbn", "vclamp", "t0", "t1", "t2", "ent", "enlb", "vdd", "vss"]
 
 METAL2 = (10, 0)
 METAL3 = (30, 0)
 METAL4 = (50, 0)
 METAL3_LABEL = (30, 25)
 
-# instances as (name, cell key, port map); the bottom row faces up, the top row down
+# instances as (name, cell key, port map); the bottom row faces up, the top row down, and
+# each twin sits right of its base cell in the same orientation
 SUPPLY = {"vbn": "vbn", "vclamp": "vclamp", "vdd": "vdd", "vss": "vss"}
+MODE = {"ent": "ent", "enlb": "enlb"}
+GIN = {"inp": "inp", "inn": "inn", "outp": "n1p", "outn": "n1n", "vcmfb": "cm1", **SUPPLY}
+GFB = {"inp": "outn", "inn": "outp", "outp": "n1p", "outn": "n1n", "vcmfb": "cm1", **SUPPLY}
+GQ = {"inp": "n1n", "inn": "n1p", "outp": "n1p", "outn": "n1n", "vcmfb": "cm1", **SUPPLY}
+GFW = {"inp": "n1p", "inn": "n1n", "outp": "outp", "outn": "outn", "vcmfb": "cm2", **SUPPLY}
 BOTTOM_ROW = [
-    ("xcm2", "cmfb", {"outp": "outp", "outn": "outn", "vcm": "vcm", "vbn": "vbn", "vcmfb": "cm2", "vdd": "vdd", "vss": "vss"}),
-    ("xgin", "gm8", {"inp": "inp", "inn": "inn", "outp": "n1p", "outn": "n1n", "vcmfb": "cm1", **SUPPLY}),
-    ("xgfb", "gm8", {"inp": "outn", "inn": "outp", "outp": "n1p", "outn": "n1n", "vcmfb": "cm1", **SUPPLY}),
-    ("xgq", "gm5", {"inp": "n1n", "inn": "n1p", "outp": "n1p", "outn": "n1n", "vcmfb": "cm1", **SUPPLY}),
-    ("xgfw", "gm5", {"inp": "n1p", "inn": "n1n", "outp": "outp", "outn": "outn", "vcmfb": "cm2", **SUPPLY}),
+    ("xcm2", "cmfb", {"outp": "outp", "outn": "outn", "vcm": "vcm", "vbn": "vbn", "vcmfb": "cm2", "vdd": "vdd", "vss": "vss", **MODE}),
+    ("xgfb", "gm8", GFB),
+    ("xgfbt", "gm8t", {**GFB, **MODE}),
+    ("xgq", "gm5", GQ),
+    ("xgqt", "gm5t", {**GQ, **MODE}),
+    ("xgfw", "gm5", GFW),
+    ("xgfwt", "gm5t", {**GFW, **MODE}),
 ]
 TOP_ROW = [
     ("xc1", "c1", {"p": "n1p", "n": "n1n", "t0": "t0", "t1": "t1", "t2": "t2", "vss": "vss"}),
-    ("xcm1", "cmfb", {"outp": "n1p", "outn": "n1n", "vcm": "vcm", "vbn": "vbn", "vcmfb": "cm1", "vdd": "vdd", "vss": "vss"}),
+    ("xcm1", "cmfb", {"outp": "n1p", "outn": "n1n", "vcm": "vcm", "vbn": "vbn", "vcmfb": "cm1", "vdd": "vdd", "vss": "vss", **MODE}),
     ("xc2", "c2", {"p": "outp", "n": "outn", "t0": "t0", "t1": "t1", "t2": "t2", "vss": "vss"}),
+    ("xgin", "gm8", GIN),
+    ("xgint", "gm8t", {**GIN, **MODE}),
 ]
-
+ARRAYS = ("c1", "c2")
 
 def box(cell, layer, left, bottom, right, top):
     cell.shapes(cell.layout().layer(*layer)).insert(pya.DBox(left, bottom, right, top))
@@ -85,7 +96,9 @@ def draw_biquad_1(layout):
              "c2": draw_cap_array(layout, "cap_array_c2", 11.77e-12),
              "gm8": draw_gm_cell(layout, "gm_cell_8", 8, 3390),
              "gm5": draw_gm_cell(layout, "gm_cell_5", 5, 3000),
-             "cmfb": draw_cmfb_amp(layout, "cmfb_amp")}
+             "gm8t": draw_gm_twin(layout, "gm_twin_8", 8, 3390),
+             "gm5t": draw_gm_twin(layout, "gm_twin_5", 5, 3000),
+             "cmfb": draw_cmfb_twin(layout, "cmfb_twin")}
     top = layout.create_cell("biquad_1")
 
     # place the strip, pins up
@@ -97,7 +110,7 @@ def draw_biquad_1(layout):
         trans = place(top, cell, x, row_top - cell.dbbox().height(), False)
         pins += [(nets[net], trans * pin, "up") for net, pin in cell_pins]
         x += cell.dbbox().width() + CELL_GAP
-    width = x - CELL_GAP
+    width = max(x, sum(cells[key][0].dbbox().width() + CELL_GAP for _, key, _ in TOP_ROW)) - CELL_GAP
 
     # lay the channel tracks
     y = row_top + STRIP_GAP
@@ -108,15 +121,14 @@ def draw_biquad_1(layout):
         y += track_width + TRACK_SPACE
     channel_top = y - TRACK_SPACE + CHANNEL_GAP
 
-    # place the arrays and the first amplifier, pins down
+    # place the arrays, the first amplifier and the input cells, pins down
     x = 0.0
     for name, key, nets in TOP_ROW:
         cell, cell_pins = cells[key]
-        turned = key == "cmfb"
+        turned = key not in ARRAYS
         trans = place(top, cell, x, channel_top, turned)
         pins += [(nets[net], trans * pin, "down") for net, pin in cell_pins]
         x += cell.dbbox().width() + CELL_GAP
-    width = max(width, x - CELL_GAP)
 
     # join every pin to its track
     print(f"joining {len(pins)} pins to {len(tracks)} tracks")

@@ -285,7 +285,7 @@ def cmfb_draw_tail(drawer, x, y_top):
     return {"left": left, "right": right, "gate": (gate.center().x, y_top + 1.5), "active": active}
 
 
-def draw_cmfb_amp(layout, name):
+def draw_cmfb_amp(layout, name, twin=None):
     cell = layout.create_cell(name)
     drawer = CmfbDrawer(layout, cell)
 
@@ -455,6 +455,14 @@ def draw_cmfb_amp(layout, name):
     cmfb_connect(drawer, channel_b, "drive", *load["gate_b"], via=False)
     cmfb_connect(drawer, channel_c, "d2", load["source_b"][1], load["source_b"][2])
 
+    # the twin's diode and sink, and room for its pins left of vdd
+    edge = max(cap_right, rppd_right) + 1.0
+    vdd_low = channel_c.y("vdd")
+    if twin is not None:
+        vdd_low = twin.draw(drawer, channel_a, channel_b, channel_c, pair_y, n_top, vcmfb_head.right - 0.5,
+                            (drive_head.left + 0.5, drive_head.center().y), edge)
+        edge += twin.room
+
     # run the port lanes to the top edge
     pins = []
 
@@ -479,10 +487,12 @@ def draw_cmfb_amp(layout, name):
     port("vss", vss_x, channel_b.y("vss"), CMFB_SUPPLY_W)
     channel_a.tap("vss", vss_x, CMFB_SUPPLY_W)
     channel_b.tap("vss", vss_x, CMFB_SUPPLY_W)
-    vdd_x = max(cap_right, rppd_right) + 1.0 + CMFB_SUPPLY_W / 2
-    port("vdd", vdd_x, channel_c.y("vdd"), CMFB_SUPPLY_W)
+    vdd_x = edge + CMFB_SUPPLY_W / 2
+    port("vdd", vdd_x, vdd_low, CMFB_SUPPLY_W)
     channel_b.tap("vdd", vdd_x, CMFB_SUPPLY_W)
     channel_c.tap("vdd", vdd_x, CMFB_SUPPLY_W)
+    if twin is not None:
+        twin.draw_pins(port, y_top)
 
     # draw the tracks and check the lanes for shorts
     for channel in drawer.channels:

@@ -189,7 +189,7 @@ def strap_nmos(sheet, device, source_bar_to):
     return source_y, gate_y, drain_y, drains
 
 
-def draw_gm_cell(layout, name, units, re):
+def draw_gm_cell(layout, name, units, re, twin=None):
     cell = layout.create_cell(name)
     sheet = Sheet(layout, cell)
 
@@ -222,6 +222,9 @@ def draw_gm_cell(layout, name, units, re):
     # Lay RT beside the RS column where the load row leaves room for it. The tail stripe then
     # holds only the tail nmos.
     rt_beside = max(row_width, re_span) - rs_span >= RT_GAP + RT_LENGTH + 2.5
+    if twin is not None:
+        rt_beside = False
+        tail_span = RT_LENGTH + 0.86 + 2.0 + twin.tail_active(units) + 1.3
     if rt_beside:
         tail_span = tail_active + 2.6
     core = max(row_width, rs_span, re_span, tail_span + 2.0)
@@ -243,7 +246,7 @@ def draw_gm_cell(layout, name, units, re):
     active_bottom = active_top - LOAD_W_UNIT / 2
     bus_y = {"outp": active_bottom + 3.6, "outn": active_bottom + 2.6,
              "sp": active_bottom + 1.6, "sn": active_bottom + 0.6}
-    rs_top = active_bottom - 1.5
+    rs_top = active_bottom - 1.5 - (twin.band if twin is not None else 0.0)
     rs_bottom = rs_top - (4 * rs_height + 3 * RS_GAP)
     npn_y = rs_bottom - 4.5
     emitter_y = npn_y - 2.2
@@ -322,9 +325,13 @@ def draw_gm_cell(layout, name, units, re):
     rsp_b = sheet.bent(RS_WIDTH, rs_leg, RS_BENDS, rs_left, 2 * rs_axis - far, False)
     head_l = min(x for x, _ in rsp_a + rsn_a + rsn_b + rsp_b)
 
-    # take vdd on the outer heads of the upper halves
-    for x, y in (rsp_a[-1], rsn_a[-1]):
-        sheet.jumper(y, x, track_x(-1, "vdd", y), via_from=False)
+    # take vdd on the outer heads of the upper halves, or the twin's load switches
+    if twin is None:
+        for x, y in (rsp_a[-1], rsn_a[-1]):
+            sheet.jumper(y, x, track_x(-1, "vdd", y), via_from=False)
+    else:
+        twin.draw_supply(sheet, units, width, active_bottom, head_l, rsp_a[-1], rsn_a[-1],
+                         lambda y: track_x(-1, "vdd", y))
 
     # join the inner heads, snm across the axis and spm around the RSN halves
     sheet.vline("m1", head_l, rsn_b[0][1], rsn_a[0][1], 0.3)
@@ -440,29 +447,33 @@ def draw_gm_cell(layout, name, units, re):
 
     # tail nmos, with RT beside it unless RT lies beside the RS column
     tail_left = xc - tail_span / 2
-    tail_y0 = tail_y - tail_finger - 1.3
-    if rt_beside:
-        tail_x0 = xc - tail_active / 2
-        device = mos(sheet, "nmosHV", units * TAIL_W_UNIT, TAIL_L, units, tail_x0, tail_y0)
-        source_y, gate_y, drain_y, drains = strap_nmos(sheet, device, rt_r)
-
-        # take ts up the core's right side in Metal2 to RT
-        sheet.via1(rt_r, source_y)
-        sheet.vline("m2", rt_r, source_y - 0.2, rt_y + 0.2, 0.6)
-        sheet.via1(rt_r, rt_y)
-        bottom = source_y - 0.8
+    if twin is not None:
+        drains, bottom = twin.draw_tail(sheet, units, tail_left, tail_y, lambda y: track_x(1, "vbn", y))
     else:
-        rt_top = tail_y - 1.5
-        rt_l, rt_r = sheet.bar(rt_width, RT_LENGTH, tail_left + 0.43, rt_top - rt_width)
-        tail_x0 = tail_left + RT_LENGTH + 0.86 + 2.0
-        device = mos(sheet, "nmosHV", units * TAIL_W_UNIT, TAIL_L, units, tail_x0, tail_y0)
-        source_y, gate_y, drain_y, drains = strap_nmos(sheet, device, rt_r)
-        sheet.vline("m1", rt_r, min(source_y, rt_top - rt_width / 2) - 0.3,
-                    max(source_y, rt_top - rt_width / 2) + 0.3, 0.3)
-        bottom = min(rt_top - rt_width, source_y - 0.3) - 0.5
-    gate_end = tail_x0 + tail_active + 1.0
-    sheet.hline("m2", device["gates"][0] - 0.3, gate_end, gate_y, 0.5)
-    sheet.jumper(gate_y, gate_end, track_x(1, "vbn", gate_y))
+        tail_y0 = tail_y - tail_finger - 1.3
+        if rt_beside:
+            tail_x0 = xc - tail_active / 2
+            device = mos(sheet, "nmosHV", units * TAIL_W_UNIT, TAIL_L, units, tail_x0, tail_y0)
+            source_y, gate_y, drain_y, drains = strap_nmos(sheet, device, rt_r)
+
+            # take ts up the core's right side in Metal2 to RT
+            sheet.via1(rt_r, source_y)
+            sheet.vline("m2", rt_r, source_y - 0.2, rt_y + 0.2, 0.6)
+            sheet.via1(rt_r, rt_y)
+            bottom = source_y - 0.8
+        else:
+            rt_top = tail_y - 1.5
+            rt_l, rt_r = sheet.bar(rt_width, RT_LENGTH, tail_left + 0.43, rt_top - rt_width)
+            tail_x0 = tail_left + RT_LENGTH + 0.86 + 2.0
+            device = mos(sheet, "nmosHV", units * TAIL_W_UNIT, TAIL_L, units, tail_x0, tail_y0)
+            source_y, gate_y, drain_y, drains = strap_nmos(sheet, device, rt_r)
+            sheet.vline("m1", rt_r, min(source_y, rt_top - rt_width / 2) - 0.3,
+                        max(source_y, rt_top - rt_width / 2) + 0.3, 0.3)
+            bottom = min(rt_top - rt_width, source_y - 0.3) - 0.5
+        gate_end = tail_x0 + tail_active + 1.0
+        sheet.hline("m2", device["gates"][0] - 0.3, gate_end, gate_y, 0.5)
+        sheet.jumper(gate_y, gate_end, track_x(1, "vbn", gate_y))
+
     sheet.hline("m2", min(tail_l, drains[0]) - 0.3, max(tail_r, drains[-1]) + 0.3, tail_y, 0.6)
 
     # Land a tail tap on Metal1 of a tail drain where the two would crowd, to keep Via1 spacing.
@@ -475,7 +486,7 @@ def draw_gm_cell(layout, name, units, re):
 
     # bottom substrate tie, RT's vss end and both vss tracks
     sheet.device("ptap1", {"w": um(tail_span), "l": um(1.0)}, tail_left, bottom - 1.0)
-    if not rt_beside:
+    if twin is None and not rt_beside:
         sheet.vline("m1", rt_l, bottom - 0.5, rt_top - rt_width / 2, 0.3)
     sheet.jumper(bottom - 0.5, tail_left + 0.5, track_x(-1, "vss", bottom - 0.5), via_from=False)
     sheet.jumper(bottom - 0.5, tail_left + tail_span - 0.5, track_x(1, "vss", bottom - 0.5), via_from=False)
@@ -490,6 +501,8 @@ def draw_gm_cell(layout, name, units, re):
             pins.append((net, tx, tw))
     sheet.vline("m2", xc, vcmfb_y - 0.3, 0.0, 0.6)
     pins.append(("vcmfb", xc, 0.6))
+    if twin is not None:
+        pins += twin.draw_pins(sheet, width)
 
     # move the bounding box to the origin
     box = cell.dbbox()
