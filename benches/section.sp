@@ -31,9 +31,10 @@ RSN sn inn 500
 
 XDUT inp inn outp outn vcm vbn vclamp t0 t1 t2 ent enlb vdd 0 biquad_1
 
-* Start both loops near their common mode. With the twins off, the plain solver and gmin
-* stepping did not find the operating point.
-.nodeset v(outp)=1.5 v(outn)=1.5 v(xdut.n1p)=1.5 v(xdut.n1n)=1.5 v(xdut.cm1)=1.3 v(xdut.cm2)=1.3
+* Give every node 1 TOhm to ground. The off twins leave nodes between two open switches
+* (tp, tn, ub) that only leakage defines, and without a path the operating point fell back
+* to a transient at tt and failed at slow_cold.
+.option rshunt=1e12
 
 * biquad_2's input cell as the load, its collectors held at the common mode and its loads off
 VLOAD lcm 0 1.5

@@ -4,28 +4,38 @@
 
 biquad_1 is drawn whole by `layout/biquad_1.py`, which `make layout` runs with the KLayout Python module to write `build/layout/biquad_1.gds`. The script draws one cell of each kind and places them by hand on two rows that face one routing channel:
 
-- The top row holds the C1 array, the n1 common-mode amplifier (turned by 180°) and the C2 array, each with its pins on its lower edge.
-- The bottom row holds the n2 common-mode amplifier and the four transconductors gin, gfb, gq and gfw, each with its pins on its upper edge.
-- The channel between them carries one horizontal Metal3 track for each of the 16 nets of the section. Every pin of the bottom row rises to its track in Metal2, and every pin of the top row drops to its track in Metal4, so a rise and a drop never meet.
+- The top row holds the C1 array, the n1 common-mode amplifier, the C2 array and the input transconductor gin with its twin gint, each with its pins on its lower edge. Every cell of the top row except the two arrays is turned by 180°.
+- The bottom row holds the n2 common-mode amplifier and the transconductors gfb, gq and gfw, each followed on its right by its twin (gfbt, gqt, gfwt), each with its pins on its upper edge.
+- The channel between them carries one horizontal Metal3 track for each of the 18 nets of the section, `ent` and `enlb` included. Every pin of the bottom row rises to its track in Metal2, and every pin of the top row drops to its track in Metal4, so a rise and a drop never meet.
 
-The sub-cells are drawn by one function each under `layout/parts/`: `draw_cap_array`, `draw_gm_cell` (once at 8 and once at 5 tail units) and `draw_cmfb_amp`. Every device is a kit PCell, and the npn13G2 is the kit's own cell from `sg13g2_pr.gds`. Ports are labelled on their Metal3 tracks in the top cell.
+The sub-cells are drawn by one function each under `layout/parts/`: `draw_cap_array`, `draw_gm_cell` and `draw_gm_twin` (each once at 8 and once at 5 tail units) and `draw_cmfb_twin`. Every device is a kit PCell, and the npn13G2 is the kit's own cell from `sg13g2_pr.gds`. Ports are labelled on their Metal3 tracks in the top cell.
 
 A gm_cell is drawn from its pin edge down: the load pmos row with its four Metal2 buses (outp, outn, sp, sn) over the lower end of the fingers, the RS column, the npn pair, the RE stack with a clamp on each side, and the tail nmos. In the 8-unit cell the load row is wider than the RS column, and RT lies in the room beside the column. In the 5-unit cell the RS column fills the core, so RT lies beside the tail nmos. Both cells come out equally tall.
+
+A gm_twin is the same drawing (`draw_gm_cell` with a `Twin` from `layout/parts/gm_twin.py`), so its load row, RS column, npn pair, RE stack and clamps are those of its base cell. It differs in three places:
+
+- A band of 14.5 µm between the load row and the RS column holds the load switches XSLP and XSLN in one well between three ntap columns. The outer heads of the upper RS halves reach their switch drains (tp, tn) in Metal3 instead of the vdd track.
+- The tail stripe holds XSTS, XSTD, XMTS and XMTD from left to right, with RTS over RTD at its left end in both sizes. The links td, us, ts and ub run in Metal3, which no base cell uses.
+- `ent` and `enlb` come up in Metal3 to short Metal2 stubs 12 µm inside the left and the right edge.
+
+A cmfb_twin is the cmfb_amp drawing (`draw_cmfb_amp` with a `CmfbTwin` from `layout/parts/cmfb_twin.py`). The sink XST3, XM3, XMT3, its substrate tie and XRT3 (on its side) sit right of the pair's tail tie, below the coupling cap. The twin diode XMD3, XRD3 and the switch XSD3 sit in a row below channel c, where XMD3 takes drive in Metal3 from the lane of XRO. The `ent` and `enlb` pins sit 3 µm left of a vdd lane that is moved out by as much.
 
 ![biquad_1](../biquad_1_layout.png)
 
 The picture is written by `make picture` (`layout/picture.py`) from the GDS.
 
-| Cell | Width × height (µm), from `make layout` (arrays from `layout/parts/cap_array.py` alone) after the C_fix re-size |
+| Cell | Width × height (µm), from `make layout` (arrays from `layout/parts/cap_array.py` alone) |
 |---|---|
 | C1 array (cfix 20.13 pF) | 309.4 × 252.1 |
 | C2 array (cfix 11.77 pF) | 248.5 × 200.9 |
 | gm_cell, 8 units | 154.0 × 151.9 |
 | gm_cell, 5 units | 121.6 × 151.9 |
-| cmfb_amp | 96.4 × 124.7 |
-| biquad_1 | 660.3 × 427.7 (282 401 µm²) |
+| gm_twin, 8 units | 154.0 × 172.3 |
+| gm_twin, 5 units | 121.6 × 169.3 |
+| cmfb_twin | 99.4 × 174.5 |
+| biquad_1 | 977.3 × 452.7 (442 447 µm²) |
 
-The section is 5.9% under the plan's ceiling of 300 000 µm² and 18% over its budget of 240 000 µm². The two rows are filled to within 2% of each other, so the excess is the channel (about 24 µm high) and the free space above the lower cells of each row. The bottom row is as tall as the 5-unit gm_cell, whose RS column leaves no room for RT or the tail nmos beside it. By the cell sizes, one strip under both arrays side by side would be about 13% larger.
+The section is 10.6% over the plan's ceiling of 400 000 µm². The top row is 977.3 µm wide and the bottom row 911.8 µm. With two rows on one channel the top row is at least as tall as C1 (252.1 µm) and the bottom row as tall as the tallest twin (174.5 µm), so the height is 452.7 µm with the 26.1 µm channel. The cells add up to about 1 890 µm of row with their gaps, and even two rows of exactly half that would give 428 000 µm². Only a floorplan with shorter rows or with a second channel can meet the ceiling.
 
 ### Matching
 
@@ -36,10 +46,16 @@ The section is 5.9% under the plan's ceiling of 300 000 µm² and 18% over its b
 | RE pair | stacked dummy, REN, REP, dummy |
 | load pmos pair | two-finger devices alternating A and B |
 | RS pair | each resistor split into two equal bent halves in series, placed A B B A with mirrored wiring |
-| cmfb_amp nmos pair, pmos diodes | A B B A |
+| cmfb_amp and cmfb_twin nmos pair, pmos diodes | A B B A |
 | cmfb_amp sense pair | one bent rhigh each, side by side and mirrored |
+| twin against base cell | the same drawing in the same orientation, the twin right of its base cell in its row |
+| gm_twin tail halves | XMTS and XMTD side by side in one row at the density of the base tail, RTS over RTD 0.3 µm apart |
+| gm_twin tail switches | XSTS and XSTD beside each other left of the tail halves, gates joined on one Metal2 bar |
+| gm_twin load switches | XSLP and XSLN side by side in one orientation in one well, an ntap column on each side of each |
+| cmfb_twin XM3 | a copy of XM2 (two 10 µm fingers) beside the pair, right of its tail tie |
+| cmfb_twin XMD3 | one load unit below channel c, away from the XMD1 and XMD2 row |
 
-The integrating nodes see nearly equal wiring. In the extraction of commit 12e7229, before the RS pair was split, n1p and n1n carry 372 and 380 fF to vss (2%), and outp and outn 257 and 263 fF (2%). With the compacted gm_cell and the narrower channel, `signoff run signoff/biquad_1.toml` extracts 351 and 358 fF (2%) and 247 and 251 fF (2%).
+The integrating nodes see nearly equal wiring. In the extraction of commit 12e7229, before the RS pair was split, n1p and n1n carry 372 and 380 fF to vss (2%), and outp and outn 257 and 263 fF (2%). With the compacted gm_cell and the narrower channel, `signoff run signoff/biquad_1.toml` extracts 351 and 358 fF (2%) and 247 and 251 fF (2%). With the twins, whose tracks run the 977 µm of the wider row, the same run extracts 411 and 426 fF (3.5%) on n1p and n1n and 271 and 278 fF (2.8%) on outp and outn, each the sum of the `Cw` capacitors to vss in `build/signoff/biquad_1/netlists/biquad_1.spice`.
 
 ## Schematic against extraction
 
@@ -82,6 +98,9 @@ The start-up figures on the schematic come from the runs that checked the filter
 - `cmfb_amp` drives its `vcmfb` port through a 150 Ω rppd bar, which is where `stability` cuts the loop in the flat extraction.
 
 ## Problems met
+
+- The first join of the twins failed LVS on n1p and n1n, with ent and vclamp short of gates, because the channel tracks were laid as long as the bottom row before the wider top row was placed, so the drops of gint landed past their ends. The tracks now take the width of the wider row.
+- With the twins off, the section bench's operating point fell back to a transient at tt and failed at slow_cold, on the schematic as well. Nodes between two open switches (tp, tn, ub) are held only by leakage. `benches/section.sp` sets `rshunt=1e12`, and dynamic gmin stepping then converges at every corner.
 
 - Long resistors first folded into straight bars in series left 386 joint nets in the extraction, each with coupling capacitors to vcm, vbn, vdd and cm1. The fill-in of the sparse matrix grew from about 4 500 entries to 55 000, one operating point took 15 s, and `response` at -40 C did not finish on half of the mismatch samples. Bent PCells leave only the two joints of each split RS pair, and the operating point takes 1.2 s.
 - The first join failed DRC on 19 via stacks from Metal2 to Metal4, whose Metal3 pad was under the minimum area. Each drop now carries a 0.6 × 0.8 µm Metal3 pad.
