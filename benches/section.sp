@@ -13,6 +13,11 @@ RT0 pin0 trim0 1k
 RT1 pin1 trim1 1k
 RT2 0 trim2 1k
 
+* twins off, the 1 MHz mode
+VENLB pinlb 0 {vdd}
+RENLB pinlb enlb 1k
+RENT 0 ent 1k
+
 * bias and trim drive from their schematics
 Xbias vbn vcm vcas vclamp vdd 0 bias_core
 Xtrim trim0 trim1 trim2 t0 t1 t2 vdd 0 trim_driver
@@ -24,7 +29,12 @@ VSN sn cm dc 0 ac -0.5
 RSP sp inp 500
 RSN sn inn 500
 
-XDUT inp inn outp outn vcm vbn vclamp t0 t1 t2 vdd 0 biquad_1
+XDUT inp inn outp outn vcm vbn vclamp t0 t1 t2 ent enlb vdd 0 biquad_1
+
+* Give every node 1 TOhm to ground. The off twins leave nodes between two open switches
+* (tp, tn, ub) that only leakage defines, and without a path the operating point fell back
+* to a transient at tt and failed at slow_cold.
+.option rshunt=1e12
 
 * biquad_2's input cell as the load, its collectors held at the common mode and its loads off
 VLOAD lcm 0 1.5
