@@ -7,7 +7,7 @@ Xmode servo en enb vdd vss mode_driver
 Xbw bw ent entb enl enlb vdd vss bw_driver
 
 * high-Q section first, so its noise peak is filtered by the low-Q section
-Xb1 inp inn m1p m1n vcm vbn vclamp t0 t1 t2 vdd vss biquad_1
+Xb1 inp inn m1p m1n vcm vbn vclamp t0 t1 t2 ent enlb vdd vss biquad_1
 Xb2 m1p m1n m2p m2n vcm vbn vclamp t0 t1 t2 ent enlb vdd vss injp injn biquad_2
 Xbuf m2p m2n outp outn vbn vcas vdd vss out_buffer
 
