@@ -10,10 +10,11 @@ XI1N sb bw vss vss sg13_hv_nmos w=1u l=2u   ; long channel limits crowbar while 
 XI2P fast sb vdd vdd sg13_hv_pmos w=4u l=1u   ; drives the delay resistor and both gates
 XI2N fast sb vss vss sg13_hv_nmos w=1.5u l=1u   ; 1.5:4 against the pmos for even edges at l = 1 um
 
-* Delay the buffered pin by an RC of rppd and cap_cmim. The gates below only order the edges,
-* so the delay sets the gap between them and never their order (56 ns at fast_hot).
+* Delay the buffered pin by an RC of rppd and cap_cmim. The gates below order the edges, so
+* the delay sets only the gap between them. The gap is kept short, because the twin tails
+* pull n1 down at about 4 mV/ns while they run before their loads.
 XRD fast rc vss rppd w=0.5u l=40u b=3   ; about 85 kOhm, rppd for its narrow corner spread
-XCD rc vss cap_cmim w=26u l=26u   ; about 1 pF
+XCD rc vss cap_cmim w=8u l=8u   ; about 0.1 pF, a gap near 10 ns; 1 pF left n1 at 0.27 V
 XI3P rcb rc vdd vdd sg13_hv_pmos w=4u l=2u   ; long channel limits crowbar on the slow ramp
 XI3N rcb rc vss vss sg13_hv_nmos w=1u l=2u   ; as XI1N, threshold near vdd/2
 XI4P late rcb vdd vdd sg13_hv_pmos w=4u l=1u   ; drives both gates like XI2P

@@ -8,7 +8,7 @@ The loads are opened between the supply and R_S (XSLP, XSLN, sg13_hv_pmos at uni
 
 The tail units are split into two halves. One half (⌊units/2⌋ units) is opened at its drain by XSTD, and the other half is opened at the foot of its rppd bar by XSTS. Every half keeps the unit density of gm_cell's tail, so the current and G match. A tail opened at its drain goes from triode to saturation when it turns on and pushes charge onto vbn, while a tail opened at its source goes from cut-off to saturation and pulls charge from it. The two halves cancel most of that charge, and the vbn kick of an edge falls from about 120 mV to 25 mV. The source-side switch is wide (10 µm a unit, l = 0.45 µm) because its resistance adds to the tail bar and lowers the current. Together with the drop across the drain-side switch it costs 0.1% to 0.2% of G.
 
-`bw_driver` buffers the pin like `mode_driver`: a weak pull-down (about 1 µA) selects the 1 MHz mode when the pin floats, and two long-channel inverters follow. The buffered pin (`fast`) is then delayed by an RC of rppd (XRD, about 85 kΩ) and cap_cmim (XCD, about 1 pF) and squared by two more inverters (`late`). The tail enable is `fast` OR `late`, and the load enable is `fast` AND `late`. The tail therefore always turns on before the loads and turns off after them, whatever the delay. The RC sets only the gap between the edges, which is 56 ns at fast_hot and 83 ns at slow_cold. rppd was chosen over rhigh for its narrower spread over the resistor corners and temperature. The output stages are sized for the switch gates of eight twins (about 150 µm² on `ent` and 420 µm² on `enlb`).
+`bw_driver` buffers the pin like `mode_driver`: a weak pull-down (about 1 µA) selects the 1 MHz mode when the pin floats, and two long-channel inverters follow. The buffered pin (`fast`) is then delayed by an RC of rppd (XRD, about 85 kΩ) and cap_cmim (XCD, about 1 pF) and squared by two more inverters (`late`). The tail enable is `fast` OR `late`, and the load enable is `fast` AND `late`. The tail therefore always turns on before the loads and turns off after them, whatever the delay. The RC sets only the gap between the edges, which is 7.7 to 13.3 ns over the corners with XCD at about 0.1 pF (`twin_edge`, `signoff sim benches/blocks/twin.toml twin_edge` at each corner, after the XCD change). rppd was chosen over rhigh for its narrower spread over the resistor corners and temperature. The output stages are sized for the switch gates of eight twins (about 150 µm² on `ent` and 420 µm² on `enlb`).
 
 While the gap lasts, the node sees the twin's tail current with no load (rising edge) or the base cell's and twin's tails with only the base loads (falling edge). Both pull n1 down, which is the safe direction for VCE. At 10 pF a side and 41 µA a side (8 units at tt), the node falls about 4 mV/ns, so the gap is kept short.
 
@@ -52,16 +52,16 @@ The vclamp of these benches comes from a clamp-density diode fed by a quarter un
 | | on twin on each output, 8 / 5 units, fF | 349 / 220 | 344 / 217 | 353 / 223 | |
 | | gm_cell on each output, 8 / 5 units, fF | 349 / 221 | 344 / 218 | 354 / 224 | |
 | | off / on twin on each input, 8 units, fF | 4.3 / 2.3 | 4.9 / 2.5 | 3.8 / 2.1 | |
-| `twin_edge` | gap between the enables, rising / falling `bw`, ns | 71.3 / 68.8 | 82.2 / 82.8 | 61.1 / 56.2 | |
-| | largest npn13G2 VCE at rest / rising / falling, V | 0.780 / 0.782 / 0.879 | 0.854 / 0.855 / 0.914 | 0.712 / 0.715 / 0.854 | |
-| | smallest VCE of gm_cell, rising / falling, V | 0.373 / 0.577 | 0.474 / 0.668 | 0.303 / 0.508 | |
-| | n1 common mode, rising edge, dip / peak, mV | -408 / 0 | -380 / 0 | -409 / +2 | |
-| | n1 common mode, falling edge, dip / peak, mV | -200 / +99 | -183 / +61 | -200 / +142 | |
-| | n1 common mode 10 µs after the rising / falling edge, mV | -5.5 / +0.5 | -10.7 / +2.4 | -3.1 / +0.3 | |
-| | vbn, rising edge, dip / peak, mV | -11.4 / +7.3 | -4.2 / +6.6 | -18.2 / +10.9 | |
-| | vbn, falling edge, dip / peak, mV | -25.4 / +0.2 | -20.5 / +0.1 | -31.8 / +0.2 | |
-| | vbn back within 10 mV after the pin's rising / falling edge, ns | 12 / 92 | 0 / 104 | 15 / 79 | |
-| `twin_vbn` | gap between the enables, rising / falling `bw`, ns | 71.8 / 69.3 | 82.8 / 83.5 | 61.4 / 56.6 | |
+| `twin_edge` | gap between the enables, rising / falling `bw`, ns | 12.2 / 9.0 | 13.3 / 10.4 | 11.1 / 7.7 | |
+| | largest npn13G2 VCE at rest / rising / falling, V | 0.780 / 0.782 / 0.933 | 0.854 / 0.855 / 0.963 | 0.712 / 0.715 / 0.908 | |
+| | smallest VCE of gm_cell, rising / falling, V | 0.461 / 0.769 | 0.539 / 0.837 | 0.422 / 0.705 | |
+| | n1 common mode, rising edge, dip / peak, mV | -319 / 0 | -315 / 0 | -291 / +1 | |
+| | n1 common mode, falling edge, dip / peak, mV | -9 / +153 | -14 / +109 | -4 / +196 | |
+| | n1 common mode 10 µs after the rising / falling edge, mV | -5.5 / +0.5 | -10.5 / +3.1 | -3.1 / +0.3 | |
+| | vbn, rising edge, dip / peak, mV | -11.4 / +7.3 | -4.3 / +6.6 | -18.2 / +10.9 | |
+| | vbn, falling edge, dip / peak, mV | -25.3 / +0.2 | -20.5 / +0.2 | -31.6 / +0.3 | |
+| | vbn back within 10 mV after the pin's rising / falling edge, ns | 12 / 32 | 0 / 32 | 15 / 31 | |
+| `twin_vbn` (with the 1 pF XCD, not rerun) | gap between the enables, rising / falling `bw`, ns | 71.8 / 69.3 | 82.8 / 83.5 | 61.4 / 56.6 | |
 | | largest VCE of the 32 npn13G2, rest / rising / falling, V | 0.780 / 0.787 / 0.877 | 0.854 / 0.860 / 0.913 | 0.712 / 0.718 / 0.851 | |
 | | n1 of an 8-unit node, rising dip / falling peak, mV | -405 / +97 | -378 / +59 | -410 / +139 | |
 | | n1 of a 5-unit node, rising dip / falling peak, mV | -272 / +32 | -243 / +12 | -267 / +57 | |
@@ -81,7 +81,8 @@ The off twin keeps its load drain, its collectors and its clamp drains on the ou
 | Problem | Cause | Fix |
 |---|---|---|
 | With the load switch between the load drain and the output, `twin_edge` at tt drove vcmfb down by 0.37 V as the loads turned on, n1 rose to 2.17 V and the VCE reached 1.44 V | The off load sat in deep triode with vdd on source and drain, with a channel of 1920 µm² a side. When its drain fell to n1 that charge went to vcmfb and turned every load on the node hard on for several microseconds. | Switch at the supply end of R_S. The vcmfb kick is now about 40 mV upward, which cuts the loads slightly and pulls n1 down. |
-| An rhigh delay resistor of 60 µm gave a 157 ns gap at tt, n1 fell 0.68 V during it and then overshot by 0.66 V | The common-mode loop pushed vcmfb down while the twin's tail ran without its loads, and the twin's loads then joined at that low vcmfb | rppd resistor sized for 56 ns at fast_hot, 83 ns at slow_cold |
+| An rhigh delay resistor of 60 µm gave a 157 ns gap at tt, n1 fell 0.68 V during it and then overshot by 0.66 V | The common-mode loop pushed vcmfb down while the twin's tail ran without its loads, and the twin's loads then joined at that low vcmfb | rppd resistor sized for 56 ns at fast_hot, 83 ns at slow_cold, later cut to about 10 ns (next row) |
+| In the channel at slow_cold, code 0, with the 56 to 83 ns gap, the rising `bw` edge pulled biquad_2's n1 from 1.50 V to 0.27 V and the transient stopped with "Timestep too small" in the output buffer (`startup_wide`, wide_rise_0 and wide_rise_7) | Eight twin tails ran without their loads for the whole gap, at about 4 mV/ns on each n1, and the common-mode loops drove their vcmfb down meanwhile | XCD cut from 26 × 26 µm to 8 × 8 µm. The OR and AND gates keep the order, and the gap is 7.7 to 13.3 ns. With biquad_2's twins only, the dip fell to 0.82 V and every case ran through with at most 1.31 V of VCE; with both sections' twins, `signoff sim signoff/mbagmc.toml startup_wide --corner slow_cold` gives 1.27 to 1.32 V |
 | With the whole tail opened at its drain, vbn rose 120 mV when the tail turned on and fell 78 mV when it turned off (`twin_edge`, tt). On eight pairs the fall took 340 ns to recover, which cuts every tail in the channel. | The tail device moves between deep triode at Vds = 0 and saturation, and its channel charge goes to vbn | Tail split into a drain-opened half and a source-opened half, whose charges cancel. The kicks fell to at most 32 mV. A bench-level dummy gate driven by `entb` was also tried, but its charge came at another moment than the tail's and left a dip followed by a peak. |
 | `vecmax` of two vectors stopped ngspice with a segmentation fault after the transient | `vecmax` takes one vector and returns its largest value | Elementwise maximum written as (a + b + abs(a - b))/2 |
 | `meas ... when` of the vbn recovery found nothing at slow_cold | vbn never left the 10 mV band on the rising edge | Each recovery is measured only when the deviation exceeds 10 mV, and is 0 otherwise |
