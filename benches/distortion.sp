@@ -37,7 +37,9 @@ XDUT inp inn outp outn trim0 trim1 trim2 servo bw vdd 0 mbagmc
 CLP outp 0 2p
 CLN outn 0 2p
 
-.option method=gear reltol=1e-4
+* noopiter=0 takes back the channel's noopiter for this uic start, as in the start-up
+* bench, where noopiter stopped the first time point at fast_hot.
+.option method=gear reltol=1e-4 noopiter=0
 .control
 * Start from all nodes at 0 V with the supply, because the operating point at zero
 * current stalls in the HBT self-heating model.

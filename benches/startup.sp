@@ -56,7 +56,10 @@ XREF rvbn rvcm rvcas rvclamp vref 0 bias_core
 * Relax reltol to the ngspice default and abstol to 100 pA. At tighter tolerances the
 * HBT self-heating model stalls while the bias core relaxes at 0.88 V of supply on the
 * 1 ms ramp, and just after the 100 ns ramp at fast_hot.
-.option method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-16
+* noopiter=0 takes back the channel's noopiter for this uic start. With noopiter, every run
+* of startup_fast and startup_wide at fast_hot stopped at the first time point ("Timestep too
+* small; initial timepoint" in the bias core).
+.option method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-16 noopiter=0
 
 * Start every run with uic, so all nodes begin at 0 V with the supply.
 .control

@@ -12,11 +12,15 @@ mbagmc is the I or Q baseband channel-select filter of a direct-conversion recei
                           │         │          ▲  (integrator, injector)
                bias_core ─┴─ vbn, vcm, vclamp, vcas
   servo ─▶ mode_driver ─── en, enb ────────────┘
+  bw ────▶ bw_driver ───── ent, enlb ─▶ the twin of every transconductor,
+                                        both cmfb_twin and the servo's injector
 ```
 
 The channel runs from 2.375 to 2.625 V over -40 to 85 C. Every block is a hand-written SPICE subcircuit on the kit's devices under `cells/`. The high-Q section biquad_1 is also drawn (`layout/biquad_1.py`, see below), and every channel figure is simulated on its extraction.
 
 With the `servo` pin high, a DC-offset servo senses the output pins, integrates their differential DC and injects a correcting current into the n1 nodes of biquad_2, which turns the channel into a band-pass from about 0.5 kHz to 1 MHz (see "Servo mode" below). With the pin low or floating the servo draws no current and the channel is the one of the specification.
+
+With the `bw` pin high, a switched twin beside every transconductor turns on, so every G doubles and the cutoff moves to 2 MHz at the same Q. The trim code found for 1 MHz is kept. The common-mode amplifiers switch a twin diode with the mode, so their loops keep their crossover, and the servo's injector has a twin of its own, so the servo keeps its corner and range. With the pin low or floating the twins are off, and only their capacitance is left on the nodes (see `doc/notes/twin.md`).
 
 ## Pins
 
@@ -26,6 +30,7 @@ With the `servo` pin high, a DC-offset servo senses the output pins, integrates 
 | `outp`, `outn` | out | to the SAR ADC, common mode about 0.75 V |
 | `trim2..trim0` | in | static cutoff code, 2.5 V CMOS, binary; a floating pin reads as the default code 3 |
 | `servo` | in | static, 2.5 V CMOS; high turns the DC-offset servo on; a floating pin reads low (off) |
+| `bw` | in | static, 2.5 V CMOS; high selects the 2 MHz bandwidth; a floating pin reads low (1 MHz) |
 | `vdd`, `vss` | supply | 2.375 to 2.625 V |
 
 ## Results
