@@ -18,7 +18,7 @@ Xcm1 n1p n1n vcm vbn cm1 ent enlb vdd vss cmfb_twin
 Xcm2 outp outn vcm vbn cm2 ent enlb vdd vss cmfb_twin
 
 * integrating capacitors, Q = sqrt(C1/C2) = 1.3066
-Xc1 n1p n1n t0 t1 t2 vss cap_array cfix=20.13p
-Xc2 outp outn t0 t1 t2 vss cap_array cfix=11.77p
+Xc1 n1p n1n t0 t1 t2 vss cap_array cfix=20.01p
+Xc2 outp outn t0 t1 t2 vss cap_array cfix=11.70p
 
 .ends biquad_1

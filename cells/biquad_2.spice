@@ -18,8 +18,8 @@ Xcm1 n1p n1n vcm vbn cm1 ent enlb vdd vss cmfb_twin
 Xcm2 outp outn vcm vbn cm2 ent enlb vdd vss cmfb_twin
 
 * integrating capacitors, Q = sqrt(C1/C2) = 0.5412
-Xc1 n1p n1n t0 t1 t2 vss cap_array cfix=8.36p
-Xc2 outp outn t0 t1 t2 vss cap_array cfix=28.42p
+Xc1 n1p n1n t0 t1 t2 vss cap_array cfix=8.31p
+Xc2 outp outn t0 t1 t2 vss cap_array cfix=28.25p
 
 * wire load estimate, 40 fF per integrating net and 20 fF per bias net, as before the twins
 Cw1 n1p vss 40f

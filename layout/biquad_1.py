@@ -92,8 +92,8 @@ def place(top, cell, x, y, turned):
 
 def draw_biquad_1(layout):
     print("drawing the cells")
-    cells = {"c1": draw_cap_array(layout, "cap_array_c1", 20.13e-12),
-             "c2": draw_cap_array(layout, "cap_array_c2", 11.77e-12),
+    cells = {"c1": draw_cap_array(layout, "cap_array_c1", 20.01e-12),
+             "c2": draw_cap_array(layout, "cap_array_c2", 11.70e-12),
              "gm8": draw_gm_cell(layout, "gm_cell_8", 8, 3390),
              "gm5": draw_gm_cell(layout, "gm_cell_5", 5, 3000),
              "gm8t": draw_gm_twin(layout, "gm_twin_8", 8, 3390),

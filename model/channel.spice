@@ -4,7 +4,7 @@
 * are written by the deck that includes this file. vcm is an ideal source in the deck.
 * With servo=1 the deck also writes the card servo_cell of dc_servo_va and loads its osdi.
 
-.subckt biquad_model inp inn outp outn vcm n1p n1n cfix1=20.13p cfix2=11.77p code=3 r_sense=1.3meg gcm=1m
+.subckt biquad_model inp inn outp outn vcm n1p n1n cfix1=20.01p cfix2=11.70p code=3 r_sense=1.3meg gcm=1m
 + wire1=40f across1=0 wire2=40f across2=0
 * input, feedback, damping and forward transconductors
 Ngin inp inn n1p n1n vcm gm_units8
@@ -44,9 +44,9 @@ Cx2 outp outn {across2}
 
 .subckt mbagmc_model inp inn outp outn vcm code=3 cap_scale=1 r_sense=1.3meg follower_gain=1 follower_drop=0.75 follower_r=800
 + wire1=40f across1=0 wire2=40f across2=0 servo=0
-Xb1 inp inn m1p m1n vcm first_n1p first_n1n biquad_model cfix1={cap_scale*20.13p} cfix2={cap_scale*11.77p} code={code} r_sense={r_sense}
+Xb1 inp inn m1p m1n vcm first_n1p first_n1n biquad_model cfix1={cap_scale*20.01p} cfix2={cap_scale*11.70p} code={code} r_sense={r_sense}
 + wire1={wire1} across1={across1} wire2={wire2} across2={across2}
-Xb2 m1p m1n m2p m2n vcm n1p n1n biquad_model cfix1={cap_scale*8.36p} cfix2={cap_scale*28.42p} code={code} r_sense={r_sense}
+Xb2 m1p m1n m2p m2n vcm n1p n1n biquad_model cfix1={cap_scale*8.31p} cfix2={cap_scale*28.25p} code={code} r_sense={r_sense}
 Cw7 m1p 0 50f
 Cw8 m1n 0 50f
 

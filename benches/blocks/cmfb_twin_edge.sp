@@ -13,7 +13,7 @@ xb in in np nn gate vbn vclamp vdd 0 gm_cell units=8 re=3390
 xta in in np nn gate vbn vclamp ent enlb vdd 0 gm_twin units=8 re=3390
 xtb in in np nn gate vbn vclamp ent enlb vdd 0 gm_twin units=8 re=3390
 xcm np nn vcm vbn gate ent enlb vdd 0 cmfb_twin
-xc np nn trim trim trim 0 cap_array cfix=20.13p
+xc np nn trim trim trim 0 cap_array cfix=20.01p
 cp np 0 40f
 cn nn 0 40f
 .nodeset v(np)=1.5 v(nn)=1.5 v(gate)=1.3

@@ -5,10 +5,10 @@ cmfb_twin common-mode loop margin, 1 MHz, twin amplifier and twin cells off, cod
 .param vinj=1 iinj=0
 
 * shared parts of every node: bias, references, two 8-unit cells, the integrating capacitance
-* Load each side with the common-mode part of biquad_1's C1 array (cfix 20.13p): four grounded
+* Load each side with the common-mode part of biquad_1's C1 array (cfix 20.01p): four grounded
 * base units and, at code 7, all 14 trim units, as cap_cm measures them at tt. The array itself
 * stopped the operating point at fast_hot once twin cells shared the node.
-.subckt node_base vdd np nn gate vbn vclamp vcm on off code=0 cfix=20.13p
+.subckt node_base vdd np nn gate vbn vclamp vcm on off code=0 cfix=20.01p
 xcore vbn vcmref vcas vclamp vdd 0 bias_core
 vcm vcm 0 1.5
 vin in 0 1.5

@@ -27,10 +27,10 @@ rp3 p3 cm 100k
 rn3 n3 cm 100k
 rp4 p4 cm 100k
 rn4 n4 cm 100k
-xc1 p1 n1 t0 t1 t2 vss cap_array cfix=20.13p
-xc2 p2 n2 t0 t1 t2 vss cap_array cfix=11.77p
-xc3 p3 n3 t0 t1 t2 vss cap_array cfix=8.36p
-xc4 p4 n4 t0 t1 t2 vss cap_array cfix=28.42p
+xc1 p1 n1 t0 t1 t2 vss cap_array cfix=20.01p
+xc2 p2 n2 t0 t1 t2 vss cap_array cfix=11.70p
+xc3 p3 n3 t0 t1 t2 vss cap_array cfix=8.31p
+xc4 p4 n4 t0 t1 t2 vss cap_array cfix=28.25p
 
 .option method=gear reltol=1e-4
 

@@ -113,6 +113,12 @@ def report_centroids(label, units, columns, side, row_y, column_left):
         print(f"  {label} {top}/{bottom:4s} {len(points):2d} units, centroid dx={x:+.3f} dy={y:+.3f} um")
 
 
+# The kit's cmim cell centres its via field on the grid, so for some bar lengths its top plate
+# ends up to 20 nm past the bar. Run the ring's own plate a little wider, so that no notch
+# under the minimum TopMetal1 width is left at the corners.
+TM1_SKIRT = 0.05
+
+
 def snap(value):
     return math.floor(value / 1e-8 + 0.5) * 1e-8
 
@@ -312,14 +318,14 @@ def draw_cap_array(layout, name, cfix):
     for y in (bar_bottom, bar_middle, bar_top):
         canvas.device("cmim", {"w": um(2 * ring_right), "l": um(BAR_WIDTH)}, ring_left, y)
         box("Metal5", ring_left - PLATE_MARGIN, y - PLATE_MARGIN, ring_right + PLATE_MARGIN, y + BAR_WIDTH + PLATE_MARGIN)
-        box("TopMetal1", ring_left, y, ring_right, y + BAR_WIDTH)
+        box("TopMetal1", ring_left - TM1_SKIRT, y, ring_right + TM1_SKIRT, y + BAR_WIDTH)
         vias("Via4", VSS_BUS[0], y - PLATE_MARGIN, VSS_BUS[1], y + BAR_WIDTH + PLATE_MARGIN)
     for y1, y2 in ((bar_bottom, bar_middle), (bar_middle, bar_top)):
         bottom = y1 + BAR_WIDTH + BAR_GAP
         canvas.device("cmim", {"w": um(BAR_WIDTH), "l": um(y2 - BAR_GAP - bottom)}, ring_left, bottom, mirror=True)
     box("Metal5", ring_left - PLATE_MARGIN, bar_bottom - PLATE_MARGIN, ring_left + BAR_WIDTH + PLATE_MARGIN,
         bar_top + BAR_WIDTH + PLATE_MARGIN, mirror=True)
-    box("TopMetal1", ring_left, bar_bottom, ring_left + BAR_WIDTH, bar_top + BAR_WIDTH, mirror=True)
+    box("TopMetal1", ring_left - TM1_SKIRT, bar_bottom, ring_left + BAR_WIDTH, bar_top + BAR_WIDTH, mirror=True)
     for y in (bar_bottom, bar_middle, bar_top):
         for gap in ((y - BAR_GAP, y), (y + BAR_WIDTH, y + BAR_WIDTH + BAR_GAP)):
             if gap[0] < bar_bottom or gap[1] > bar_top + BAR_WIDTH:
