@@ -102,7 +102,7 @@ biquad_1 is drawn whole by `layout/biquad_1.py`, which places the cells drawn by
 
 ## Planted faults
 
-Six planted faults under `tests/faults/` check that the sign-off catches a slip in each guarded part. Each circuit fault in biquad_1 patches the cell file and the layout with the same slip and rebuilds the layout. The model fault patches the Verilog-A source and rebuilds the model. The servo fault patches dc_servo, which has no layout yet.
+Seven planted faults under `tests/faults/` check that the sign-off catches a slip in each guarded part. Each circuit fault in biquad_1 patches the cell file and the layout with the same slip and rebuilds the layout. The model fault patches the Verilog-A source and rebuilds the model. The servo fault patches dc_servo, which has no layout yet.
 
 | Fault | Configuration | Slip | Check that must fail |
 |---|---|---|---|
@@ -112,6 +112,7 @@ Six planted faults under `tests/faults/` check that the sign-off catches a slip 
 | `gq_drawn_straight` | biquad_1 | the damping cell gq drawn with its inputs straight, layout only | LVS |
 | `model_tanh_over_vt` | mbagmc | the model pair's tanh argument taken over VT in place of 2VT | model_cutoff |
 | `injector_crossed` | mbagmc | the drains of the servo's injector pair crossed, so the servo loop turns positive | servo_input_offset |
+| `twins_wrong_sense` | mbagmc | every twin of biquad_1 takes ent and enlb swapped, in the cell and the layout, so its twins run in the 1 MHz mode | power (2.488 mW against 2.0 at tt, `signoff sim signoff/mbagmc.toml power` on a patched copy of fd772c9) |
 
 ## Long records and datasheet
 
