@@ -269,18 +269,43 @@ def startup_set(setup, runs, title):
     def one(run):
         name, parameters = run
         body = with_probes(spice.deck_body("benches/startup.sp", parameters), probes, extra)
+        if "bw_after" in parameters:
+            body = body.replace("\n.endc", f"\nset wr_vecnames\nset wr_singlescale\nwrdata {name}_out.txt v(outp) v(outn)\n.endc", 1)
         return name, spice.values(spice.run(setup, name, spice.compose(setup, title, body)))
 
     with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
         results = list(pool.map(one, runs))
 
-    for name, found in results:
+    for (name, found), (_, parameters) in zip(results, runs):
         if "current_ratio" not in found:
             raise spice.SimulationError(f"{name}: no core current ratio printed")
         device, worst = netlist.worst_vce(found, probes)
         print(f"{name}: largest VCE in {device}")
         print(f"current_ratio = {found['current_ratio']:.5f}")
         print(f"vce_max_v = {worst:.4f}")
+        if "bw_after" in parameters:
+            edge, end = float(parameters["tbw"]), float(parameters["tdrop"]) - 2e-6
+            settled = bw_settling(spice.read_table(setup.folder / f"{name}_out.txt"), edge, end)
+            print(f"{name}: both outputs within {SETTLE_BAND * 1e3:g} mV of their final level {settled * 1e6:.3f} us after the bw edge")
+            print(f"bw_settle_us = {settled * 1e6:.4f}")
+
+
+# band of the output settling after a bw change, and the final level's window before the run ends
+SETTLE_BAND = 0.01
+SETTLE_WINDOW = 10e-6
+
+
+def bw_settling(table, edge, end):
+    """Time from the bw edge until both outputs stay within SETTLE_BAND of their level at the end."""
+    time = numpy.array(table["time"])
+    last = edge
+    for pin in ("v(outp)", "v(outn)"):
+        voltage = numpy.array(table[pin])
+        final = voltage[(time >= end - SETTLE_WINDOW) & (time <= end)].mean()
+        outside = (time >= edge) & (time <= end) & (abs(voltage - final) > SETTLE_BAND)
+        if outside.any():
+            last = max(last, time[outside].max())
+    return last - edge
 
 
 def cut(text, near, far, label):
