@@ -50,3 +50,9 @@ Timed by hand on slow_cold sample 3 of `servo_offset` (extracted biquad_1, one n
 The nodes that stop the plain attempt are spread over biquad_1 and the output followers: a `.nodeset` of every node of the solution converged in 14 iterations, one of only the thermal nodes, or of any one block's nodes, did not help. A nodeset of the whole channel would be a stored solution, so it was not used.
 
 With `noopiter`, the plain servo-on operating point of slow_cold sample 3 converges as well, at the same 0.057 mV as the sweep. `servo_offset` and `servo_dc` therefore solve each servo-on point as a plain op and repeat a run with the pin sweep only where it falls back to a transient one. `signoff sim signoff/mbagmc.toml servo_offset --corner slow_cold` (30 samples) took 58 s in place of 217 s, with no sweep run and every sample within 3e-11 V of the sweep's output, and `servo_dc`, `servo_response`, `servo_settling` and `stability` at slow_cold gave the figures of the CI run on 6532583.
+
+### Transients from zero and the off twins' nodes
+
+`noopiter` also reaches the first time point of a transient started with `uic`. With it, every run of `startup_fast` and `startup_wide` at fast_hot stopped there ("Timestep too small; initial timepoint" in the bias core), while the same deck without it ran through. The decks that start from zero (`benches/startup.sp`, `benches/channel.sp`, `benches/distortion.sp`) set `noopiter=0` after the channel's options. `signoff sim signoff/mbagmc.toml startup_fast --corner fast_hot` then gave 1.368 V of largest VCE, and `startup_wide` 1.435 V.
+
+An off twin leaves its load sources (between the load switch and R_S) and its tail legs on open switches, held only by leakage. With `rshunt=1e12` on every node, the held grid of `response` at fast_hot (code 7, 2.375 V) and the 2 MHz search of `response_wide` at tt still failed: the plain attempt, dynamic and true gmin stepping and source stepping all failed, and the transient fall-back stopped. The same held-grid deck without `noopiter` failed too, and so did one without `rshunt`. With `rshunt=1e10` both of its operating points converged, with or without `noopiter`, in 12.7 s for two AC runs. 10 GΩ draws at most 0.26 nA from any node.
