@@ -29,6 +29,16 @@ STRIP_GAP = 1.0
 CHANNEL_GAP = 2.6
 DROP = 1.6
 
+# lanes beside a stack turned on its side, on Metal4
+LANE_WIDTH = 0.4
+LANE_PITCH = 0.8
+LANE_MARGIN = 0.6
+PAD_HEIGHT = 0.9
+VIA_SIDE = 0.19
+LANE_ORDER = ["n1p", "n1n", "outp", "outn", "inp", "inn", "cm1", "cm2", "vcm", "vbn", "vclamp",
+              "t0", "t1", "t2", "ent", "enlb", "vdd", "vss"]
+BALANCED = [("n1p", "n1n"), ("outp", "outn"), ("inp", "inn")]
+
 # channel tracks on Metal3, from the strip upwards: (net, width)
 TRACKS = [("vss", 1.4), ("vdd", 1.4), ("vbn", 0.7), ("vclamp", 0.7), ("vcm", 0.7), ("inp", 0.7), ("inn", 0.7),
           ("cm1", 0.7), ("cm2", 0.7), ("outp", 0.7), ("outn", 0.7), ("n1p", 0.7), ("n1n", 0.7),
@@ -39,10 +49,12 @@ PORTS = ["inp", "inn", "outp", "outn", "vcm", "vbn", "vclamp", "t0", "t1", "t2",
 METAL2 = (10, 0)
 METAL3 = (30, 0)
 METAL4 = (50, 0)
+VIA2 = (29, 0)
+VIA3 = (49, 0)
 METAL3_LABEL = (30, 25)
 
-# instances as (name, cell key, port map); the bottom row faces up, the top row down, and
-# each twin sits right of its base cell in the same orientation
+# instances as (name, cell key, port map); the bottom row faces up, and each twin sits
+# right of its base cell in the same orientation
 SUPPLY = {"vbn": "vbn", "vclamp": "vclamp", "vdd": "vdd", "vss": "vss"}
 MODE = {"ent": "ent", "enlb": "enlb"}
 GIN = {"inp": "inp", "inn": "inn", "outp": "n1p", "outn": "n1n", "vcmfb": "cm1", **SUPPLY}
@@ -50,21 +62,31 @@ GFB = {"inp": "outn", "inn": "outp", "outp": "n1p", "outn": "n1n", "vcmfb": "cm1
 GQ = {"inp": "n1n", "inn": "n1p", "outp": "n1p", "outn": "n1n", "vcmfb": "cm1", **SUPPLY}
 GFW = {"inp": "n1p", "inn": "n1n", "outp": "outp", "outn": "outn", "vcmfb": "cm2", **SUPPLY}
 BOTTOM_ROW = [
-    ("xcm2", "cmfb", {"outp": "outp", "outn": "outn", "vcm": "vcm", "vbn": "vbn", "vcmfb": "cm2", "vdd": "vdd", "vss": "vss", **MODE}),
+    ("xgin", "gm8", GIN),
+    ("xgint", "gm8t", {**GIN, **MODE}),
     ("xgfb", "gm8", GFB),
     ("xgfbt", "gm8t", {**GFB, **MODE}),
-    ("xgq", "gm5", GQ),
-    ("xgqt", "gm5t", {**GQ, **MODE}),
     ("xgfw", "gm5", GFW),
     ("xgfwt", "gm5t", {**GFW, **MODE}),
 ]
-TOP_ROW = [
+
+# the top row faces down in stacks, listed from the channel up; C1 stands upright, and every
+# other stack lies on its side with its pins to the right, each twin above its base cell
+C1_STACK = [
     ("xc1", "c1", {"p": "n1p", "n": "n1n", "t0": "t0", "t1": "t1", "t2": "t2", "vss": "vss"}),
-    ("xcm1", "cmfb", {"outp": "n1p", "outn": "n1n", "vcm": "vcm", "vbn": "vbn", "vcmfb": "cm1", "vdd": "vdd", "vss": "vss", **MODE}),
-    ("xc2", "c2", {"p": "outp", "n": "outn", "t0": "t0", "t1": "t1", "t2": "t2", "vss": "vss"}),
-    ("xgin", "gm8", GIN),
-    ("xgint", "gm8t", {**GIN, **MODE}),
 ]
+C2_STACK = [
+    ("xc2", "c2", {"p": "outp", "n": "outn", "t0": "t0", "t1": "t1", "t2": "t2", "vss": "vss"}),
+]
+CMFB_STACK = [
+    ("xcm2", "cmfb", {"outp": "outp", "outn": "outn", "vcm": "vcm", "vbn": "vbn", "vcmfb": "cm2", "vdd": "vdd", "vss": "vss", **MODE}),
+    ("xcm1", "cmfb", {"outp": "n1p", "outn": "n1n", "vcm": "vcm", "vbn": "vbn", "vcmfb": "cm1", "vdd": "vdd", "vss": "vss", **MODE}),
+]
+GQ_STACK = [
+    ("xgq", "gm5", GQ),
+    ("xgqt", "gm5t", {**GQ, **MODE}),
+]
+TOP_ROW = [(C1_STACK, False), (C2_STACK, True), (CMFB_STACK, True), (GQ_STACK, True)]
 ARRAYS = ("c1", "c2")
 
 def box(cell, layer, left, bottom, right, top):
@@ -79,6 +101,11 @@ def via(cell, bottom, top, x, y, width):
     cell.insert(pya.DCellInstArray(stack.cell_index(), pya.DTrans(pya.DVector(x, y))))
 
 
+def cut(cell, layer, x, y):
+    half = VIA_SIDE / 2
+    box(cell, layer, x - half, y - half, x + half, y + half)
+
+
 def place(top, cell, x, y, turned):
     """Place a cell with its lower left corner at (x, y), turned by 180 degrees if asked."""
     size = cell.dbbox()
@@ -88,6 +115,16 @@ def place(top, cell, x, y, turned):
         trans = pya.DTrans(pya.DVector(x - size.left, y - size.bottom))
     top.insert(pya.DCellInstArray(cell.cell_index(), trans))
     return trans
+
+
+def place_sideways(top, cell, right, y, array):
+    """Place a cell on its side with its pin edge at x = right and its lower edge at y."""
+    # Arrays have their pins on the lower edge, every other cell on its upper edge.
+    rotation = pya.DTrans(pya.DTrans.R90 if array else pya.DTrans.R270)
+    size = cell.dbbox().transformed(rotation)
+    trans = pya.DTrans(pya.DVector(right - size.right, y - size.bottom)) * rotation
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    return trans, size.height()
 
 
 def draw_biquad_1(layout):
@@ -110,25 +147,52 @@ def draw_biquad_1(layout):
         trans = place(top, cell, x, row_top - cell.dbbox().height(), False)
         pins += [(nets[net], trans * pin, "up") for net, pin in cell_pins]
         x += cell.dbbox().width() + CELL_GAP
-    width = max(x, sum(cells[key][0].dbbox().width() + CELL_GAP for _, key, _ in TOP_ROW)) - CELL_GAP
+    bottom_width = x - CELL_GAP
 
-    # lay the channel tracks
+    # find the channel tracks
     y = row_top + STRIP_GAP
     tracks = {}
     for net, track_width in TRACKS:
         tracks[net] = (y + track_width / 2, track_width)
-        box(top, METAL3, 0, y, width, y + track_width)
         y += track_width + TRACK_SPACE
+    channel_bottom = row_top + STRIP_GAP
     channel_top = y - TRACK_SPACE + CHANNEL_GAP
 
-    # place the arrays, the first amplifier and the input cells, pins down
+    # place the top row stack by stack, each side stack followed by its lanes
     x = 0.0
-    for name, key, nets in TOP_ROW:
-        cell, cell_pins = cells[key]
-        turned = key not in ARRAYS
-        trans = place(top, cell, x, channel_top, turned)
-        pins += [(nets[net], trans * pin, "down") for net, pin in cell_pins]
-        x += cell.dbbox().width() + CELL_GAP
+    lanes = []
+    for stack, sideways in TOP_ROW:
+        if not sideways:
+            name, key, nets = stack[0]
+            cell, cell_pins = cells[key]
+            trans = place(top, cell, x, channel_top, key not in ARRAYS)
+            pins += [(nets[net], trans * pin, "down") for net, pin in cell_pins]
+            x += cell.dbbox().width() + CELL_GAP
+            continue
+        depth = max(cells[key][0].dbbox().height() for _, key, _ in stack)
+        right = x + depth
+        y = channel_top
+        side_pins = []
+        for name, key, nets in stack:
+            cell, cell_pins = cells[key]
+            trans, height = place_sideways(top, cell, right, y, key in ARRAYS)
+            side_pins += [(nets[net], trans * pin) for net, pin in cell_pins]
+            y += height + CELL_GAP
+        used = sorted({net for net, _ in side_pins}, key=LANE_ORDER.index)
+        lane_x = {net: right + LANE_MARGIN + LANE_WIDTH / 2 + index * LANE_PITCH for index, net in enumerate(used)}
+        reach = {net: max(pin.center().y for pin_net, pin in side_pins if pin_net == net) for net in used}
+        # Run each lane of a p/n pair as high as its partner, so both sides carry the same wire.
+        for first, second in BALANCED:
+            if first in reach and second in reach:
+                reach[first] = reach[second] = max(reach[first], reach[second])
+        lanes += [(net, lane_x[net], reach[net]) for net in used]
+        pins += [(net, pin, lane_x[net]) for net, pin in side_pins]
+        x = right + LANE_MARGIN + len(used) * LANE_PITCH + CELL_GAP
+    width = max(bottom_width, x - CELL_GAP)
+
+    # lay the channel tracks
+    for net, (centre, track_width) in tracks.items():
+        box(top, METAL3, 0, centre - track_width / 2, width, centre + track_width / 2)
 
     # join every pin to its track
     print(f"joining {len(pins)} pins to {len(tracks)} tracks")
@@ -138,7 +202,7 @@ def draw_biquad_1(layout):
         if side == "up":
             box(top, METAL2, pin.left, pin.top, pin.right, centre + track_width / 2)
             via(top, "Metal2", "Metal3", x, centre, wide)
-        else:
+        elif side == "down":
             # Step down to Metal4 below the cell, so the drops never meet the strip's Metal2 risers.
             end = pin.bottom - DROP
             box(top, METAL2, pin.left, end - 0.4, pin.right, pin.bottom)
@@ -146,6 +210,22 @@ def draw_biquad_1(layout):
             box(top, METAL3, pin.left, end - 0.4, pin.right, end + 0.4)
             box(top, METAL4, pin.left, centre - track_width / 2, pin.right, end + 0.4)
             via(top, "Metal3", "Metal4", x, centre, wide)
+        else:
+            # Run a side pin out in Metal2 to its lane and drop onto it through a Metal3 pad.
+            lane = side
+            # Start at the cell edge, as the risers do; a twin runs its own Metal2 inside the stub.
+            box(top, METAL2, pin.right, pin.bottom, lane + LANE_WIDTH / 2, pin.top)
+            rows = [pin.center().y] if pin.height() < 1.5 else [pin.center().y - 0.5, pin.center().y + 0.5]
+            box(top, METAL3, lane - LANE_WIDTH / 2, rows[0] - PAD_HEIGHT / 2, lane + LANE_WIDTH / 2, rows[-1] + PAD_HEIGHT / 2)
+            for row in rows:
+                cut(top, VIA2, lane, row)
+                cut(top, VIA3, lane, row)
+
+    # drop every lane onto its track
+    for net, lane, reach in lanes:
+        centre, _ = tracks[net]
+        box(top, METAL4, lane - LANE_WIDTH / 2, centre - 0.25, lane + LANE_WIDTH / 2, reach + 1.0)
+        cut(top, VIA3, lane, centre)
 
     # label the ports on their tracks
     label = layout.layer(*METAL3_LABEL)
