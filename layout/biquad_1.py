@@ -40,10 +40,11 @@ LANE_ORDER = ["n1p", "n1n", "outp", "outn", "inp", "inn", "cm1", "cm2", "vcm", "
 BALANCED = [("n1p", "n1n"), ("outp", "outn"), ("inp", "inn")]
 
 # channel tracks on Metal3, from the strip upwards: (net, width)
-TRACKS = [("vss", 1.4), ("vdd", 1.4), ("vbn", 0.7), ("vclamp", 0.7), ("vcm", 0.7), ("inp", 0.7), ("inn", 0.7),
-          ("cm1", 0.7), ("cm2", 0.7), ("outp", 0.7), ("outn", 0.7), ("n1p", 0.7), ("n1n", 0.7),
-          ("t0", 0.7), ("t1", 0.7), ("t2", 0.7), ("ent", 0.7), ("enlb", 0.7)]
-TRACK_SPACE = 0.5
+TRACKS = [("vss", 1.4), ("vdd", 1.4), ("vbn", 0.5), ("vclamp", 0.5), ("vcm", 0.5), ("inp", 0.5), ("inn", 0.5),
+          ("cm1", 0.5), ("cm2", 0.5), ("outp", 0.5), ("outn", 0.5), ("n1p", 0.5), ("n1n", 0.5),
+          ("t0", 0.5), ("t1", 0.5), ("t2", 0.5), ("ent", 0.5), ("enlb", 0.5)]
+TRACK_SPACE = 0.4
+WIDE_TRACK = 1.0
 PORTS = ["inp", "inn", "outp", "outn", "vcm", "vbn", "vclamp", "t0", "t1", "t2", "ent", "enlb", "vdd", "vss"]
 
 METAL2 = (10, 0)
@@ -93,11 +94,11 @@ def box(cell, layer, left, bottom, right, top):
     cell.shapes(cell.layout().layer(*layer)).insert(pya.DBox(left, bottom, right, top))
 
 
-def via(cell, bottom, top, x, y, width):
+def via(cell, bottom, top, x, y, width, rows=2):
     """A via stack as wide as the wire that it lands."""
     columns = max(1, int((width - 0.1) / 0.41))
     stack = cell.layout().create_cell("via_stack", "SG13_dev", {"b_layer": bottom, "t_layer": top,
-                                                                "vn_columns": columns, "vn_rows": 2})
+                                                                "vn_columns": columns, "vn_rows": rows})
     cell.insert(pya.DCellInstArray(stack.cell_index(), pya.DTrans(pya.DVector(x, y))))
 
 
@@ -199,9 +200,11 @@ def draw_biquad_1(layout):
     for net, pin, side in pins:
         centre, track_width = tracks[net]
         x, wide = pin.center().x, pin.width()
+        # Land a narrow track with one row of cuts, so pads on neighbouring tracks keep their space.
+        rows = 2 if track_width >= WIDE_TRACK else 1
         if side == "up":
             box(top, METAL2, pin.left, pin.top, pin.right, centre + track_width / 2)
-            via(top, "Metal2", "Metal3", x, centre, wide)
+            via(top, "Metal2", "Metal3", x, centre, wide, rows)
         elif side == "down":
             # Step down to Metal4 below the cell, so the drops never meet the strip's Metal2 risers.
             end = pin.bottom - DROP
@@ -209,7 +212,7 @@ def draw_biquad_1(layout):
             via(top, "Metal2", "Metal4", x, end, wide)
             box(top, METAL3, pin.left, end - 0.4, pin.right, end + 0.4)
             box(top, METAL4, pin.left, centre - track_width / 2, pin.right, end + 0.4)
-            via(top, "Metal3", "Metal4", x, centre, wide)
+            via(top, "Metal3", "Metal4", x, centre, wide, rows)
         else:
             # Run a side pin out in Metal2 to its lane and drop onto it through a Metal3 pad.
             lane = side
