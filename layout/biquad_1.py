@@ -25,6 +25,7 @@ from gm_twin import draw_gm_twin
 
 # floorplan
 CELL_GAP = 3.0
+STACK_GAP = 2.0
 STRIP_GAP = 1.0
 CHANNEL_GAP = 2.6
 DROP = 1.6
@@ -168,7 +169,7 @@ def draw_biquad_1(layout):
             cell, cell_pins = cells[key]
             trans = place(top, cell, x, channel_top, key not in ARRAYS)
             pins += [(nets[net], trans * pin, "down") for net, pin in cell_pins]
-            x += cell.dbbox().width() + CELL_GAP
+            x += cell.dbbox().width() + STACK_GAP
             continue
         depth = max(cells[key][0].dbbox().height() for _, key, _ in stack)
         right = x + depth
@@ -188,8 +189,8 @@ def draw_biquad_1(layout):
                 reach[first] = reach[second] = max(reach[first], reach[second])
         lanes += [(net, lane_x[net], reach[net]) for net in used]
         pins += [(net, pin, lane_x[net]) for net, pin in side_pins]
-        x = right + LANE_MARGIN + len(used) * LANE_PITCH + CELL_GAP
-    width = max(bottom_width, x - CELL_GAP)
+        x = right + LANE_MARGIN + len(used) * LANE_PITCH + STACK_GAP
+    width = max(bottom_width, x - STACK_GAP)
 
     # lay the channel tracks
     for net, (centre, track_width) in tracks.items():
