@@ -32,7 +32,8 @@ DROP = 1.6
 
 # lanes beside a stack turned on its side, on Metal4
 LANE_WIDTH = 0.4
-LANE_PITCH = 0.8
+SUPPLY_LANE_WIDTH = 1.0
+LANE_SPACE = 0.4
 LANE_MARGIN = 0.6
 PAD_HEIGHT = 0.9
 VIA_SIDE = 0.19
@@ -108,6 +109,16 @@ def cut(cell, layer, x, y):
     box(cell, layer, x - half, y - half, x + half, y + half)
 
 
+def lane_width(net):
+    return SUPPLY_LANE_WIDTH if net in ("vdd", "vss") else LANE_WIDTH
+
+
+def cuts(cell, layer, x, y, width):
+    """One cut on a narrow lane, two side by side on a supply lane."""
+    for offset in ([0.0] if width < SUPPLY_LANE_WIDTH else [-0.25, 0.25]):
+        cut(cell, layer, x + offset, y)
+
+
 def place(top, cell, x, y, turned):
     """Place a cell with its lower left corner at (x, y), turned by 180 degrees if asked."""
     size = cell.dbbox()
@@ -181,7 +192,11 @@ def draw_biquad_1(layout):
             side_pins += [(nets[net], trans * pin) for net, pin in cell_pins]
             y += height + CELL_GAP
         used = sorted({net for net, _ in side_pins}, key=LANE_ORDER.index)
-        lane_x = {net: right + LANE_MARGIN + LANE_WIDTH / 2 + index * LANE_PITCH for index, net in enumerate(used)}
+        lane_x = {}
+        edge = right + LANE_MARGIN
+        for net in used:
+            lane_x[net] = edge + lane_width(net) / 2
+            edge += lane_width(net) + LANE_SPACE
         reach = {net: max(pin.center().y for pin_net, pin in side_pins if pin_net == net) for net in used}
         # Run each lane of a p/n pair as high as its partner, so both sides carry the same wire.
         for first, second in BALANCED:
@@ -189,7 +204,7 @@ def draw_biquad_1(layout):
                 reach[first] = reach[second] = max(reach[first], reach[second])
         lanes += [(net, lane_x[net], reach[net]) for net in used]
         pins += [(net, pin, lane_x[net]) for net, pin in side_pins]
-        x = right + LANE_MARGIN + len(used) * LANE_PITCH + STACK_GAP
+        x = edge + STACK_GAP
     width = max(bottom_width, x - STACK_GAP)
 
     # lay the channel tracks
@@ -216,20 +231,21 @@ def draw_biquad_1(layout):
             via(top, "Metal3", "Metal4", x, centre, wide, rows)
         else:
             # Run a side pin out in Metal2 to its lane and drop onto it through a Metal3 pad.
-            lane = side
+            lane, half = side, lane_width(net) / 2
             # Start at the cell edge, as the risers do; a twin runs its own Metal2 inside the stub.
-            box(top, METAL2, pin.right, pin.bottom, lane + LANE_WIDTH / 2, pin.top)
-            rows = [pin.center().y] if pin.height() < 1.5 else [pin.center().y - 0.5, pin.center().y + 0.5]
-            box(top, METAL3, lane - LANE_WIDTH / 2, rows[0] - PAD_HEIGHT / 2, lane + LANE_WIDTH / 2, rows[-1] + PAD_HEIGHT / 2)
-            for row in rows:
-                cut(top, VIA2, lane, row)
-                cut(top, VIA3, lane, row)
+            box(top, METAL2, pin.right, pin.bottom, lane + half, pin.top)
+            heights = [pin.center().y] if pin.height() < 1.5 else [pin.center().y - 0.5, pin.center().y + 0.5]
+            box(top, METAL3, lane - half, heights[0] - PAD_HEIGHT / 2, lane + half, heights[-1] + PAD_HEIGHT / 2)
+            for height in heights:
+                cuts(top, VIA2, lane, height, 2 * half)
+                cuts(top, VIA3, lane, height, 2 * half)
 
     # drop every lane onto its track
     for net, lane, reach in lanes:
         centre, _ = tracks[net]
-        box(top, METAL4, lane - LANE_WIDTH / 2, centre - 0.25, lane + LANE_WIDTH / 2, reach + 1.0)
-        cut(top, VIA3, lane, centre)
+        half = lane_width(net) / 2
+        box(top, METAL4, lane - half, centre - 0.25, lane + half, reach + 1.0)
+        cuts(top, VIA3, lane, centre, 2 * half)
 
     # label the ports on their tracks
     label = layout.layer(*METAL3_LABEL)
