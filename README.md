@@ -96,7 +96,7 @@ The model rows come from the Verilog-A channel in `model/`, compiled with OpenVA
 
 ## Layout
 
-biquad_1 is drawn whole by `layout/biquad_1.py`, which places the cells drawn by `layout/parts/` (cap_array, gm_cell and its switched twin gm_twin at 8 and 5 units, cmfb_twin) on two rows around one channel of Metal3 tracks. `make layout` writes `build/layout/biquad_1.gds`, which is never committed, and `make picture` writes the picture below from it. The section measures 977.3 × 452.7 µm (442 447 µm², the figure `biquad_1.area_um2`, as `make layout` prints it), which is 10.6% over the plan's ceiling of 400 000 µm² for the section with its twins. `signoff/biquad_1.toml` judges it alone: DRC, LVS, extraction and its Q. `doc/notes/layout.md` gives the floorplan, the matching and what the extraction moved.
+biquad_1 is drawn whole by `layout/biquad_1.py`, which places the cells drawn by `layout/parts/` (cap_array, gm_cell and its switched twin gm_twin at 8 and 5 units, cmfb_twin) on two rows around one channel of Metal3 tracks. The lower row holds gin, gfb and gfw, each with its twin on its right. In the upper row C1 stands upright, and C2, the two common-mode amplifiers and gq with its twin above it lie on their sides, each stack with a strip of Metal4 lanes down to the channel. `make layout` writes `build/layout/biquad_1.gds`, which is never committed, and `make picture` writes the picture below from it. The section measures 885.1 × 444.9 µm (393 792 µm², the figure `biquad_1.area_um2`, as `signoff run signoff/biquad_1.toml` reports it), which is 1.6% under the plan's ceiling of 400 000 µm² for the section with its twins. `signoff/biquad_1.toml` judges it alone: DRC, LVS, extraction and its Q. `doc/notes/layout.md` gives the floorplan, the matching and what the extraction moved.
 
 ![biquad_1 layout](doc/biquad_1_layout.png)
 

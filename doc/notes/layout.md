@@ -4,9 +4,12 @@
 
 biquad_1 is drawn whole by `layout/biquad_1.py`, which `make layout` runs with the KLayout Python module to write `build/layout/biquad_1.gds`. The script draws one cell of each kind and places them by hand on two rows that face one routing channel:
 
-- The top row holds the C1 array, the n1 common-mode amplifier, the C2 array and the input transconductor gin with its twin gint, each with its pins on its lower edge. Every cell of the top row except the two arrays is turned by 180°.
-- The bottom row holds the n2 common-mode amplifier and the transconductors gfb, gq and gfw, each followed on its right by its twin (gfbt, gqt, gfwt), each with its pins on its upper edge.
-- The channel between them carries one horizontal Metal3 track for each of the 18 nets of the section, `ent` and `enlb` included. Every pin of the bottom row rises to its track in Metal2, and every pin of the top row drops to its track in Metal4, so a rise and a drop never meet.
+- The bottom row holds the transconductors gin, gfb and gfw, each followed on its right by its twin (gint, gfbt, gfwt), each with its pins on its upper edge.
+- The top row holds four stacks, built up from the channel. The C1 array stands upright with its pins on its lower edge. The C2 array, the two common-mode amplifiers (n2 below n1) and the damping transconductor gq with its twin gqt above it lie on their sides, with their pins on their right edges.
+- The channel between the rows carries one horizontal Metal3 track for each of the 18 nets of the section, `ent` and `enlb` included. The supply tracks are 1.4 µm wide and the signal tracks 0.5 µm on a 0.9 µm pitch. Every pin of the bottom row rises to its track in Metal2, and every pin of C1 drops to its track in Metal4, so a rise and a drop never meet.
+- Right of each stack on its side, a strip holds one vertical Metal4 lane for each net of the stack (0.4 µm, or 1 µm for vdd and vss, 0.4 µm apart). Each pin runs out to its lane in Metal2 and drops onto it through a Metal3 pad, and the lane goes down to its track. Each lane of a p/n pair (n1p and n1n, outp and outn) runs as high as its partner, so both carry the same wire.
+
+C1 sets the height of the top row, and a transconductor standing in that row would leave about 80 µm of it empty. On their sides, C2 (247.9 µm tall), gq over its twin (246.2 µm) and the two amplifiers (201.9 µm) use most of it. The kit's npn13G2 passes DRC and LVS on its side, which was checked by turning the whole two-row section by 90° before this floorplan was drawn.
 
 The sub-cells are drawn by one function each under `layout/parts/`: `draw_cap_array`, `draw_gm_cell` and `draw_gm_twin` (each once at 8 and once at 5 tail units) and `draw_cmfb_twin`. Every device is a kit PCell, and the npn13G2 is the kit's own cell from `sg13g2_pr.gds`. Ports are labelled on their Metal3 tracks in the top cell.
 
@@ -24,18 +27,20 @@ A cmfb_twin is the cmfb_amp drawing (`draw_cmfb_amp` with a `CmfbTwin` from `lay
 
 The picture is written by `make picture` (`layout/picture.py`) from the GDS.
 
-| Cell | Width × height (µm), from `make layout` (arrays from `layout/parts/cap_array.py` alone) |
+| Cell | Width × height (µm), upright, as drawn in `build/layout/biquad_1.gds` |
 |---|---|
-| C1 array (cfix 20.13 pF) | 309.4 × 252.1 |
-| C2 array (cfix 11.77 pF) | 248.5 × 200.9 |
+| C1 array (cfix 20.01 pF) | 308.6 × 251.4 |
+| C2 array (cfix 11.70 pF) | 247.9 × 200.4 |
 | gm_cell, 8 units | 154.0 × 151.9 |
 | gm_cell, 5 units | 121.6 × 151.9 |
 | gm_twin, 8 units | 154.0 × 172.3 |
 | gm_twin, 5 units | 121.6 × 169.3 |
 | cmfb_twin | 99.4 × 174.5 |
-| biquad_1 | 977.3 × 452.7 (442 447 µm²) |
+| biquad_1 | 885.1 × 444.9 (393 792 µm²) |
 
-The section is 10.6% over the plan's ceiling of 400 000 µm². The top row is 977.3 µm wide and the bottom row 911.8 µm. With two rows on one channel the top row is at least as tall as C1 (252.1 µm) and the bottom row as tall as the tallest twin (174.5 µm), so the height is 452.7 µm with the 26.1 µm channel. The cells add up to about 1 890 µm of row with their gaps, and even two rows of exactly half that would give 428 000 µm². Only a floorplan with shorter rows or with a second channel can meet the ceiling.
+The section is 1.6% under the plan's ceiling of 400 000 µm². The top row is 885.1 µm wide: C1 (308.6), C2 on its side (200.4), the amplifier stack (174.5), the gq stack (169.3), three lane strips (6.0, 11.4 and 9.0) and the gaps of 2 µm between the stacks. The bottom row is 874.2 µm wide with 3 µm gaps. The height is C1 (251.4 µm), the channel (21.2 µm) and the tallest twin (172.3 µm). `signoff run signoff/biquad_1.toml` reports the same area as `biquad_1.area_um2`.
+
+The floorplan before this one laid no cell on its side. It held C1, the n1 amplifier, C2, gin and gint in the top row and the rest in the bottom row, and measured 975.9 × 452.0 µm (441 159 µm²) at commit fd772c9. Its cells added up to about 1 890 µm of row, so two rows of exactly half that would still have given 428 000 µm².
 
 ### Matching
 
@@ -48,14 +53,15 @@ The section is 10.6% over the plan's ceiling of 400 000 µm². The top row is 97
 | RS pair | each resistor split into two equal bent halves in series, placed A B B A with mirrored wiring |
 | cmfb_amp and cmfb_twin nmos pair, pmos diodes | A B B A |
 | cmfb_amp sense pair | one bent rhigh each, side by side and mirrored |
-| twin against base cell | the same drawing in the same orientation, the twin right of its base cell in its row |
+| twin against base cell | the same drawing in the same orientation, the twin right of its base cell in the bottom row and above it in the gq stack |
+| n1 against n2 common-mode amplifier | the same drawing in the same orientation, one above the other |
 | gm_twin tail halves | XMTS and XMTD side by side in one row at the density of the base tail, RTS over RTD 0.3 µm apart |
 | gm_twin tail switches | XSTS and XSTD beside each other left of the tail halves, gates joined on one Metal2 bar |
 | gm_twin load switches | XSLP and XSLN side by side in one orientation in one well, an ntap column on each side of each |
 | cmfb_twin XM3 | a copy of XM2 (two 10 µm fingers) beside the pair, right of its tail tie |
 | cmfb_twin XMD3 | one load unit below channel c, away from the XMD1 and XMD2 row |
 
-The integrating nodes see nearly equal wiring. In the extraction of commit 12e7229, before the RS pair was split, n1p and n1n carry 372 and 380 fF to vss (2%), and outp and outn 257 and 263 fF (2%). With the compacted gm_cell and the narrower channel, `signoff run signoff/biquad_1.toml` extracts 351 and 358 fF (2%) and 247 and 251 fF (2%). With the twins, whose tracks run the 977 µm of the wider row, the same run extracts 411 and 426 fF (3.5%) on n1p and n1n and 271 and 278 fF (2.8%) on outp and outn, each the sum of the `Cw` capacitors to vss in `build/signoff/biquad_1/netlists/biquad_1.spice`.
+The integrating nodes see nearly equal wiring. In the extraction of commit 12e7229, before the RS pair was split, n1p and n1n carry 372 and 380 fF to vss (2%), and outp and outn 257 and 263 fF (2%). With the compacted gm_cell and the narrower channel, `signoff run signoff/biquad_1.toml` extracts 351 and 358 fF (2%) and 247 and 251 fF (2%). With the twins, whose tracks run the 977 µm of the wider row, the same run extracts 411 and 426 fF (3.5%) on n1p and n1n and 271 and 278 fF (2.8%) on outp and outn, each the sum of the `Cw` capacitors to vss in `build/signoff/biquad_1/netlists/biquad_1.spice`. On the two-row floorplan of commit fd772c9 the same sums were 424.1 and 439.2 fF (3.6%) and 281.1 and 289.4 fF (2.9%). With the stacks on their sides and the balanced lanes, the run on commit c92b2d7 extracts 427.1 and 434.2 fF (1.6%) on n1p and n1n and 279.8 and 286.3 fF (2.3%) on outp and outn. It gives a Q of 1.2895 at tt, 1.2924 at slow_cold and 1.2876 at fast_hot for the section alone.
 
 ## Schematic against extraction
 
@@ -107,3 +113,5 @@ The start-up figures on the schematic come from the runs that checked the filter
 - The planted fault `re_half_width` first halved the RE bars about their lower edge, which left the heads off their contacts, so LVS failed before any row could. The patch halves each bar about its centre line.
 - Closing the gaps of the RS column and the RE stack to 0.4 µm failed DRC on pSD.b and EXTB.b (0.31 µm), because the rppd PCell draws pSD 0.18 µm and EXTBlock 0.2 µm past the body. At 0.3 µm both layers merge and pass, and a gap that clears the rules would take 0.71 µm.
 - A CI run on commit ce07b5c failed the faults check, because three fault builds ran side by side and the kit's PCell library deletes its preprocessed module from the shared temporary folder under a fixed name. `layout/biquad_1.py` gives the library a private temporary folder, and eight builds at once passed.
+- The first join of the side stacks failed LVS with cm1 shorted to vdd. Each pin's Metal2 run to its lane started at the inner end of the pin box, 2 µm inside the cell, and a gm_twin runs its own Metal2 across that box below the tip of its vcmfb stub. The run now starts at the cell edge, as the bottom row's risers do.
+- The same join failed M3.b on every supply pin of the side stacks, whose two cuts each had a Metal3 pad of their own, 0.1 µm apart. One pad now covers both cuts.
