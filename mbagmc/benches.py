@@ -27,16 +27,27 @@ def sweep(setup, name, temp, vdd, steps):
     """AC responses of the channel in one ngspice session, one per step.
 
     A step is one (parameter, value) pair or a list of them, set together before the run.
+    Where the session fails, every step is run again in a session of its own. After a reset,
+    an operating point of the 2 MHz mode at -40 C lost its gmin stepping to a NaN in the HBT
+    thermal nodes, while the same point converged as the first of a fresh session.
     """
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for index, step in enumerate(steps):
-        pairs = [step] if isinstance(step[0], str) else step
-        lines += [f"alterparam {parameter}={value}" for parameter, value in pairs]
-        lines += ["reset", "ac dec 40 1k 20meg", "let mag = abs(v(outp)-v(outn))", f"wrdata {name}_{index}.txt mag",
-                  "destroy all"]
-    lines.append(".endc")
-    body = circuit("benches/response.sp") + "\n".join(lines) + "\n"
-    spice.run(setup, name, spice.compose(setup, f"mbagmc {name}", body, temp, vdd))
+    def deck(run, indexed):
+        lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+        for index, step in indexed:
+            pairs = [step] if isinstance(step[0], str) else step
+            lines += [f"alterparam {parameter}={value}" for parameter, value in pairs]
+            lines += ["reset", "ac dec 40 1k 20meg", "let mag = abs(v(outp)-v(outn))",
+                      f"wrdata {name}_{index}.txt mag", "destroy all"]
+        lines.append(".endc")
+        body = circuit("benches/response.sp") + "\n".join(lines) + "\n"
+        spice.run(setup, run, spice.compose(setup, f"mbagmc {run}", body, temp, vdd))
+
+    try:
+        deck(name, list(enumerate(steps)))
+    except spice.SimulationError as error:
+        print(f"{error}; running each step in a session of its own", flush=True)
+        for index, step in enumerate(steps):
+            deck(f"{name}_{index}", [(index, step)])
     responses = []
     for index in range(len(steps)):
         table = spice.read_table(setup.folder / f"{name}_{index}.txt")
