@@ -27,12 +27,14 @@ def sweep(setup, name, temp, vdd, steps):
     """AC responses of the channel in one ngspice session, one per step.
 
     A step is one (parameter, value) pair or a list of them, set together before the run.
-    Where the session fails, every step is run again in a session of its own. After a reset,
-    an operating point of the 2 MHz mode at -40 C lost its gmin stepping to a NaN in the HBT
-    thermal nodes, while the same point converged as the first of a fresh session.
+    Where the session fails, every step is run again in a session of its own, and a step that
+    fails there too once more with gmin raised to 1e-10 S. Operating points of the 2 MHz mode at
+    -40 C lost their gmin stepping to a NaN in the HBT thermal nodes, sometimes after a reset,
+    sometimes as the first point of a session, and converged with the larger gmin, which adds at
+    most 0.26 nA to a junction.
     """
-    def deck(run, indexed):
-        lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    def deck(run, indexed, options=""):
+        lines = [options, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
         for index, step in indexed:
             pairs = [step] if isinstance(step[0], str) else step
             lines += [f"alterparam {parameter}={value}" for parameter, value in pairs]
@@ -47,7 +49,11 @@ def sweep(setup, name, temp, vdd, steps):
     except spice.SimulationError as error:
         print(f"{error}; running each step in a session of its own", flush=True)
         for index, step in enumerate(steps):
-            deck(f"{name}_{index}", [(index, step)])
+            try:
+                deck(f"{name}_{index}", [(index, step)])
+            except spice.SimulationError as again:
+                print(f"{again}; running it with gmin=1e-10", flush=True)
+                deck(f"{name}_{index}_gmin", [(index, step)], ".option gmin=1e-10")
     responses = []
     for index in range(len(steps)):
         table = spice.read_table(setup.folder / f"{name}_{index}.txt")
