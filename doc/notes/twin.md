@@ -74,7 +74,7 @@ The largest VCE in every run is 0.91 V, so the 1.5 V row keeps 0.59 V of margin 
 
 ## Capacitance on the nodes
 
-The off twin keeps its load drain, its collectors and its clamp drains on the outputs. The load is most of it: at tt its gate-drain overlap is 109 fF and its drain junction 88 fF, so an off 8-unit twin adds 217 fF a side, against the 60 fF that the plan assumed. In the 2 MHz mode the on twin adds as much as its base cell (349 fF). n1 of `biquad_1` (the gin and gfb twins of 8 units, the gq twin of 5 units) therefore gains about 570 fF a side in the 1 MHz mode and about 920 fF a side in the 2 MHz mode. C_fix in every array must be re-sized with the 1 MHz figure included. The difference of about 350 fF between the modes shifts the 2 MHz cutoff by up to about 1% against twice the 1 MHz cutoff at code 0.
+The off twin keeps its load drain, its collectors and its clamp drains on the outputs. The load is most of it: at tt its gate-drain overlap is 109 fF and its drain junction 88 fF, so an off 8-unit twin adds 217 fF a side, against the 60 fF that the plan assumed. In the 2 MHz mode the on twin adds as much as its base cell (349 fF). n1 of `biquad_1` (the gin and gfb twins of 8 units, the gq twin of 5 units) therefore gains about 570 fF a side in the 1 MHz mode and about 920 fF a side in the 2 MHz mode. The difference of about 350 fF between the modes shifts the 2 MHz cutoff by up to about 1% against twice the 1 MHz cutoff at code 0. With the twins of both sections in the netlists (biquad_1's drawn and extracted), `response` at slow_cold trimmed to code 0 at 1.0046 MHz, and at fast_hot to code 7 at 0.978 MHz. Every C_fix was then cut by another 0.6% (biquad_1 20.01 and 11.70 pF, biquad_2 8.31 and 28.25 pF), and `signoff sim signoff/mbagmc.toml response` gives 1.0079 MHz at slow_cold (0.998 to 1.021 MHz over its 10 mismatch samples) and 0.982 MHz at fast_hot (0.976 to 1.025 MHz).
 
 ## Problems met
 
