@@ -1,5 +1,6 @@
 """Verilog-A channel model against transistors"""
 
+import concurrent.futures
 import math
 import re
 import sys
@@ -15,9 +16,14 @@ OSDI = spice.ROOT / "build/model/gm_cell.osdi"
 SOURCE = spice.ROOT / "model/gm_cell.va"
 CHANNEL = spice.ROOT / "model/channel.spice"
 CELLS = "benches/model/cells.sp"
+TWIN_OFF = "benches/model/twin_off.sp"
 
 # cell kinds of the biquads: gin and gfb, then gq and gfw
 KINDS = {"units8": {"units": 8, "re": 3390}, "units5": {"units": 5, "re": 3000}}
+
+# switched twins of each kind, fitted as cells when on; off, they leave their capacitance only
+TWINS = ("twin8", "twin5")
+OFF_CAPACITANCE = ("off_in8", "off_out8", "off_in5", "off_out5")
 
 SWEEP_PEAK = 0.5
 SWEEP_STEP = 1e-3
@@ -137,9 +143,11 @@ def extract(setup):
     """Model parameters of each cell kind at the corner, and the transistor sweeps."""
     text = spice.compose(setup, "mbagmc model cells", spice.deck_body(CELLS), levels=False)
     found = spice.values(spice.run(setup, "cells_transistor", text))
+    text = spice.compose(setup, "mbagmc model off twins", spice.deck_body(TWIN_OFF), levels=False)
+    found |= spice.values(spice.run(setup, "twin_off", text))
     sweep = spice.read_table(setup.folder / "cells_transistor.txt")
     cells = {}
-    for kind in KINDS:
+    for kind in [*KINDS, *TWINS]:
         names = [f"tail_{kind}", f"rout_{kind}", f"cin_{kind}", f"cout_{kind}"]
         missing = [name for name in names if name not in found]
         if missing:
@@ -165,11 +173,13 @@ def extract(setup):
               f"c_out {parameters['c_out'] * 1e15:.1f} fF, noise {noise_input * 1e9:.2f} nV/rtHz, "
               f"flicker corner {flicker_corner:.0f} Hz, input current noise {noise_current * 1e15:.1f} fA/rtHz "
               f"with its corner at {current_corner / 1e3:.1f} kHz", flush=True)
-    for name in ("r_sense", "cap_scale"):
+    for name in ("r_sense", "cap_scale", *OFF_CAPACITANCE):
         if not (math.isfinite(found.get(name, math.nan)) and found[name] > 0):
-            raise spice.SimulationError(f"cells_transistor: no positive {name} printed")
+            raise spice.SimulationError(f"cells_transistor or twin_off: no positive {name} printed")
     print(f"r_sense {found['r_sense'] / 1e6:.3f} Mohm, capacitor scale {found['cap_scale']:.4f}", flush=True)
-    channel = {"r_sense": found["r_sense"], "cap_scale": found["cap_scale"]}
+    print(f"off twins: {found['off_out8'] * 1e15:.1f} and {found['off_out5'] * 1e15:.1f} fF on each output, "
+          f"{found['off_in8'] * 1e15:.2f} and {found['off_in5'] * 1e15:.2f} fF on each input", flush=True)
+    channel = {name: found[name] for name in ("r_sense", "cap_scale", *OFF_CAPACITANCE)}
     return cells, channel | section_wiring(setup.netlist)
 
 
@@ -225,8 +235,8 @@ LOAD = ["* ADC sampling capacitance", "clp outp 0 2p", "cln outn 0 2p", ""]
 CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
 
-def dut(code, channel):
-    return f"xdut inp inn outp outn vcm mbagmc_model code={code} {channel_parameters(channel)}"
+def dut(code, channel, bw=0):
+    return f"xdut inp inn outp outn vcm mbagmc_model code={code} bw={bw} {channel_parameters(channel)}"
 
 
 def model_ac(setup, cells, channel, code):
@@ -246,6 +256,17 @@ def model_ac(setup, cells, channel, code):
     response = spice.read_table(setup.folder / "channel_model.txt")
     return ({kind: (sweep["v-sweep"], sweep[f"i_{kind}"]) for kind in KINDS},
             (response["frequency"], response["mag"]))
+
+
+def model_response(setup, cells, channel, code, bw):
+    """AC response of the model channel alone, in the 1 MHz mode (bw 0) or the 2 MHz mode (bw 1)."""
+    name = "wide_model" if bw else "narrow_model"
+    lines = [*MIXER, "vsp sp vcm dc 0 ac 0.5", "vsn sn vcm dc 0 ac -0.5", "rsp sp inp 500", "rsn sn inn 500",
+             dut(code, channel, bw), *LOAD, *CONTROL, "ac dec 40 1k 20meg", "let mag = abs(v(outp)-v(outn))",
+             f"wrdata {name}.txt mag", ".endc"]
+    spice.run(setup, name, model_deck(setup, f"mbagmc model response, bw {bw}", cells, "\n".join(lines)))
+    table = spice.read_table(setup.folder / f"{name}.txt")
+    return table["frequency"], table["mag"]
 
 
 def model_noise(setup, cells, channel, code):
@@ -289,13 +310,28 @@ def error_db(model, transistor):
 
 # bench
 
-def compare(setup):
-    # extract the cells
-    cells, channel = extract(setup)
+def transistor_responses(setup, code, searched):
+    """Transistor responses at the held code and the corner's own temperature and supply, bw low and high.
 
-    # find the held code, then the transistor response at the corner's own temperature and supply
-    code, _ = benches.search(setup)
-    own = benches.sweep(setup, "own", setup.temp, setup.vdd, [("code", code)])[0]
+    At 27 C and 2.5 V the search has already run the bw-low response, so it is taken from there."""
+    at_search = math.isclose(setup.temp, benches.SEARCH_TEMP) and math.isclose(setup.vdd, benches.SEARCH_VDD)
+    steps = [[("code", code), ("bw_on", 0)], [("code", code), ("bw_on", 1)]]
+    found = benches.sweep(setup, "own", setup.temp, setup.vdd, steps[1:] if at_search else steps)
+    return (searched if at_search else found[0]), found[-1]
+
+
+def compare(setup):
+    # extract the cells while the code is searched on transistors
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        extraction = pool.submit(extract, setup)
+        code, _, searched = benches.search_responses(setup)
+        cells, channel = extraction.result()
+
+    # run the transistor noise beside both modes at the corner's own temperature and supply
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        noise = pool.submit(benches.noise_figures, setup, code)
+        own, wide = transistor_responses(setup, code, searched[code])
+        transistor_noise = noise.result()
     transistor_cutoff = measure.cutoff_hz(*own)
 
     # compare cutoffs
@@ -307,6 +343,15 @@ def compare(setup):
     print(f"model_cutoff_mhz = {model_cutoff / 1e6:.5f}")
     print(f"signed cutoff error {error:+.3f} %")
     print(f"cutoff_error_pct = {abs(error):.4f}")
+
+    # compare cutoffs in the 2 MHz mode at the same code
+    transistor_wide = measure.cutoff_hz(*wide)
+    model_wide_cutoff = measure.cutoff_hz(*model_response(setup, cells, channel, code, bw=1))
+    error = 100.0 * (model_wide_cutoff - transistor_wide) / transistor_wide
+    print(f"transistor_wide_cutoff_mhz = {transistor_wide / 1e6:.5f}")
+    print(f"model_wide_cutoff_mhz = {model_wide_cutoff / 1e6:.5f}")
+    print(f"signed cutoff error in the 2 MHz mode {error:+.3f} %")
+    print(f"wide_cutoff_error_pct = {abs(error):.4f}")
 
     # compare each cell's HD3 away from the fit, and its compression
     for kind in KINDS:
@@ -325,16 +370,15 @@ def compare(setup):
         print(f"cell_compression_{kind}_error_db = {error_db(behavioural, transistor):.3f}")
 
     # compare the channel noise
-    transistor = benches.noise_figures(setup, code)
     frequency, density, _ = model_noise(setup, cells, channel, code)
     at_10k = measure.value_at(frequency, density, 10e3) * 1e9
     ratio = measure.value_at(frequency, density, 1e3) / measure.value_at(frequency, density, 100e3)
-    print(f"noise_10k_transistor_nv = {transistor['input_10k_nv']:.3f}")
+    print(f"noise_10k_transistor_nv = {transistor_noise['input_10k_nv']:.3f}")
     print(f"noise_10k_model_nv = {at_10k:.3f}")
-    print(f"noise_10k_error_db = {error_db(at_10k, transistor['input_10k_nv']):.3f}")
-    print(f"noise_ratio_transistor = {transistor['ratio_1k_100k']:.4f}")
+    print(f"noise_10k_error_db = {error_db(at_10k, transistor_noise['input_10k_nv']):.3f}")
+    print(f"noise_ratio_transistor = {transistor_noise['ratio_1k_100k']:.4f}")
     print(f"noise_ratio_model = {ratio:.4f}")
-    print(f"noise_ratio_error_db = {error_db(ratio, transistor['ratio_1k_100k']):.3f}")
+    print(f"noise_ratio_error_db = {error_db(ratio, transistor_noise['ratio_1k_100k']):.3f}")
 
     # run two tones through the model
     time, out = model_two_tone(setup, cells, channel, code, response)

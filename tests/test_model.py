@@ -1,6 +1,7 @@
 """Model bench measurements against known answers"""
 
 import math
+import re
 
 import numpy
 import pytest
@@ -190,3 +191,14 @@ def test_model_deck_needs_compiled_model(tmp_path, monkeypatch):
     setup = spice.Setup(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", folder=tmp_path)
     with pytest.raises(spice.SimulationError):
         model.model_deck(setup, "title", {}, ".control\n.endc")
+
+
+def test_every_model_cell_has_its_twin():
+    section = spice.subcircuit(model.CHANNEL.read_text(), "biquad_model")[0].lower()
+    cells = re.findall(r"(?m)^n(\w+)\s+((?:\S+\s+){5})gm_units(\d)\s*$", section)
+    assert len(cells) == 4
+    for name, nodes, units in cells:
+        nodes = " ".join(nodes.split())
+        assert re.search(rf"(?m)^n{name}t\s+{nodes}\s+gm_twin{units}\s*$", section)
+        assert re.search(rf"(?m)^x{name}t\s+{nodes}\s+twin_off\s+c_in={{off_in{units}}}\s+c_out={{off_out{units}}}\s*$",
+                         section)
