@@ -58,6 +58,10 @@ SERVO_GRID = 10e-6
 # servo high-pass corner against temperature, at the corner's process and supply
 SERVO_TEMPS = (-40.0, 27.0, 85.0)
 
+# both bandwidths over temperature and supply, at the corner's process and the held code
+GRID_TEMPS = (-40.0, 27.0, 85.0)
+GRID_VDDS = (2.375, 2.5, 2.625)
+
 # files that a run reads, for the record of the tree
 READ_PATHS = ["benches/long.toml", "benches/response.sp", "benches/model", "cells", "layout", "mbagmc", "model",
               "signoff"]
@@ -518,6 +522,45 @@ def servo_step(setup, cells, channel, code, parameters):
             "servo": parameters}
 
 
+def at_condition(setup, temp, vdd, cells, channel):
+    """The setup and model cells at another temperature and supply, characterised there afresh."""
+    if math.isclose(temp, setup.temp) and math.isclose(vdd, setup.vdd):
+        return setup, cells, channel
+    at = copy.copy(setup)
+    at.temp, at.vdd = temp, vdd
+    at.corner = f"{setup.corner}, {temp:g} C, {vdd:g} V"
+    at.folder = setup.folder / f"grid_{servo_label(temp)}_{round(vdd * 1e3):d}mv"
+    print(f"{temp:g} C, {vdd:g} V: cells characterised in {at.folder.name}", flush=True)
+    return (at, *model.extract(at))
+
+
+def bandwidth_grid(setup, cells, channel, code):
+    """Cutoff of both modes over temperature and supply, the cells fitted at each point."""
+    rows = []
+    for temp in GRID_TEMPS:
+        for vdd in GRID_VDDS:
+            at, cells_at, channel_at = at_condition(setup, temp, vdd, cells, channel)
+            narrow = model.model_response(at, cells_at, channel_at, code, bw=0)
+            wide = model.model_response(at, cells_at, channel_at, code, bw=1)
+            row = {"temp": temp, "vdd": vdd, "cutoff_hz": measure.cutoff_hz(*narrow),
+                   "wide_cutoff_hz": measure.cutoff_hz(*wide), "wide_gain_100k_db": measure.gain_db(*wide, WANTED),
+                   "wide_attenuation_8m_db": measure.gain_db(*wide, WANTED) - measure.gain_db(*wide, 8e6)}
+            row["ratio"] = row["wide_cutoff_hz"] / row["cutoff_hz"]
+            rows.append(row)
+
+    # print the table
+    print(f"both bandwidths against temperature and supply at {setup.corner}, code {code}:", flush=True)
+    print(f"{'temp C':>7} {'vdd V':>6} {'1 MHz mode':>10} {'2 MHz mode':>10} {'ratio':>7} {'8 MHz dB':>8}", flush=True)
+    for row in rows:
+        print(f"{row['temp']:7g} {row['vdd']:6.3f} {row['cutoff_hz'] / 1e6:10.5f} {row['wide_cutoff_hz'] / 1e6:10.5f} "
+              f"{row['ratio']:7.4f} {row['wide_attenuation_8m_db']:8.2f}", flush=True)
+    for row in rows:
+        condition = f"{servo_label(row['temp'])}_{round(row['vdd'] * 1e3):d}mv"
+        figure(f"cutoff_{condition}_mhz", row["cutoff_hz"] / 1e6)
+        figure(f"wide_cutoff_{condition}_mhz", row["wide_cutoff_hz"] / 1e6)
+    return {"code": code, "rows": rows}
+
+
 def servo_temperatures(setup, cells, channel, code, parameters):
     rows = []
     for temp in SERVO_TEMPS:
@@ -588,6 +631,7 @@ def records(setup):
     found["blocker"] = blocker_search(setup, cells, channel, code, response)
     found["spectrum"] = long_spectrum(setup, cells, channel, code, response, noise)
     found["hd3"] = hd3_sweep(setup, cells, channel, code, response)
+    found["bandwidth"] = bandwidth_grid(setup, cells, channel, code)
 
     # fit the servo at the corner, then run its records with the servo on
     parameters, _ = model_servo.characterise(setup)
@@ -622,7 +666,12 @@ TABLE = [("trim code", lambda r: f"{r['trim_code']}"),
          ("servo step: within 1 mV after, ms", lambda r: f"{r['servo_step']['within_s'][0] * 1e3:.3f}"),
          ("servo step: within 0.1 mV after, ms", lambda r: f"{r['servo_step']['within_s'][1] * 1e3:.3f}"),
          *[(f"servo high-pass corner at {temp:g} C, kHz", lambda r, temp=temp: f"{_servo_row(r, temp):.4f}")
-           for temp in SERVO_TEMPS]]
+           for temp in SERVO_TEMPS],
+         ("1 MHz mode cutoff, -40 to 85 C, 2.375 to 2.625 V, MHz", lambda r: _span(r, "cutoff_hz", 1e-6)),
+         ("2 MHz mode cutoff, -40 to 85 C, 2.375 to 2.625 V, MHz", lambda r: _span(r, "wide_cutoff_hz", 1e-6)),
+         ("2 MHz over 1 MHz cutoff, same conditions", lambda r: _span(r, "ratio", 1)),
+         ("2 MHz mode attenuation at 8 MHz, same conditions, least, dB",
+          lambda r: f"{min(row['wide_attenuation_8m_db'] for row in r['bandwidth']['rows']):.1f}")]
 
 
 def _level(found, peak):
@@ -631,6 +680,11 @@ def _level(found, peak):
 
 def _hd3(found, amplitude):
     return found["hd3"]["levels"][HD3_AMPLITUDES.index(amplitude)]
+
+
+def _span(found, name, scale):
+    values = [row[name] * scale for row in found["bandwidth"]["rows"]]
+    return f"{min(values):.4f} to {max(values):.4f}"
 
 
 def _servo_row(found, temp):
