@@ -563,6 +563,17 @@ SERVO_PAIRS = (("passband gain at 100 kHz", "gain_100k", "servo_gain_100k", "dB"
                ("output with ±60 mV of differential DC at the input", None, "servo_input_offset", "mV"))
 
 
+# rows of the 1 MHz mode beside those of the 2 MHz mode, at the code of the 1 MHz search
+WIDE_PAIRS = (("cutoff at 27 C and 2.5 V", "cutoff_trimmed", "wide_cutoff", "MHz"),
+              ("cutoff with the code held, 2.375 to 2.625 V, -40 to 85 C", "cutoff_held", "wide_cutoff_held", "MHz"),
+              ("passband gain at 100 kHz", "gain_100k", "wide_gain_100k", "dB"),
+              ("attenuation at four times the cutoff (4 or 8 MHz)", "attenuation_4m", "wide_attenuation_8m", "dB"),
+              ("input-referred noise at 10 kHz", "noise_10k", "wide_noise_10k", "nV/√Hz"),
+              ("HD3, 100 kHz at 200 mVpp differential output", "hd3", "wide_hd3", "dBc"),
+              ("supply power, tt", "power", "wide_power", "mW"),
+              ("model against transistors on the cutoff", "model_cutoff", "model_wide_cutoff", "%"))
+
+
 def span_text(values, name, corners):
     """Least to greatest of one row over the corners, with the corner of each end."""
     if name is None:
@@ -632,6 +643,17 @@ def servo_section(values, corners, split):
     else:
         out.append("The split of the residual offset with the servo on was not run for this build of the "
                    "datasheet.\n")
+    return out
+
+
+def wide_section(values, corners):
+    out = ["## 2 MHz mode\n",
+           "With the `bw` pin high, a switched twin beside every transconductor turns on, so the cutoff doubles at "
+           "the same Q. The trim code found for 1 MHz is kept. The table gives each figure over the three corners in "
+           "both modes, from the same run.\n"]
+    rows = [(label, span_text(values, narrow, corners), span_text(values, wide, corners), unit)
+            for label, narrow, wide, unit in WIDE_PAIRS]
+    out.append(table(("Figure", "1 MHz mode", "2 MHz mode", "Unit"), rows) + "\n")
     return out
 
 
@@ -958,6 +980,9 @@ def document(facts):
 
     # servo mode
     out.extend(servo_section(facts["values"], corners, facts["servo_split"]))
+
+    # 2 MHz mode
+    out.extend(wide_section(facts["values"], corners))
 
     # area
     out.append("## Area\n")

@@ -101,3 +101,12 @@ def test_servo_span_needs_its_row():
         datasheet.span_text({}, "servo_noise_10k", ["tt"])
     with pytest.raises(datasheet.DatasheetError):
         datasheet.span_text({"a": [("crossing", 1.0, "", "")]}, "a", ["tt"])
+
+
+# 2 MHz mode beside the 1 MHz mode
+
+def test_wide_pairs_name_configured_rows():
+    rows = {spec["name"] for spec in datasheet.load_config(ROOT / "signoff/mbagmc.toml")["spec"]}
+    for _, narrow, wide, _ in datasheet.WIDE_PAIRS:
+        assert narrow in rows
+        assert wide in rows

@@ -92,7 +92,7 @@ The trim search holds code 3 at tt, code 0 at slow_cold and code 7 at fast_hot, 
 
 Each block's shortest testbench, the section's Q and the channel's response, power, start-up and channel transient were also run once outside CI at four crossings of process, supply, temperature and passives (`benches/crossings/`, see `doc/notes/crossings.md`). Every row held. The crossings showed that the vcas and vclamp reference drops followed the rhigh sheet, which left 10 mV of VCE margin in the base-low follower at ff, 85 C with the resistors at wcs. The drops are now rppd dividers (see `doc/notes/out-buffer.md`). The supply power reached 2.44 mW at fast_hot in those runs, before the new drops added 13 µA to the core at tt. The specification sets power at typical only.
 
-The model rows come from the Verilog-A channel in `model/`, compiled with OpenVAF by `make model`, whose cells take their parameters from a gm_cell bench at the same corner and whose biquad_1 takes the wiring capacitance of its integrating nodes from the extraction (see `doc/notes/model.md`).
+The model rows come from the Verilog-A channel in `model/`, compiled with OpenVAF by `make model`, whose cells take their parameters from a gm_cell bench at the same corner and whose biquad_1 takes the wiring capacitance of its integrating nodes from the extraction (see `doc/notes/model.md`). Each model cell has a twin beside it, fitted from a gm_twin at the same corner, which is on in the 2 MHz mode and leaves only its off capacitance on the nodes in the 1 MHz mode.
 
 ## Layout
 
@@ -115,7 +115,7 @@ Six planted faults under `tests/faults/` check that the sign-off catches a slip 
 
 ## Long records and datasheet
 
-`make long` runs the records that are too long for CI on the model channel at tt, slow_cold and fast_hot: two-tone IM3 against tone amplitude, the 4 MHz blocker level that compresses the wanted tone by 1 dB, a spectrum of 2^16 points with seeded noise sized from the model's `.noise`, and HD3 against output amplitude (see `doc/notes/long-records.md`). `make datasheet` writes `doc/datasheet.md` and its plots from a finished sign-off run, and `make offset-split` splits the offset sigma by block. The datasheet gives every row's least, typical and greatest figure, the trim codes, the cutoff error budget, the offset contributors and the area.
+`make long` runs the records that are too long for CI on the model channel at tt, slow_cold and fast_hot: two-tone IM3 against tone amplitude, the 4 MHz blocker level that compresses the wanted tone by 1 dB, a spectrum of 2^16 points with seeded noise sized from the model's `.noise`, HD3 against output amplitude, and the cutoff of both modes over temperature and supply (see `doc/notes/long-records.md`). `make datasheet` writes `doc/datasheet.md` and its plots from a finished sign-off run, and `make offset-split` splits the offset sigma by block. The datasheet gives every row's least, typical and greatest figure, the trim codes, the cutoff error budget, the offset contributors, the 2 MHz mode's figures beside the 1 MHz mode's and the area.
 
 ## Using the project
 
@@ -141,7 +141,7 @@ which runs the unit tests of the measurement code (`make unit`), builds the mode
 | `stability` | Tian probe between each cmfb_amp's output bar and its load gates, codes 0 and 7 | phase margin of every common-mode loop |
 | `startup`, `startup_medium`, `startup_fast` | codes 0 and 7, a supply ramp of 1 ms, 10 µs or 100 ns (one bench each, so they run side by side) with the input rising before or after the supply, then the input falling to 0 V in 10 ns | core current over its value when started from an initial condition, largest VCE of every npn13G2 in each run |
 | `offset` | operating point at code 3 over 30 mismatch samples | differential output offset |
-| `model` | the model cells fitted to a gm_cell of each kind biased by bias_core, then the model channel against transistors at the searched code | cutoff error, each cell's HD3 and 1 dB compression error, the channel's noise and HD3 errors, two-tone IM3 |
+| `model` | the model cells fitted to a gm_cell and a gm_twin of each kind biased by bias_core, then the model channel against transistors at the searched code in both modes | cutoff error in each mode, each cell's HD3 and 1 dB compression error, the channel's noise and HD3 errors, two-tone IM3 |
 | `servo_offset` | operating point with the servo on at code 3 over 30 mismatch samples; a sample whose operating point falls back to a transient fails | residual differential output offset |
 | `servo_dc` | operating points at code 3 with the servo off and on, and on with +60 mV and -60 mV of differential DC at the input | output offset, n1 common-mode shift of biquad_2, supply current off and on |
 | `servo_response` | trim search, then AC and `.noise` with the servo on at the held code | high-pass corner, gain at 100 kHz, input-referred noise at 10 kHz, ratio of 1 kHz to 100 kHz |

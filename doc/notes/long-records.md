@@ -8,7 +8,8 @@ The records that are too long for CI run on the Verilog-A model channel describe
 2. The trim code is searched on transistors at 27 C and 2.5 V (`benches.search`), as in every trimmed bench, and held.
 3. The model channel's AC response at that code sets every drive level, so each record is stated at the output. A `.noise` of the model channel at the same corner and code gives the input-referred density for the spectrum.
 4. The four records below are run, one ngspice at a time with one thread each.
-5. dc_servo is characterised at the corner, and the two records of the servo mode (section Servo mode) are run.
+5. The model channel's cutoff is taken in both modes over -40, 27 and 85 C and 2.375, 2.5 and 2.625 V at the corner's process and the held code, with the cells characterised afresh at each point (section Both bandwidths).
+6. dc_servo is characterised at the corner, and the two records of the servo mode (section Servo mode) are run.
 
 Every deck drives the channel through 500 Ω per side from a 1.50 V common mode and loads each output with 2 pF, as the model bench does. The model decks run at reltol 1e-7. Step counts, windows and the noise seed are fixed constants at the top of `mbagmc/long.py`, and no run is limited by time.
 
@@ -65,6 +66,22 @@ The high-pass corner rises by 33 to 34% from -40 to 85 C at every corner. It fol
 
 These figures come from `make long` on commit 6b4a12e, with no file differing from it, which ran the three corners side by side in 1 min 42 s. They are copied from `build/long/table.md` and `build/long/C/records.json`.
 
+## Both bandwidths
+
+The grid record takes the model channel's cutoff with `bw=0` and `bw=1` at -40, 27 and 85 C and 2.375, 2.5 and 2.625 V, at the corner's process and the held code. Away from the corner's own temperature and supply, the cells and twins are characterised again at that point in a folder `grid_<temp>_<supply>` beside the run, as for the servo's temperature record. It prints `cutoff_<temp>_<supply>_mhz` and `wide_cutoff_<temp>_<supply>_mhz` at each point, and a table with the ratio of the two cutoffs and the 2 MHz mode's attenuation at 8 MHz.
+
+The figures below come from `make long-tt`, `make long-slow_cold` and `make long-fast_hot`, run one after another on commit 33600bd, then `python3 -m mbagmc.long collect build/long tt slow_cold fast_hot`. One corner took 3.5 to 4.3 minutes, of which the eight extra characterisations of the grid take about 1.5 minutes. The other records of that run lie within 0.3 dB and 2% of the table under Results, apart from IM3 at 300 mV per tone (-1.3 dBc at tt, +12.6 dBc at slow_cold, both overloaded, and -20.6 dBc at fast_hot).
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| held code | 3 | 0 | 7 |
+| 1 MHz mode cutoff, -40 to 85 C, 2.375 to 2.625 V, MHz | 0.9839 to 1.0089 | 0.9980 to 1.0284 | 0.9696 to 0.9936 |
+| 2 MHz mode cutoff, same conditions, MHz | 1.9683 to 2.0175 | 1.9968 to 2.0567 | 1.9398 to 1.9879 |
+| 2 MHz over 1 MHz cutoff, same conditions | 1.9996 to 2.0008 | 1.9998 to 2.0010 | 2.0006 to 2.0009 |
+| 2 MHz mode attenuation at 8 MHz, least, dB | 48.3 | 47.7 | 48.8 |
+
+The supply moves either cutoff by less than 0.1%, and temperature by 2.5% from -40 to 85 C. The model keeps the ratio within 0.1% of 2, while the transistors' `model` bench gives 1.984 at slow_cold (see "Behavioural channel model", section 2 MHz mode). The model's 2 MHz figures can therefore read up to 2% high at code 0.
+
 ## Running the records
 
 You run all three corners side by side with
@@ -118,4 +135,4 @@ At slow_cold the wanted tone falls 0.26 dB with a 292 mVpp blocker and 2.3 dB wi
 - The model holds each node pair's common mode ideally and has no supply, so overload is set by the cells' current limits alone.
 - The noise above 1 MHz in the spectrum is understated, as described above.
 - The servo records carry the servo model's own limits (no noise, offset, integrator swing or injector capacitance).
-- The crossings of the specification's ranges (for example ff at 85 C and 2.375 V) were not run.
+- The crossings of the specification's ranges (for example ff at 85 C and 2.375 V) were not run, apart from the supply and temperature grid of both bandwidths at each corner's process.

@@ -54,6 +54,48 @@ You compile the model with `make model` and run the bench with `signoff sim sign
 
 The model's noise ratio still reads about 0.25 dB low, because it carries no noise of the output followers, the cmfb_amp loops or the bias.
 
+## 2 MHz mode
+
+`biquad_model` takes `bw`, which `mbagmc_model` passes to both sections. With `bw=1` a second Verilog-A device sits beside each of the four cells of a section, on the same nodes, with the cards `gm_twin8` and `gm_twin5`, so every G is the sum of the cell's and its twin's. With the default `bw=0` an `.if` puts the subcircuit `twin_off` in each twin's place. It holds the off twin's capacitance per side, `off_in8` or `off_in5` on each input and `off_out8` or `off_out5` on each output, to vcm as the cells' own. A deck needs the twin cards only in the 2 MHz mode.
+
+| Parameter | Taken from |
+|---|---|
+| `gm_twin8`, `gm_twin5` | an on gm_twin of each kind in `benches/model/cells.sp` (ent high, enlb low), fitted exactly as the cells |
+| `off_in8`, `off_out8`, `off_in5`, `off_out5` | an off gm_twin of each kind in `benches/model/twin_off.sp`, one input and then one output driven at 1 MHz with the other nodes held |
+
+The twins in `cells.sp` have their own cmfb_amp and inputs, as the cells do, and take their common mode from a copy of vcm made by a controlled source. The cells' parameters are therefore those of the deck without the twins, except c_out, which moved by 0.2% (258.7 to 259.1 fF for units8 at tt).
+
+The `model` bench runs the transistor channel with `bw_on=1` at the held code, at the corner's own temperature and supply, in the same ngspice session as the `bw_on=0` response. At 27 C and 2.5 V the search's own response at the held code stands for the `bw_on=0` run. It prints `transistor_wide_cutoff_mhz`, `model_wide_cutoff_mhz` and `wide_cutoff_error_pct`, whose project row `model_wide_cutoff` is at most 3%. The figures below come from `signoff sim signoff/mbagmc.toml model --corner CORNER` on commit 33600bd, run one corner at a time, with biquad_1 extracted. The 1 MHz cutoff errors before the twins were modelled come from the same command on commit 60bd209.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| held code | 3 | 0 | 7 |
+| off twin on each output, units8 / units5, fF | 216.3 / 137.2 | 220.4 / 140.0 | 212.4 / 134.7 |
+| off twin on each input, units8 / units5, fF | 4.30 / 4.28 | 4.86 / 4.84 | 3.79 / 3.78 |
+| on twin G over the cell's, units8 / units5 | 0.9992 / 0.9986 | 0.9994 / 0.9990 | 0.9991 / 0.9983 |
+| cutoff error, %, before the twins were modelled (row at most 3) | +1.306 | +1.605 | +0.701 |
+| cutoff error, %, with the off twins (row at most 3) | +0.907 | +1.177 | +0.395 |
+| cutoff in the 2 MHz mode, transistor / model, MHz | 1.97710 / 1.99700 | 2.01533 / 2.05539 | 1.93049 / 1.94128 |
+| cutoff error in the 2 MHz mode, % (row at most 3) | +1.007 | +1.988 | +0.559 |
+| cell HD3 errors, dB (rows ±1.5) | -0.22 to -0.13 | -0.12 to -0.01 | -0.29 to -0.23 |
+| compression errors, dB (rows ±1) | 0.014, 0.042 | 0.008, 0.023 | 0.018, 0.055 |
+| noise at 10 kHz error, dB (row ±1) | -0.049 | -0.064 | -0.040 |
+| noise ratio error, dB (row ±1) | -0.238 | -0.261 | -0.285 |
+
+The model's cutoff reads high in both modes, and more so in the 2 MHz mode at slow_cold, where code 0 leaves the least trim capacitance. On transistors the 2 MHz cutoff is 1.984 times the 1 MHz cutoff at slow_cold and 1.999 at tt, while the model gives 2.000 at both. The on cell's output capacitance is the likely cause. The cells deck reads 254 to 267 fF for an on 8-unit cell, against 344 to 354 fF in `twin_cap` (see the twin note), so the model adds about 40 fF per twin output when the twins turn on where `twin_cap` gives about 130 fF. Which of the two benches holds the cell as the channel does was not settled. Driving the two outputs in antiphase gave 223 fF, and holding the load gate line at AC ground gave 224 fF, so neither explains the difference.
+
+### Run time
+
+The bench runs the cell characterisation beside the trim search, and the transistor noise beside the two responses at the corner's own conditions, so two ngspice runs go side by side for part of the bench. The table gives the run times of `signoff sim signoff/mbagmc.toml model --corner CORNER` (wall time, and user plus system CPU time as `time` prints it) on commit 60bd209 and on commit 33600bd. Other work loaded the machine during every run (load average 4 to 9 on 8 cores), so the times are rough.
+
+| Corner | 60bd209, wall / CPU, s | 33600bd, wall / CPU, s |
+|---|---|---|
+| tt | 88 / 88 | 78 / 92 |
+| slow_cold | 81 / 81 | 145 / 164 |
+| fast_hot | 82 / 81 | 87 / 105 |
+
+The cells deck with the twins takes about 8 s in place of about 4 s, and `twin_off.sp` under 1 s, both hidden behind the search. At tt the 2 MHz transistor run takes the place of the 1 MHz run at the corner's own conditions, which the search already holds. At slow_cold the 2 MHz operating point falls back to a transient one (see Problems met), which costs 40 to 60 s. The same deck with gmin and source stepping turned off (`option gminsteps=0 srcsteps=0` before that step) went to the transient operating point at once and took 18.5 s in place of 38.8 s. It was not put in the bench, because at tt and fast_hot gmin stepping converges in about 6 s. The bench is therefore longer than before at slow_cold and fast_hot, against the aim of keeping it as it was.
+
 ## DC-offset servo
 
 The servo is a second Verilog-A device, `dc_servo_va` in `model/dc_servo.va`, which `make model` compiles to `build/model/dc_servo.osdi`. It is a Miller integrator with a finite gain, followed by a transconductor with a current limit. With v_in = senp - senn, the integrator output v_q and the amplifier input v_x, both differential, it solves
@@ -119,3 +161,7 @@ The servo model has no noise, no output swing of the integrator, no capacitance 
 - With the voltage noise alone the model's noise ratio read 0.7 to 0.8 dB low against a 1 dB row. The base current flicker of gq, gfw and gfb flows into integrating nodes and was missing. The input current noise term brought it to 0.24 to 0.29 dB.
 - The first noise run of the cells deck wrote no spectrum, because the spectrum plot is not named noise1 when earlier analyses ran. The deck selects it with `setplot previous` after each `noise`.
 - A missing tone does not read as zero, so the IM3 measurement rejects a run whose weaker tone lies more than 40 dB below the stronger.
+- The twins' off capacitance was missing from the model once biquad_1 had its twins, and the 1 MHz cutoff error grew to 1.31% at tt and 1.60% at slow_cold (commit 60bd209). With `twin_off` in the model it is 0.91% and 1.18%.
+- The on twins in `cells.sp` first took their input common mode and their cmfb_amp reference from the bias core's vcm. Their base currents and sense bars pulled vcm 60 mV down and moved every cell's tail by 1%. They now hang on a controlled copy of vcm.
+- The off twins in `cells.sp` made the 1 mV input sweep at reltol 1e-7 stop with "timestep too small" and took 200 s, because their switch-isolated nodes are held only by rshunt. They moved into `twin_off.sp`, which runs only an operating point and two AC points.
+- The transistor channel's operating point with `bw_on=1` at slow_cold fails dynamic gmin, true gmin and source stepping, and falls back to a transient operating point that takes about 40 s (the search's own points converge by gmin stepping in about 6 s). `response_wide` runs the same operating point at -40 C and 2.375 V. The cost is given under "Run time" above.
