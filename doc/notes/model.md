@@ -81,6 +81,7 @@ The `model` bench runs the transistor channel with `bw_on=1` at the held code, a
 | compression errors, dB (rows ±1) | 0.014, 0.042 | 0.008, 0.023 | 0.018, 0.055 |
 | noise at 10 kHz error, dB (row ±1) | -0.049 | -0.064 | -0.040 |
 | noise ratio error, dB (row ±1) | -0.238 | -0.261 | -0.285 |
+| channel HD3 error, dB (row ±1.5, `distortion` bench) | -0.096 | not run | not run |
 
 The model's cutoff reads high in both modes, and more so in the 2 MHz mode at slow_cold, where code 0 leaves the least trim capacitance. On transistors the 2 MHz cutoff is 1.984 times the 1 MHz cutoff at slow_cold and 1.999 at tt, while the model gives 2.000 at both. The on cell's output capacitance is the likely cause. The cells deck reads 254 to 267 fF for an on 8-unit cell, against 344 to 354 fF in `twin_cap` (see the twin note), so the model adds about 40 fF per twin output when the twins turn on where `twin_cap` gives about 130 fF. Which of the two benches holds the cell as the channel does was not settled. Driving the two outputs in antiphase gave 223 fF, and holding the load gate line at AC ground gave 224 fF, so neither explains the difference.
 
