@@ -23,7 +23,7 @@ def circuit(path, params=None):
     return CONTROL.sub("", spice.deck_body(path, params))
 
 
-def sweep(setup, name, temp, vdd, steps):
+def sweep(setup, name, temp, vdd, steps, options=""):
     """AC responses of the channel in one ngspice session, one per step.
 
     A step is one (parameter, value) pair or a list of them, set together before the run.
@@ -45,7 +45,7 @@ def sweep(setup, name, temp, vdd, steps):
         spice.run(setup, run, spice.compose(setup, f"mbagmc {run}", body, temp, vdd))
 
     try:
-        deck(name, list(enumerate(steps)))
+        deck(name, list(enumerate(steps)), options)
     except spice.SimulationError as error:
         print(f"{error}; running each step in a session of its own", flush=True)
         for index, step in enumerate(steps):
@@ -59,6 +59,11 @@ def sweep(setup, name, temp, vdd, steps):
         table = spice.read_table(setup.folder / f"{name}_{index}.txt")
         responses.append((table["frequency"], table["mag"]))
     return responses
+
+
+# Solve the 2 MHz grid with gmin at 1e-10 S from the start. At the default, its -40 C points
+# lost their gmin stepping at tt and fast_hot, and each lone retry cost minutes before it failed.
+WIDE_OPTIONS = ".option gmin=1e-10"
 
 
 def search_responses(setup):
@@ -167,7 +172,7 @@ def response_wide(setup):
     own = None
     for temp in GRID_TEMPS:
         steps = [[("code", code), ("bw_on", 1), ("vdd", vdd)] for vdd in GRID_VDDS]
-        found = dict(zip(GRID_VDDS, sweep(setup, f"wide_{temp:+.0f}", temp, SEARCH_VDD, steps)))
+        found = dict(zip(GRID_VDDS, sweep(setup, f"wide_{temp:+.0f}", temp, SEARCH_VDD, steps, WIDE_OPTIONS)))
         for vdd in GRID_VDDS:
             frequency, magnitude = found[vdd]
             value = measure.cutoff_hz(frequency, magnitude)
@@ -178,7 +183,7 @@ def response_wide(setup):
             if math.isclose(temp, setup.temp) and math.isclose(vdd, setup.vdd):
                 own = (frequency, magnitude)
     if own is None:
-        own = sweep(setup, "wide_own", setup.temp, setup.vdd, [[("code", code), ("bw_on", 1)]])[0]
+        own = sweep(setup, "wide_own", setup.temp, setup.vdd, [[("code", code), ("bw_on", 1)]], WIDE_OPTIONS)[0]
     passband = measure.gain_db(*own, 100e3)
     print(f"wide_gain_100k_db = {passband:.4f}")
     print(f"wide_attenuation_8m_db = {passband - measure.gain_db(*own, 8e6):.3f}")
@@ -190,7 +195,7 @@ def response_wide(setup):
 
 def distortion_wide(setup):
     code, _ = search(setup)
-    response = sweep(setup, "wide_gain", setup.temp, setup.vdd, [[("code", code), ("bw_on", 1)]])[0]
+    response = sweep(setup, "wide_gain", setup.temp, setup.vdd, [[("code", code), ("bw_on", 1)]], WIDE_OPTIONS)[0]
     figures = distortion_figures(setup, code, response, bw_on=1)
     print(f"trim_code = {code}")
     print(f"wide_output_amplitude_mv = {figures['output_amplitude_mv']:.3f}")
