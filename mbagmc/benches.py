@@ -3,6 +3,7 @@
 import concurrent.futures
 import functools
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -271,7 +272,8 @@ def startup_set(setup, runs, title):
         body = with_probes(spice.deck_body("benches/startup.sp", parameters), probes, extra)
         return name, spice.values(spice.run(setup, name, spice.compose(setup, title, body)))
 
-    with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
+    # Keep to the cores that this process may use, so a bench pinned to fewer cores queues its runs.
+    with concurrent.futures.ThreadPoolExecutor(min(len(runs), len(os.sched_getaffinity(0)))) as pool:
         results = list(pool.map(one, runs))
 
     for name, found in results:

@@ -1,5 +1,6 @@
 """Channel benches in the servo mode"""
 
+import functools
 import re
 import sys
 
@@ -66,6 +67,11 @@ def operating_points(setup, name, steps, expressions, sweep=False):
 OUTPUT = {"out": "v(outp)-v(outn)", "n1": "(v(xdut.injp)+v(xdut.injn))/2", "supply": "-i(vdd)"}
 
 
+def prefix(wide):
+    """Figure names of the 2 MHz mode begin with wide_."""
+    return "wide_" if wide else ""
+
+
 def offset(setup):
     steps = [[("code", OFFSET_CODE), ("servo_on", on)] for on in (0, 1)]
     off, found = operating_points(setup, "servo_offset", steps, OUTPUT)
@@ -74,47 +80,58 @@ def offset(setup):
     print(f"n1 common mode of biquad_2 {off['n1']:.4f} V with the servo off, {found['n1']:.4f} V on")
 
 
-def dc(setup):
-    steps = [[("code", OFFSET_CODE), ("servo_on", on), ("input_dc", value)]
+def offset_wide(setup):
+    # Solve the servo-on point alone, because the sigma needs nothing else.
+    steps = [[("code", OFFSET_CODE), ("bw_on", 1), ("servo_on", 1)]]
+    found, = operating_points(setup, "servo_offset_wide", steps, OUTPUT)
+    print(f"wide_output_mv = {found['out'] * 1e3:.4f}")
+    print(f"n1 common mode of biquad_2 {found['n1']:.4f} V with the servo on")
+
+
+def dc(setup, wide=False):
+    mode = [("bw_on", 1)] if wide else []
+    steps = [[("code", OFFSET_CODE), *mode, ("servo_on", on), ("input_dc", value)]
              for on, value in ((0, 0), (1, 0), (1, INPUT_DC), (1, -INPUT_DC))]
-    off, on, positive, negative = operating_points(setup, "servo_dc", steps, OUTPUT)
+    off, on, positive, negative = operating_points(setup, f"servo_dc{'_wide' if wide else ''}", steps, OUTPUT)
+    name = prefix(wide)
     print(f"n1 common mode {off['n1']:.4f} V with the servo off, {on['n1']:.4f} V on")
-    print(f"n1_shift_mv = {abs(on['n1'] - off['n1']) * 1e3:.3f}")
+    print(f"{name}n1_shift_mv = {abs(on['n1'] - off['n1']) * 1e3:.3f}")
     for label, found in (("+60 mV", positive), ("-60 mV", negative)):
         print(f"output with {label} at the input: {found['out'] * 1e3:+.4f} mV")
-        print(f"input_offset_mv = {abs(found['out']) * 1e3:.4f}")
-    print(f"supply_off_ua = {off['supply'] * 1e6:.3f}")
-    print(f"supply_on_ua = {on['supply'] * 1e6:.3f}")
-    print(f"servo_current_ua = {(on['supply'] - off['supply']) * 1e6:.3f}")
+        print(f"{name}input_offset_mv = {abs(found['out']) * 1e3:.4f}")
+    print(f"{name}supply_off_ua = {off['supply'] * 1e6:.3f}")
+    print(f"{name}supply_on_ua = {on['supply'] * 1e6:.3f}")
+    print(f"{name}servo_current_ua = {(on['supply'] - off['supply']) * 1e6:.3f}")
 
 
-def response(setup):
+def response(setup, wide=False):
     code, _ = benches.search(setup)
     print(f"trim_code = {code}")
+    name, bw_on = prefix(wide), int(wide)
 
     # AC with the servo on, down to well under the high-pass corner
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             f"alterparam code={code}", "alterparam servo_on=1", "reset", "ac dec 20 10 20meg",
-             "let mag = abs(v(outp)-v(outn))", "wrdata servo_ac.txt mag", ".endc"]
+             f"alterparam code={code}", f"alterparam bw_on={bw_on}", "alterparam servo_on=1", "reset",
+             "ac dec 20 10 20meg", "let mag = abs(v(outp)-v(outn))", "wrdata servo_ac.txt mag", ".endc"]
     body = benches.circuit("benches/response.sp") + "\n".join(lines) + "\n"
     converged(spice.run(setup, "servo_ac", spice.compose(setup, "mbagmc servo ac", body)), "servo_ac")
     table = spice.read_table(setup.folder / "servo_ac.txt")
     frequency, magnitude = table["frequency"], table["mag"]
-    print(f"highpass_khz = {measure.highpass_hz(frequency, magnitude) / 1e3:.4f}")
-    print(f"gain_100k_db = {measure.gain_db(frequency, magnitude, 100e3):.4f}")
+    print(f"{name}highpass_khz = {measure.highpass_hz(frequency, magnitude) / 1e3:.4f}")
+    print(f"{name}gain_100k_db = {measure.gain_db(frequency, magnitude, 100e3):.4f}")
 
     # noise with the servo on
-    deck = spice.deck_body("benches/noise.sp", {"code": code, "servo_on": 1})
+    deck = spice.deck_body("benches/noise.sp", {"code": code, "servo_on": 1, "bw_on": bw_on})
     converged(spice.run(setup, "servo_noise", spice.compose(setup, "mbagmc servo noise", deck)), "servo_noise")
     noise = spice.read_table(setup.folder / "noise.txt")
     density = noise["inoise_spectrum"]
     ratio = measure.value_at(noise["frequency"], density, 1e3) / measure.value_at(noise["frequency"], density, 100e3)
-    print(f"input_10k_nv = {measure.value_at(noise['frequency'], density, 10e3) * 1e9:.3f}")
-    print(f"ratio_1k_100k = {ratio:.4f}")
+    print(f"{name}input_10k_nv = {measure.value_at(noise['frequency'], density, 10e3) * 1e9:.3f}")
+    print(f"{name}ratio_1k_100k = {ratio:.4f}")
 
 
-def settling(setup):
-    body = spice.deck_body("benches/servo_settling.sp", {"input_dc": SETTLING_DC})
+def settling(setup, wide=False):
+    body = spice.deck_body("benches/servo_settling.sp", {"input_dc": SETTLING_DC, "bw_on": int(wide)})
     output = spice.run(setup, "servo_settling", spice.compose(setup, "mbagmc servo settling", body))
     found = spice.values(converged(output, "servo_settling"))
     missing = [name for name in ("final_mv", "settled_mv", "start_mv") if name not in found]
@@ -122,10 +139,10 @@ def settling(setup):
         raise spice.SimulationError(f"servo_settling: {', '.join(missing)} not printed")
     print(f"output {found['start_mv']:.3f} mV before the pin rises, {found['settled_mv']:.4f} mV 3 ms after, "
           f"{found['final_mv']:.4f} mV at the end")
-    print(f"settling_error_mv = {abs(found['settled_mv'] - found['final_mv']):.4f}")
+    print(f"{prefix(wide)}settling_error_mv = {abs(found['settled_mv'] - found['final_mv']):.4f}")
 
 
-def stability(setup):
+def stability(setup, wide=False):
     setup.folder.mkdir(parents=True, exist_ok=True)
     text = setup.netlist.read_text()
     found = spice.subcircuit(text, "dc_servo")
@@ -135,7 +152,7 @@ def stability(setup):
     node, source = f"xdut.xservo.{point}", "v.xdut.xservo.vtian_servo"
 
     lines = [".param tv_servo=0 ti_servo=0", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "alterparam servo_on=1"]
+             "alterparam servo_on=1", f"alterparam bw_on={int(wide)}"]
     for code in (0, 7):
         for mode, other in (("v", "i"), ("i", "v")):
             lines += [f"alterparam code={code}", f"alterparam t{mode}_servo=1", f"alterparam t{other}_servo=0",
@@ -157,28 +174,33 @@ def stability(setup):
         gain = loop.tian(column(voltage, "vx"), column(voltage, "iv"), column(current, "vx"), column(current, "iv"))
         margin, crossing = loop.phase_margin(voltage["frequency"], gain)
         print(f"servo common-mode loop at code {code}: crossing {crossing / 1e6:.3f} MHz")
-        print(f"phase_margin_deg = {margin:.2f}")
+        print(f"{prefix(wide)}phase_margin_deg = {margin:.2f}")
 
 
-def startup_runs():
+def startup_runs(wide=False):
     """Servo start-up cases: on from a 100 ns supply ramp, and the pin rising while the channel runs."""
     runs = []
+    mode, name = ({"bw_on": 1}, "servo_wide") if wide else ({}, "servo")
     for code in (0, 7):
-        runs.append((f"servo_ramp_{code}", {"code": code, "servo_on": 1, "tramp": "1e-07", "tsupply": "2e-06",
-                                             "tinput": "1e-07", "tdrop": "4.21e-05", "tstop": "6.21e-05",
-                                             "points": 4000}))
-        runs.append((f"servo_rise_{code}", {"code": code, "servo_rise": 1, "tservo": "3e-05", "tramp": "1e-05",
-                                             "tsupply": "2e-06", "tinput": "1e-07", "tdrop": "6.2e-05",
-                                             "tstop": "8.2e-05", "points": 4000}))
+        runs.append((f"{name}_ramp_{code}", {"code": code, "servo_on": 1, **mode, "tramp": "1e-07",
+                                              "tsupply": "2e-06", "tinput": "1e-07", "tdrop": "4.21e-05",
+                                              "tstop": "6.21e-05", "points": 4000}))
+        runs.append((f"{name}_rise_{code}", {"code": code, "servo_rise": 1, **mode, "tservo": "3e-05",
+                                              "tramp": "1e-05", "tsupply": "2e-06", "tinput": "1e-07",
+                                              "tdrop": "6.2e-05", "tstop": "8.2e-05", "points": 4000}))
     return runs
 
 
-def startup(setup):
-    benches.startup_set(setup, startup_runs(), "mbagmc servo startup")
+def startup(setup, wide=False):
+    title = "mbagmc servo startup in the 2 MHz mode" if wide else "mbagmc servo startup"
+    benches.startup_set(setup, startup_runs(wide), title)
 
 
 BENCHES = {"servo_offset": offset, "servo_dc": dc, "servo_response": response, "servo_settling": settling,
            "servo_stability": stability, "servo_startup": startup}
+BENCHES |= {f"{name}_wide": functools.partial(function, wide=True) for name, function in BENCHES.items()
+            if name != "servo_offset"}
+BENCHES["servo_offset_wide"] = offset_wide
 
 
 def main(arguments):
