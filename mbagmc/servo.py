@@ -15,6 +15,8 @@ SETTLING_DC = 0.03
 BAR = ("da", "cmg")
 # steps of the servo pin's source from 0 V to vdd when the servo is turned on in a DC sweep
 PIN_STEPS = 20
+# steps of the bw pin's source from 0 V to vdd when the 2 MHz mode is reached in a DC sweep
+BW_STEPS = 10
 TRANSIENT_OP = re.compile(r"transient op", re.I)
 
 
@@ -81,11 +83,28 @@ def offset(setup):
 
 
 def offset_wide(setup):
-    # Solve the servo-on point alone, because the sigma needs nothing else.
-    steps = [[("code", OFFSET_CODE), ("bw_on", 1), ("servo_on", 1)]]
-    found, = operating_points(setup, "servo_offset_wide", steps, OUTPUT)
-    print(f"wide_output_mv = {found['out'] * 1e3:.4f}")
-    print(f"n1 common mode of biquad_2 {found['n1']:.4f} V with the servo on")
+    """Residual offset in the 2 MHz mode, reached from the servo-on point of the 1 MHz mode.
+
+    A plain servo-on operating point with the bw pin high failed on tt mismatch sample 7 after
+    five minutes of gmin and source stepping. Sweeping the bw pin's source up from the 1 MHz
+    point in steps of a tenth of vdd converged there, where steps of a third did not.
+    """
+    lines = [".csparam pin_top={vdd}", ".control", "set num_threads=1", f"let pin_step = pin_top/{BW_STEPS}",
+             "dc vbw 0 $&pin_top $&pin_step", "let last = length(v(outp))-1"]
+    for label, expression in OUTPUT.items():
+        lines += [f"let {label}_narrow = ({expression})[0]", f"let {label}_wide = ({expression})[last]",
+                  f"print {label}_narrow", f"print {label}_wide"]
+    lines.append(".endc")
+    body = benches.circuit("benches/response.sp", {"code": OFFSET_CODE, "servo_on": 1}) + "\n".join(lines) + "\n"
+    output = spice.run(setup, "servo_offset_wide", spice.compose(setup, "mbagmc servo_offset_wide", body))
+    found = spice.values(converged(output, "servo_offset_wide"))
+    missing = [f"{label}_{mode}" for label in OUTPUT for mode in ("narrow", "wide") if f"{label}_{mode}" not in found]
+    if missing:
+        raise spice.SimulationError(f"servo_offset_wide: {', '.join(missing)} not printed")
+    print(f"output with the bw pin low: {found['out_narrow'] * 1e3:+.4f} mV")
+    print(f"wide_output_mv = {found['out_wide'] * 1e3:.4f}")
+    print(f"n1 common mode of biquad_2 {found['n1_wide']:.4f} V with the servo on")
+    print(f"supply current {found['supply_narrow'] * 1e6:.1f} uA with the bw pin low, {found['supply_wide'] * 1e6:.1f} uA high")
 
 
 def dc(setup, wide=False):
