@@ -85,10 +85,25 @@ def offset(setup):
 def offset_wide(setup):
     """Residual offset in the 2 MHz mode, reached from the servo-on point of the 1 MHz mode.
 
-    A plain servo-on operating point with the bw pin high failed on tt mismatch sample 7 after
-    five minutes of gmin and source stepping. Sweeping the bw pin's source up from the 1 MHz
-    point in steps of a tenth of vdd converged there, where steps of a third did not.
+    The bw pin's source is swept up from the 1 MHz point in steps of a tenth of vdd. On tt
+    mismatch samples 3 and 6 that sweep failed at vdd/2, where the bw_driver sits at its threshold,
+    so a failed sweep is followed by a plain servo-on operating point with the pin high. That
+    plain point failed on sample 7, where the sweep converged, and each failure took about five
+    minutes of gmin, source and transient stepping.
     """
+    try:
+        found = bw_sweep(setup)
+    except spice.SimulationError as error:
+        print(f"{error}; trying a plain operating point with the bw pin high", flush=True)
+        steps = [[("code", OFFSET_CODE), ("bw_on", 1), ("servo_on", 1)]]
+        found, = operating_points(setup, "servo_offset_wide", steps, OUTPUT)
+    print(f"wide_output_mv = {found['out'] * 1e3:.4f}")
+    print(f"n1 common mode of biquad_2 {found['n1']:.4f} V with the servo on")
+    print(f"supply current {found['supply'] * 1e6:.1f} uA")
+
+
+def bw_sweep(setup):
+    """Outputs at the end of a DC sweep of the bw pin from 0 V to vdd with the servo on."""
     lines = [".csparam pin_top={vdd}", ".control", "set num_threads=1", f"let pin_step = pin_top/{BW_STEPS}",
              "dc vbw 0 $&pin_top $&pin_step", "let last = length(v(outp))-1"]
     for label, expression in OUTPUT.items():
@@ -96,15 +111,13 @@ def offset_wide(setup):
                   f"print {label}_narrow", f"print {label}_wide"]
     lines.append(".endc")
     body = benches.circuit("benches/response.sp", {"code": OFFSET_CODE, "servo_on": 1}) + "\n".join(lines) + "\n"
-    output = spice.run(setup, "servo_offset_wide", spice.compose(setup, "mbagmc servo_offset_wide", body))
-    found = spice.values(converged(output, "servo_offset_wide"))
+    output = spice.run(setup, "servo_bw_sweep", spice.compose(setup, "mbagmc servo_bw_sweep", body))
+    found = spice.values(converged(output, "servo_bw_sweep"))
     missing = [f"{label}_{mode}" for label in OUTPUT for mode in ("narrow", "wide") if f"{label}_{mode}" not in found]
     if missing:
-        raise spice.SimulationError(f"servo_offset_wide: {', '.join(missing)} not printed")
-    print(f"output with the bw pin low: {found['out_narrow'] * 1e3:+.4f} mV")
-    print(f"wide_output_mv = {found['out_wide'] * 1e3:.4f}")
-    print(f"n1 common mode of biquad_2 {found['n1_wide']:.4f} V with the servo on")
-    print(f"supply current {found['supply_narrow'] * 1e6:.1f} uA with the bw pin low, {found['supply_wide'] * 1e6:.1f} uA high")
+        raise spice.SimulationError(f"servo_bw_sweep: {', '.join(missing)} not printed")
+    print(f"output with the bw pin low: {found['out_narrow'] * 1e3:+.4f} mV", flush=True)
+    return {label: found[f"{label}_wide"] for label in OUTPUT}
 
 
 def dc(setup, wide=False):
