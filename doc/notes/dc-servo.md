@@ -201,6 +201,10 @@ Every 1 MHz figure of the four older benches was compared with a run of the same
 | with a pmos alone as gate switch, `servo_loop` fell back to a transient operating point at ±100 mV of input in the 2 MHz mode at slow_cold | at the end of the range one integrator output fell below about 1 V, which turned the pmos off and left the twin gate floating | an nmos on a local complement of enlb beside each pmos |
 | the servo-off operating point of `servo_dc` failed at slow_cold in the 1 MHz mode | the node between XMJS and XMJE and the nodes between XSDP, XSDN and their bars floated with every switch open | XMZT pulls the first low on enb, and XMUP, XMUN pull the others up on en |
 | with XRDP at the 78.4 µm of XRCP, the twin's CM current was -0.116 µA a side at tt against -0.058 µA for the main injector | the 140 Ω of XSDP in series with the bar | XRDP and XRDN shortened to 78.0 µm. The twin now reads within 0.03 µA of the main injector at every corner. At 77.6 µm it read -0.004, +0.204 and -0.274 µA, further from the main injector at every corner |
+| a plain servo-on operating point with the `bw` pin high failed on tt mismatch sample 7 of `servo_offset_wide` after five minutes | dynamic and true gmin stepping, source stepping and the transient operating point all failed, with a NaN in the self-heating of the bias core's xq1 | the point is reached by a DC sweep of the `bw` pin's source from the 1 MHz servo-on point in steps of vdd/10 |
+| that sweep failed on tt samples 3 and 6, at exactly vdd/2, and steps of vdd/50 failed at the same point. Steps of vdd/3 failed on sample 7 | at vdd/2 the bw_driver sits at its threshold, and the Newton steps end in the same NaN in the bias core's xq1 | where the sweep fails, a plain operating point follows, which converged on samples 3 and 6. A sample on which both fail is still lost, and each failed sweep costs about seven minutes |
+| `servo_stability_wide` at slow_cold stopped with a positive loop at the lowest frequency | the servo's common-mode loop reads -180° at 1 mHz with 108.6 dB of gain and turns to -90° by 10 Hz, which is an open-loop right-half-plane pole near 0.3 Hz. The 1 MHz loop reads 0° there on the same tree, and the 2 MHz loop reads 0° at tt and fast_hot. The cause was not found. The twin's complementary sources double the path from the injector gates' common mode through vbc into n1, which is the path that gave the same sign in the first cut of the replica | open |
+| `servo_settling_wide` and `servo_dc_wide` failed at slow_cold | the servo-off operating point at code 3 with the `bw` pin high fails gmin and source stepping and falls back to a transient one. The settling transient then stopped at 18 µs (time step too small in the bias core's xqg), and the pin sweep of `servo_dc_wide` starts from the same point. `servo_response_wide` converges at slow_cold at its searched code 0 | open |
 
 ### Mode edges
 
@@ -218,9 +222,47 @@ Every 1 MHz figure of the four older benches was compared with a run of the same
 
 The twin gates charge from ground to about 1.7 V off the integrator outputs when enlb falls, which pulls the output CM down by about 0.28 V for a few microseconds. The n1 dip on the rising edge comes at the same moment. How it splits between the vbc replica, whose gate follows that CM, and the injector tails was not run. The dip adds to the channel twins' own rising-edge dip of n1 in the same direction. The output is back within 20 µV of its rest 39 µs after each edge.
 
+### Channel rows in the 2 MHz mode
+
+Every servo row of the channel has a twin row in `signoff/mbagmc.toml` with a `wide_` prefix and the same limit. Each twin row reads a bench of its own, named after its 1 MHz bench with `_wide` added, which runs the same deck with the `bw` pin high from the start. `servo_response_wide` runs the trim search at 1 MHz and then the AC and `.noise` runs with the pin high at the held code. `servo_startup_wide` runs the four cases of `servo_startup` (the servo on from a 100 ns supply ramp and the servo pin rising after a 10 µs ramp, codes 0 and 7). `servo_offset_wide` solves only the servo-on point of each sample. It reaches that point by sweeping the `bw` pin's source from 0 V to vdd in ten steps, starting from the servo-on point of the 1 MHz mode, and solves a plain operating point where that sweep fails.
+
+The figures come from `/usr/bin/time taskset -c 0,1 signoff sim -j 2 signoff/mbagmc.toml BENCH --corner CORNER --out DIR`, run from the project root on commits d2f4b94 to a3ba305, which differ only in `servo_offset_wide` (extracted biquad_1, every other block schematic). A dash marks a run that failed (see "Problems met" below).
+
+| Row | Bench | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| `wide_servo_offset_sigma`, mV | `servo_offset_wide` | at most 1.5 | 0.322 over samples 1 to 9 only | not run | not run |
+| `wide_servo_input_offset`, mV | `servo_dc_wide` | at most 2 | 0.0103 | - | FAST_DC_OFFSET |
+| `wide_servo_n1_shift`, mV | `servo_dc_wide` | at most 20 | 4.725 | - | FAST_DC_SHIFT |
+| `wide_servo_highpass`, kHz | `servo_response_wide` | 0.2 to 2 | 0.4312 | 0.2678 | 0.7308 |
+| `wide_servo_gain_100k`, dB | `servo_response_wide` | ±0.5 | -0.0613 | -0.0540 | -0.0605 |
+| `wide_servo_noise_10k`, nV/√Hz | `servo_response_wide` | at most 50 | 31.29 | 27.71 | 34.72 |
+| `wide_servo_noise_ratio` (reported) | `servo_response_wide` | none | 4.235 | 3.143 | 5.983 |
+| `wide_servo_settling`, mV | `servo_settling_wide` | at most 1 | 0.0099 | - | 0.0001 |
+| `wide_servo_loop_margin`, deg | `servo_stability_wide` | at least 55 | 78.54 | - | 76.75 |
+| `wide_servo_vce`, V | `servo_startup_wide` | at most 1.5 | 1.3516 | 1.3198 | FAST_VCE |
+| `wide_servo_startup_current` | `servo_startup_wide` | 0.95 to 1.05 | 1.000 | 1.000 | FAST_RATIO |
+| `wide_servo_supply_off`, µA (reported) | `servo_dc_wide` | none | 1277.2 | - | FAST_OFF |
+| `wide_servo_supply_on`, µA (reported) | `servo_dc_wide` | none | 1351.6 | - | FAST_ON |
+| `wide_servo_current`, µA (reported) | `servo_dc_wide` | none | 74.4 | - | FAST_CURRENT |
+
+The high-pass corner matches that of the 1 MHz mode to the three digits of the CI run of 6532583 (0.431, 0.268 and 0.730 kHz), so the twin keeps g_s / G. The residual offset of the tt samples lies within 1 µV of the 1 MHz figure where both were printed (samples 3 and 7), as expected where the residual is almost all the servo's own (see "Open items"). The 0.322 mV is the sample standard deviation of the nine samples that finished before the run was stopped, not signoff's statistic over 30.
+
+The CPU time (user plus system) of each `signoff sim` includes about 10 s in which signoff extracts biquad_1. The runs shared the machine with other work, and at fast_hot and for the offset bench two runs shared the same two cores, so the times are upper bounds.
+
+| Bench | tt, s | slow_cold, s | fast_hot, s |
+|---|---|---|---|
+| `servo_offset_wide` | 30 to 60 a converged sample, about 420 a sample whose sweep fails | not run | not run |
+| `servo_dc_wide` | 68.7 | stopped after 436 s of wall time | FAST_DC_TIME |
+| `servo_response_wide` | 99.3 | 95.8 | 71.6 |
+| `servo_settling_wide` | 75.2 | 100.0 (failed) | 89.2 |
+| `servo_stability_wide` | 69.6 | 70.4 (failed) | 54.4 |
+| `servo_startup_wide` | 465.5 | 457.3 | FAST_STARTUP_TIME |
+
+`signoff sim signoff/mbagmc.toml servo_stability --corner slow_cold`, run the same way for comparison, took 43.1 s and gave 80.27°. Each 2 MHz bench runs the same decks as its 1 MHz twin, apart from `servo_offset_wide`, whose sweep of eleven points replaces the servo-off point and the plain servo-on point of `servo_offset`.
+
 ### Limits
 
-Power-up with `bw` high was not simulated. The rising-edge dip of n1 has not been run in the channel, and the vbn kick has not been run on the channel's bias. The twin's mismatch against the main injector and the n1 shift over mismatch samples in the 2 MHz mode were not run. The off twin adds about 23 fF to each n1 of `biquad_2`, which C_fix does not include yet. The channel's `Xservo` line needs `ent` and `enlb` after `enb`.
+Power-up with `bw` high is run in the channel by `servo_startup_wide` with the servo on, from a 100 ns supply ramp only. The rising-edge dip of n1 has not been run in the channel, and the vbn kick has not been run on the channel's bias. The twin's mismatch against the main injector and the n1 shift over mismatch samples in the 2 MHz mode were not run. The off twin adds about 23 fF to each n1 of `biquad_2`, which C_fix does not include yet. The channel's `Xservo` line needs `ent` and `enlb` after `enb`.
 
 ## Open items
 
