@@ -231,32 +231,34 @@ The figures come from `/usr/bin/time taskset -c 0,1 signoff sim -j 2 signoff/mba
 | Row | Bench | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | `wide_servo_offset_sigma`, mV | `servo_offset_wide` | at most 1.5 | 0.322 over samples 1 to 9 only | not run | not run |
-| `wide_servo_input_offset`, mV | `servo_dc_wide` | at most 2 | 0.0103 | - | FAST_DC_OFFSET |
-| `wide_servo_n1_shift`, mV | `servo_dc_wide` | at most 20 | 4.725 | - | FAST_DC_SHIFT |
+| `wide_servo_input_offset`, mV | `servo_dc_wide` | at most 2 | 0.0103 | - | 0.0187 |
+| `wide_servo_n1_shift`, mV | `servo_dc_wide` | at most 20 | 4.725 | - | 14.049 |
 | `wide_servo_highpass`, kHz | `servo_response_wide` | 0.2 to 2 | 0.4312 | 0.2678 | 0.7308 |
 | `wide_servo_gain_100k`, dB | `servo_response_wide` | ±0.5 | -0.0613 | -0.0540 | -0.0605 |
 | `wide_servo_noise_10k`, nV/√Hz | `servo_response_wide` | at most 50 | 31.29 | 27.71 | 34.72 |
 | `wide_servo_noise_ratio` (reported) | `servo_response_wide` | none | 4.235 | 3.143 | 5.983 |
 | `wide_servo_settling`, mV | `servo_settling_wide` | at most 1 | 0.0099 | - | 0.0001 |
 | `wide_servo_loop_margin`, deg | `servo_stability_wide` | at least 55 | 78.54 | - | 76.75 |
-| `wide_servo_vce`, V | `servo_startup_wide` | at most 1.5 | 1.3516 | 1.3198 | FAST_VCE |
-| `wide_servo_startup_current` | `servo_startup_wide` | 0.95 to 1.05 | 1.000 | 1.000 | FAST_RATIO |
-| `wide_servo_supply_off`, µA (reported) | `servo_dc_wide` | none | 1277.2 | - | FAST_OFF |
-| `wide_servo_supply_on`, µA (reported) | `servo_dc_wide` | none | 1351.6 | - | FAST_ON |
-| `wide_servo_current`, µA (reported) | `servo_dc_wide` | none | 74.4 | - | FAST_CURRENT |
+| `wide_servo_vce`, V | `servo_startup_wide` | at most 1.5 | 1.3516 | 1.3198 | 1.4350 |
+| `wide_servo_startup_current` | `servo_startup_wide` | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
+| `wide_servo_supply_off`, µA (reported) | `servo_dc_wide` | none | 1277.2 | - | 1696.3 |
+| `wide_servo_supply_on`, µA (reported) | `servo_dc_wide` | none | 1351.6 | - | 1794.7 |
+| `wide_servo_current`, µA (reported) | `servo_dc_wide` | none | 74.4 | - | 98.5 |
 
 The high-pass corner matches that of the 1 MHz mode to the three digits of the CI run of 6532583 (0.431, 0.268 and 0.730 kHz), so the twin keeps g_s / G. The residual offset of the tt samples lies within 1 µV of the 1 MHz figure where both were printed (samples 3 and 7), as expected where the residual is almost all the servo's own (see "Open items"). The 0.322 mV is the sample standard deviation of the nine samples that finished before the run was stopped, not signoff's statistic over 30.
+
+The n1 shift at fast_hot, 14.0 mV against 6.9 mV in the 1 MHz mode, follows from the twin's own common-mode current error, which doubles the injected error at n1 (see the `servo_dc` table above). It uses 70% of the 20 mV limit at the nominal sample, and the shift was not run over mismatch samples in the 2 MHz mode. The largest start-up VCE at fast_hot, 1.435 V in xqp of biquad_1's gin cell at code 0, leaves 65 mV to the limit, against 1.335 V in the 1 MHz mode.
 
 The CPU time (user plus system) of each `signoff sim` includes about 10 s in which signoff extracts biquad_1. The runs shared the machine with other work, and at fast_hot and for the offset bench two runs shared the same two cores, so the times are upper bounds.
 
 | Bench | tt, s | slow_cold, s | fast_hot, s |
 |---|---|---|---|
 | `servo_offset_wide` | 30 to 60 a converged sample, about 420 a sample whose sweep fails | not run | not run |
-| `servo_dc_wide` | 68.7 | stopped after 436 s of wall time | FAST_DC_TIME |
+| `servo_dc_wide` | 68.7 | stopped after 436 s of wall time | 66.1 |
 | `servo_response_wide` | 99.3 | 95.8 | 71.6 |
 | `servo_settling_wide` | 75.2 | 100.0 (failed) | 89.2 |
 | `servo_stability_wide` | 69.6 | 70.4 (failed) | 54.4 |
-| `servo_startup_wide` | 465.5 | 457.3 | FAST_STARTUP_TIME |
+| `servo_startup_wide` | 465.5 | 457.3 | 454.0 |
 
 `signoff sim signoff/mbagmc.toml servo_stability --corner slow_cold`, run the same way for comparison, took 43.1 s and gave 80.27°. Each 2 MHz bench runs the same decks as its 1 MHz twin, apart from `servo_offset_wide`, whose sweep of eleven points replaces the servo-off point and the plain servo-on point of `servo_offset`.
 
