@@ -247,9 +247,9 @@ The figures come from `/usr/bin/time taskset -c 0,1 signoff sim -j 2 signoff/mba
 
 The high-pass corner matches that of the 1 MHz mode to the three digits of the CI run of 6532583 (0.431, 0.268 and 0.730 kHz), so the twin keeps g_s / G. The residual offset of the tt samples lies within 1 µV of the 1 MHz figure where both were printed (samples 3 and 7), as expected where the residual is almost all the servo's own (see "Open items"). The 0.322 mV is the sample standard deviation of the nine samples that finished before the run was stopped, not signoff's statistic over 30.
 
-The n1 shift at fast_hot, 14.0 mV against 6.9 mV in the 1 MHz mode, follows from the twin's own common-mode current error, which doubles the injected error at n1 (see the `servo_dc` table above). It uses 70% of the 20 mV limit at the nominal sample, and the shift was not run over mismatch samples in the 2 MHz mode. The largest start-up VCE at fast_hot, 1.435 V in xqp of biquad_1's gin cell at code 0, leaves 65 mV to the limit, against 1.335 V in the 1 MHz mode.
+The n1 shift at fast_hot, 14.0 mV against 6.9 mV in the 1 MHz mode, is about twice the 1 MHz figure, as is the injected common-mode current error of the block in the `servo_dc` table above. Whether the channel's common-mode hold of n1 changes with the mode was not run. It uses 70% of the 20 mV limit at the nominal sample, and the shift was not run over mismatch samples in the 2 MHz mode. The largest start-up VCE at fast_hot, 1.435 V in xqp of biquad_1's gin cell at code 0, leaves 65 mV to the limit, against 1.335 V in the 1 MHz mode.
 
-The CPU time (user plus system) of each `signoff sim` includes about 10 s in which signoff extracts biquad_1. The runs shared the machine with other work, and at fast_hot and for the offset bench two runs shared the same two cores, so the times are upper bounds.
+The CPU time (user plus system) of each `signoff sim` includes about 10 s in which signoff extracts biquad_1. The runs shared the machine with other work, and at fast_hot and for the offset bench two runs shared the same two cores, so the figures may run high.
 
 | Bench | tt, s | slow_cold, s | fast_hot, s |
 |---|---|---|---|
@@ -259,6 +259,8 @@ The CPU time (user plus system) of each `signoff sim` includes about 10 s in whi
 | `servo_settling_wide` | 75.2 | 100.0 (failed) | 89.2 |
 | `servo_stability_wide` | 69.6 | 70.4 (failed) | 54.4 |
 | `servo_startup_wide` | 465.5 | 457.3 | 454.0 |
+
+Without `servo_offset_wide`, the five benches took 12.8 CPU minutes at tt and 12.3 at fast_hot, about 37 minutes over the three corners, of which `servo_startup_wide` takes 60%. At 20 to 30 s a converged sample, the 90 samples of `servo_offset_wide` add 30 to 45 minutes, and about 7 more for each sample whose sweep fails. The 2 MHz rows therefore add about 70 to 80 CPU minutes to `.ci/run`, which already took 176 to 232 CPU minutes against the target of 200.
 
 `signoff sim signoff/mbagmc.toml servo_stability --corner slow_cold`, run the same way for comparison, took 43.1 s and gave 80.27°. Each 2 MHz bench runs the same decks as its 1 MHz twin, apart from `servo_offset_wide`, whose sweep of eleven points replaces the servo-off point and the plain servo-on point of `servo_offset`.
 
