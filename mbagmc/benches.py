@@ -3,6 +3,7 @@
 import concurrent.futures
 import functools
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -295,7 +296,8 @@ def startup_set(setup, runs, title):
             body = body.replace("\n.endc", f"\nset wr_vecnames\nset wr_singlescale\nwrdata {name}_out.txt v(outp) v(outn)\n.endc", 1)
         return name, spice.values(spice.run(setup, name, spice.compose(setup, title, body)))
 
-    with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
+    # Keep to the cores that this process may use, so a bench pinned to fewer cores queues its runs.
+    with concurrent.futures.ThreadPoolExecutor(min(len(runs), len(os.sched_getaffinity(0)))) as pool:
         results = list(pool.map(one, runs))
 
     for (name, found), (_, parameters) in zip(results, runs):
