@@ -202,7 +202,7 @@ Every 1 MHz figure of the four older benches was compared with a run of the same
 | the servo-off operating point of `servo_dc` failed at slow_cold in the 1 MHz mode | the node between XMJS and XMJE and the nodes between XSDP, XSDN and their bars floated with every switch open | XMZT pulls the first low on enb, and XMUP, XMUN pull the others up on en |
 | with XRDP at the 78.4 µm of XRCP, the twin's CM current was -0.116 µA a side at tt against -0.058 µA for the main injector | the 140 Ω of XSDP in series with the bar | XRDP and XRDN shortened to 78.0 µm. The twin now reads within 0.03 µA of the main injector at every corner. At 77.6 µm it read -0.004, +0.204 and -0.274 µA, further from the main injector at every corner |
 | a plain servo-on operating point with the `bw` pin high failed on tt mismatch sample 7 of `servo_offset_wide` after five minutes | dynamic and true gmin stepping, source stepping and the transient operating point all failed, with a NaN in the self-heating of the bias core's xq1 | the point is reached by a DC sweep of the `bw` pin's source from the 1 MHz servo-on point in steps of vdd/10 |
-| that sweep failed on tt samples 3 and 6, at exactly vdd/2, and steps of vdd/50 failed at the same point. Steps of vdd/3 failed on sample 7 | at vdd/2 the bw_driver sits at its threshold, and the Newton steps end in the same NaN in the bias core's xq1 | where the sweep fails, a plain operating point follows, which converged on samples 3 and 6. A sample on which both fail is still lost, and each failed sweep costs about seven minutes |
+| that sweep failed on tt samples 3 and 6, at exactly vdd/2, and steps of vdd/50 failed at the same point. Steps of vdd/3 failed on sample 7 | at vdd/2 the bw_driver sits at its threshold, and the Newton steps end in the same NaN in the bias core's xq1 | where the sweep fails, a plain operating point follows. That converged on four of the five samples whose sweep failed among samples 1 to 15, but not on sample 10, where it ended in the same NaN. Each failed sweep costs about seven minutes. Not fixed |
 | `servo_stability_wide` at slow_cold stopped with a positive loop at the lowest frequency | the servo's common-mode loop reads -180° at 1 mHz with 108.6 dB of gain and turns to -90° by 10 Hz, which is an open-loop right-half-plane pole near 0.3 Hz. The 1 MHz loop reads 0° there on the same tree, and the 2 MHz loop reads 0° at tt and fast_hot. The cause was not found. The twin's complementary sources double the path from the injector gates' common mode through vbc into n1, which is the path that gave the same sign in the first cut of the replica | open |
 | `servo_settling_wide` and `servo_dc_wide` failed at slow_cold | the servo-off operating point at code 3 with the `bw` pin high fails gmin and source stepping and falls back to a transient one. The settling transient then stopped at 18 µs (time step too small in the bias core's xqg), and the pin sweep of `servo_dc_wide` starts from the same point. `servo_response_wide` converges at slow_cold at its searched code 0 | open |
 
@@ -230,7 +230,7 @@ The figures come from `/usr/bin/time taskset -c 0,1 signoff sim -j 2 signoff/mba
 
 | Row | Bench | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| `wide_servo_offset_sigma`, mV | `servo_offset_wide` | at most 1.5 | 0.322 over samples 1 to 9 only | not run | not run |
+| `wide_servo_offset_sigma`, mV | `servo_offset_wide` | at most 1.5 | 0.411 over 14 of samples 1 to 15, sample 10 failed | not run | not run |
 | `wide_servo_input_offset`, mV | `servo_dc_wide` | at most 2 | 0.0103 | - | 0.0187 |
 | `wide_servo_n1_shift`, mV | `servo_dc_wide` | at most 20 | 4.725 | - | 14.049 |
 | `wide_servo_highpass`, kHz | `servo_response_wide` | 0.2 to 2 | 0.4312 | 0.2678 | 0.7308 |
@@ -245,7 +245,7 @@ The figures come from `/usr/bin/time taskset -c 0,1 signoff sim -j 2 signoff/mba
 | `wide_servo_supply_on`, µA (reported) | `servo_dc_wide` | none | 1351.6 | - | 1794.7 |
 | `wide_servo_current`, µA (reported) | `servo_dc_wide` | none | 74.4 | - | 98.5 |
 
-The high-pass corner matches that of the 1 MHz mode to the three digits of the CI run of 6532583 (0.431, 0.268 and 0.730 kHz), so the twin keeps g_s / G. The residual offset of the tt samples lies within 1 µV of the 1 MHz figure where both were printed (samples 3 and 7), as expected where the residual is almost all the servo's own (see "Open items"). The 0.322 mV is the sample standard deviation of the nine samples that finished before the run was stopped, not signoff's statistic over 30.
+The high-pass corner matches that of the 1 MHz mode to the three digits of the CI run of 6532583 (0.431, 0.268 and 0.730 kHz), so the twin keeps g_s / G. The residual offset of the tt samples lies within 1 µV of the 1 MHz figure where both were printed (samples 3 and 7), as expected where the residual is almost all the servo's own (see "Open items"). The 0.411 mV is the sample standard deviation of the 14 samples that converged before the run was stopped after sample 15, not signoff's statistic over 30. The sweep failed on samples 3, 6, 10, 11 and 13, and the plain point that followed converged on all of them but sample 10, whose failure fails the row.
 
 The n1 shift at fast_hot, 14.0 mV against 6.9 mV in the 1 MHz mode, is about twice the 1 MHz figure, as is the injected common-mode current error of the block in the `servo_dc` table above. Whether the channel's common-mode hold of n1 changes with the mode was not run. It uses 70% of the 20 mV limit at the nominal sample, and the shift was not run over mismatch samples in the 2 MHz mode. The largest start-up VCE at fast_hot, 1.435 V in xqp of biquad_1's gin cell at code 0, leaves 65 mV to the limit, against 1.335 V in the 1 MHz mode.
 
