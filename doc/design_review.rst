@@ -327,9 +327,10 @@ servo was built.
 Second bandwidth
 ----------------
 
-The 2 MHz mode has first cuts of its three new cells, each in its own block testbenches outside CI
-(``benches/blocks/twin.toml`` and ``benches/blocks/cmfb_twin.toml``). The channel does not use
-them yet, so every row below stays open under ``second_bandwidth`` in ``signoff/pending``.
+Both sections carry a switched twin at every transconductor, both common-mode amplifiers of each
+section are ``cmfb_twin``, and the servo's injector has a twin of its own. biquad_1 is drawn with
+its twins. The block testbenches of the new cells (``benches/blocks/twin.toml`` and
+``benches/blocks/cmfb_twin.toml``) stay outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -340,6 +341,14 @@ them yet, so every row below stays open under ``second_bandwidth`` in ``signoff/
      - Failing case
      - Fix
      - Covered by
+   * - 26
+     - serious
+     - (2 MHz part) The off twins add capacitance on every integrating node, so slow_cold's code 0
+       would fall from the 1.010 MHz of the 1 MHz re-size. With the twins of both sections in and
+       biquad_1 redrawn, it fell to 1.0046 MHz and fast_hot's code 7 to 0.978 MHz.
+     - Every ``cfix`` cut by another 0.6 %. slow_cold's code 0 lands at 1.008 MHz (0.998 MHz in its worst mismatch sample) and fast_hot's
+       code 7 at 0.982 MHz (held grid 0.970 to 0.994 MHz).
+     - ``response`` (``cutoff_trimmed`` and ``cutoff_trimmed_mismatch``) at every corner
    * - 28
      - serious
      - A twin diode in cmfb_amp that shared the drive side's current would leave each load unit
@@ -348,25 +357,50 @@ them yet, so every row below stays open under ``second_bandwidth`` in ``signoff/
      - ``cmfb_twin`` gives the twin diode its own switched sink of one diode current, behind a copy
        of the drive-side device so that the sink sees the same VDS. Load over tail current is 0.999
        in both modes.
-     - ``cmfb_twin_dc`` at tt, slow_cold and fast_hot, block level only
+     - ``cmfb_twin_dc`` at tt, slow_cold and fast_hot (block level), and ``stability`` and
+       ``stability_wide`` (``loop_margin``, ``wide_loop_margin``) at codes 0 and 7 at every corner
+   * - 29
+     - serious
+     - (2 MHz part) With G doubled and the injector's g_s left as it is, g_s / G would halve, and
+       the servo's range and corner with it.
+     - The injector has a twin switched by ``ent`` and ``enlb`` like the transconductors' twins,
+       so g_s / G stays at 0.12 in both modes.
+     - ``servo_response_wide`` (``wide_servo_highpass``: 0.268 to 0.731 kHz, as at 1 MHz),
+       ``servo_startup_wide``, ``servo_stability_wide`` and ``servo_settling_wide`` at every corner.
+       ``servo_dc_wide`` and ``servo_offset_wide`` were run by hand at tt and fast_hot only and are
+       left out of the sign-off; their rows and the slow_cold failures of the others stand in
+       ``signoff/pending``
    * - 30
      - serious
      - With its gates left biased, a twin tail opened only at its drain still moved vbn by 80 to
        120 mV at each bw edge, for about 340 ns with the channel's eight pairs on one bias.
      - The twin tail is split in halves, one opened at its drain and one at the foot of its bar,
        so their charge on vbn largely cancels (at most 32 mV). The bw driver orders the enables by
-       logic, with 56 to 82 ns between them.
-     - ``twin_edge`` and ``twin_vbn`` at tt, slow_cold and fast_hot, block level only
+       logic, with 7.7 to 13.3 ns between them (see 37).
+     - ``twin_edge`` and ``twin_vbn`` at tt, slow_cold and fast_hot (block level), and
+       ``startup_wide`` (``wide_vce``) at every corner
    * - 35
      - serious
      - An off 8-unit twin adds about 217 fF a side to its node (load overlap and drain junction),
        not the plan's 60 fF, so the C_fix re-size of finding 26 would fall short.
-     - Open. The re-size must take the measured figure.
-     - ``twin_cap`` at tt, slow_cold and fast_hot
+     - The re-size of 26 takes the twins as they are in the netlists, the drawn ones included.
+     - ``twin_cap`` at tt, slow_cold and fast_hot (block level), and ``response`` at every corner
    * - 36
      - serious
      - At each bw edge the node common mode moves by 489 mV (bw rising) and 398 mV (bw falling) at
        code 0 at tt, and takes about 7 µs to settle, because the twin tail draws its current at once
        while its load waits for its source node to charge through R_S.
-     - Open. The twin must bring its load current up with its tail current.
-     - ``cmfb_twin_edge`` at tt
+     - Partly open. With the shorter gap of 37 the node dips 291 to 319 mV when bw rises and peaks
+       109 to 196 mV when it falls (``twin_edge``). In the channel both outputs are back within
+       10 mV 1.3 to 5.4 µs after the edge at tt, and the largest VCE stays under 1.5 V. The twin
+       still does not bring its load current up with its tail current.
+     - ``startup_wide`` (``wide_vce``, and ``wide_bw_settling`` reported) at every corner
+   * - 37
+     - serious
+     - In the channel at slow_cold the rising bw edge pulled biquad_2's n1 from 1.50 V to 0.27 V,
+       and the transient stopped in the output buffer, because the eight twin tails ran without
+       their loads for the whole 56 to 83 ns between the enables.
+     - The bw driver's delay capacitor cut from about 1 pF to 0.1 pF. The gates keep the order, and
+       the gap is 7.7 to 13.3 ns. The largest VCE across a bw change is 1.32 V at slow_cold,
+       1.35 V at tt and 1.435 V at fast_hot.
+     - ``startup_wide`` (``wide_vce``) at every corner
