@@ -151,9 +151,12 @@ which runs the unit tests of the measurement code (`make unit`), builds the mode
 | `servo_startup` | codes 0 and 7, the servo on from a 100 ns supply ramp, and the pin rising while the channel runs after a 10 µs ramp | core current ratio, largest VCE of every npn13G2 |
 | `servo_offset_wide`, `servo_dc_wide`, `servo_settling_wide`, `servo_stability_wide`, `servo_startup_wide` | as their 1 MHz namesakes with the `bw` pin high throughout; `servo_offset_wide` solves the servo-on point alone | the same figures, each named with a `wide_` prefix except those of `servo_startup_wide` |
 | `servo_response_wide` | trim search at 1 MHz, then AC and `.noise` with the servo on and the `bw` pin high at the held code | high-pass corner, gain at 100 kHz, input-referred noise at 10 kHz, ratio of 1 kHz to 100 kHz, in the 2 MHz mode |
+| `response_wide` | trim search at 1 MHz, then AC at the held code with the `bw` pin high over the same grid, and `.noise` there | 2 MHz cutoff at 27 C and 2.5 V and over the grid, gain at 100 kHz, attenuation at 8 MHz, input-referred noise at 10 kHz, integrated output noise |
+| `distortion_wide`, `stability_wide` | as `distortion` and `stability` with the `bw` pin high | HD3, phase margin of every common-mode loop in the 2 MHz mode |
+| `startup_wide` | codes 0 and 7, on from a 100 ns supply ramp with the `bw` pin high, and the pin rising or falling at 30 µs while the channel runs | core current ratio, largest VCE of every npn13G2, time for both outputs to settle within 10 mV after the `bw` edge |
 | `section` | biquad_1 alone at code 3 in `signoff/biquad_1.toml`, biased from the bias_core and trim_driver schematics and loaded by a gm_cell | Q where the phase has turned by 90° |
 
-The trim search and the trimmed benches are in `mbagmc/benches.py`, the servo benches in `mbagmc/servo.py`. The search sweeps the code at 27 C and 2.5 V at the corner's process, keeps the code whose cutoff lies nearest 1.00 MHz, and holds it for every other condition.
+The trim search and the trimmed benches are in `mbagmc/benches.py`, the servo benches in `mbagmc/servo.py`. `servo_offset_wide` and `servo_dc_wide` are not in `signoff/mbagmc.toml` at present, because some of their operating points in the 2 MHz mode are not found (see `signoff/pending`); their code stays in `mbagmc/servo.py`. The search sweeps the code at 27 C and 2.5 V at the corner's process, keeps the code whose cutoff lies nearest 1.00 MHz, and holds it for every other condition.
 
 ## Documents
 
