@@ -404,3 +404,11 @@ its twins. The block testbenches of the new cells (``benches/blocks/twin.toml`` 
        the gap is 7.7 to 13.3 ns. The largest VCE across a bw change is 1.32 V at slow_cold,
        1.35 V at tt and 1.435 V at fast_hot.
      - ``startup_wide`` (``wide_vce``) at every corner
+   * - 38
+     - serious
+     - In ``bash .ci/run`` on 9a3be00, the 1 ms supply ramp at slow_cold with the input rising after
+       it stopped at both codes 0.9 µs into the input's rise, with a NaN in the self-heating of the
+       output buffer's xqn. The same deck stops there with ``rshunt`` at 1e12 or left out. It ran
+       through in the CI run on 6532583, before the twins, the redrawn section and the C_fix cut.
+     - Open. The locked ``startup`` row and ``startup_vce`` stand in ``signoff/pending``.
+     - ``startup`` at slow_cold

@@ -56,3 +56,5 @@ With `noopiter`, the plain servo-on operating point of slow_cold sample 3 conver
 `noopiter` also reaches the first time point of a transient started with `uic`. With it, every run of `startup_fast` and `startup_wide` at fast_hot stopped there ("Timestep too small; initial timepoint" in the bias core), while the same deck without it ran through. The decks that start from zero (`benches/startup.sp`, `benches/channel.sp`, `benches/distortion.sp`) set `noopiter=0` after the channel's options. `signoff sim signoff/mbagmc.toml startup_fast --corner fast_hot` then gave 1.368 V of largest VCE, and `startup_wide` 1.435 V.
 
 An off twin leaves its load sources (between the load switch and R_S) and its tail legs on open switches, held only by leakage. With `rshunt=1e12` on every node, the held grid of `response` at fast_hot (code 7, 2.375 V) and the 2 MHz search of `response_wide` at tt still failed: the plain attempt, dynamic and true gmin stepping and source stepping all failed, and the transient fall-back stopped. The same held-grid deck without `noopiter` failed too, and so did one without `rshunt`. With `rshunt=1e10` both of its operating points converged, with or without `noopiter`, in 12.7 s for two AC runs, but the 2 MHz held grid of `response_wide` at tt then failed at 2.625 V, with or without `noopiter` and with `gmin=1e-13`. With `rshunt=1e9` (the channel's option now) both decks converged at every point without a gmin-stepping failure. 1 GΩ draws at most 2.6 nA from any node, against the µA currents of every branch, and the same on both sides of every differential pair.
+
+In `bash .ci/run` on 9a3be00 the 1 ms start-up at slow_cold with the input rising after the supply (`startup_0_1m_after`, `startup_7_1m_after`) stopped with "Timestep too small" in the output buffer's xqn about 0.9 µs into the input's rise, after a NaN in its self-heating. Run by hand from the CI's deck, it stopped at the same point with `rshunt=1e12` and with no `rshunt`. The cause is not found. The 100 ns and 10 µs ramps, the 2 MHz start-up and the servo start-up held at every corner in the same run.
