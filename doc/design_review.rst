@@ -401,8 +401,10 @@ its twins. The block testbenches of the new cells (``benches/blocks/twin.toml`` 
        and the transient stopped in the output buffer, because the eight twin tails ran without
        their loads for the whole 56 to 83 ns between the enables.
      - The bw driver's delay capacitor cut from about 1 pF to 0.1 pF. The gates keep the order, and
-       the gap is 7.7 to 13.3 ns. The largest VCE across a bw change is 1.32 V at slow_cold,
-       1.35 V at tt and 1.435 V at fast_hot.
+       the gap is 7.7 to 13.3 ns. ``signoff sim`` before the last C_fix cut and the compacted
+       layout gave 1.32 V at slow_cold, 1.35 V at tt and 1.435 V at fast_hot. In ``bash .ci/run`` on
+       9a3be00 fast_hot reached 1.556 V in biquad_1's gin during the supply ramp at code 0, so
+       ``wide_vce`` stands in ``signoff/pending``.
      - ``startup_wide`` (``wide_vce``) at every corner
    * - 38
      - serious
