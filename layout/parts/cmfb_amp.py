@@ -514,12 +514,13 @@ def cmfb_load_kit():
     import sg13g2_pycell_lib  # noqa: F401
 
 
-if __name__ == "__main__":
+def write_test_gds(draw, name, path):
+    """Draw one amplifier alone with its ports labelled on the stubs, and write it to path."""
     cmfb_load_kit()
     layout = pya.Layout()
     layout.dbu = 0.001
-    print("drawing cmfb_amp")
-    cell, pins = draw_cmfb_amp(layout, "cmfb_amp")
+    print(f"drawing {name}")
+    cell, pins = draw(layout, name)
 
     # label the ports on the stubs
     label = layout.layer(10, 25)
@@ -530,5 +531,9 @@ if __name__ == "__main__":
     print(f"cell {box.width():.2f} x {box.height():.2f} um")
     for net, pin in pins:
         print(f"pin {net:6s} top x={pin.center().x:.3f} width={pin.width():.1f}")
-    layout.write(sys.argv[1])
-    print(f"wrote {sys.argv[1]}")
+    layout.write(path)
+    print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    write_test_gds(draw_cmfb_amp, "cmfb_amp", sys.argv[1])

@@ -9,7 +9,7 @@ import pya
 
 from cmfb_amp import (CMFB_LL, CMFB_LOAD_RES_BENDS, CMFB_LOAD_RES_L, CMFB_PAIR_L, CMFB_PAIR_W, CMFB_RPPD_W,
                       CMFB_TAIL_L, CMFB_TAIL_RES_BENDS, CMFB_TAIL_RES_L, CMFB_TAIL_W, CMFB_WL, cmfb_connect,
-                      cmfb_draw_resistor, cmfb_leg, cmfb_load_kit, draw_cmfb_amp)
+                      cmfb_draw_resistor, cmfb_leg, draw_cmfb_amp, write_test_gds)
 from gm_cell import Sheet, mos, snap, um
 from gm_twin import TWIN_LAYERS, route, stack, strap, switch, via2
 
@@ -170,17 +170,4 @@ def draw_cmfb_twin(layout, name):
 
 
 if __name__ == "__main__":
-    cmfb_load_kit()
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    print("drawing cmfb_twin")
-    cell, pins = draw_cmfb_twin(layout, "cmfb_twin")
-    label = layout.layer(10, 25)
-    for net, box in pins:
-        cell.shapes(label).insert(pya.DText(net, box.center().x, box.center().y))
-    box = cell.dbbox()
-    print(f"cell {box.width():.2f} x {box.height():.2f} um")
-    for net, pin in pins:
-        print(f"pin {net:6s} top x={pin.center().x:.3f} width={pin.width():.1f}")
-    layout.write(sys.argv[1])
-    print(f"wrote {sys.argv[1]}")
+    write_test_gds(draw_cmfb_twin, "cmfb_twin", sys.argv[1])

@@ -516,19 +516,20 @@ def draw_gm_cell(layout, name, units, re, twin=None):
     return cell, pin_boxes
 
 
-if __name__ == "__main__":
+def write_test_gds(draw, default_name):
+    """Draw one cell alone from the command line, with its pins labelled, and write it."""
     import argparse
 
-    parser = argparse.ArgumentParser(description="write a test GDS of gm_cell")
+    parser = argparse.ArgumentParser(description=f"write a test GDS of {default_name}")
     parser.add_argument("gds")
     parser.add_argument("--units", type=int, default=8)
     parser.add_argument("--re", type=float, default=3390.0)
-    parser.add_argument("--name", default="gm_cell")
+    parser.add_argument("--name", default=default_name)
     args = parser.parse_args()
 
     layout = pya.Layout()
     layout.dbu = 0.001
-    cell, pins = draw_gm_cell(layout, args.name, args.units, args.re)
+    cell, pins = draw(layout, args.name, args.units, args.re)
     label = layout.layer(10, 25)
     for net, box in pins:
         cell.shapes(label).insert(pya.DText(net, pya.DTrans(box.center() - pya.DPoint(0, 0))))
@@ -537,3 +538,7 @@ if __name__ == "__main__":
     print("%s: units=%d re=%g, %.2f x %.2f um" % (args.name, args.units, args.re, size.width(), size.height()))
     for net, box in pins:
         print("  %-7s x=%.2f w=%.1f" % (net, box.center().x, box.width()))
+
+
+if __name__ == "__main__":
+    write_test_gds(draw_gm_cell, "gm_cell")

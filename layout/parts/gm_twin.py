@@ -8,7 +8,8 @@ sys.path.append(os.path.dirname(os.path.abspath(__file__)))
 
 import pya
 
-from gm_cell import (GRID, RT_LENGTH, RT_W_UNIT, TAIL_L, TAIL_W_UNIT, draw_gm_cell, mos, snap, um)
+from gm_cell import (GRID, RT_LENGTH, RT_W_UNIT, TAIL_L, TAIL_W_UNIT, draw_gm_cell, mos, snap, um,
+                     write_test_gds)
 
 # schematic sizes, cells/gm_twin.spice
 SWITCH_L = 0.45
@@ -240,28 +241,9 @@ def draw_gm_twin(layout, name, units, re):
 
 
 if __name__ == "__main__":
-    import argparse
-
     KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
     sys.path += [KIT + "/libs.tech/klayout/python",
                  KIT + "/libs.tech/klayout/python/pycell4klayout-api/source/python"]
     import sg13g2_pycell_lib  # noqa: F401
 
-    parser = argparse.ArgumentParser(description="write a test GDS of gm_twin")
-    parser.add_argument("gds")
-    parser.add_argument("--units", type=int, default=8)
-    parser.add_argument("--re", type=float, default=3390.0)
-    parser.add_argument("--name", default="gm_twin")
-    args = parser.parse_args()
-
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    cell, pins = draw_gm_twin(layout, args.name, args.units, args.re)
-    label = layout.layer(10, 25)
-    for net, box in pins:
-        cell.shapes(label).insert(pya.DText(net, pya.DTrans(box.center() - pya.DPoint(0, 0))))
-    layout.write(args.gds)
-    size = cell.dbbox()
-    print("%s: units=%d re=%g, %.2f x %.2f um" % (args.name, args.units, args.re, size.width(), size.height()))
-    for net, box in pins:
-        print("  %-7s x=%.2f w=%.1f" % (net, box.center().x, box.width()))
+    write_test_gds(draw_gm_twin, "gm_twin")
