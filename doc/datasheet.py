@@ -619,6 +619,13 @@ def split_table(split):
     return table(("Block", "Sigma (mV)", "Share of variance"), rows) + "\n"
 
 
+def mode_table(values, corners, pairs, modes):
+    """Each figure's span over the corners in two modes, side by side."""
+    rows = [(label, span_text(values, first, corners), span_text(values, second, corners), unit)
+            for label, first, second, unit in pairs]
+    return table(("Figure", *modes, "Unit"), rows) + "\n"
+
+
 def servo_section(values, corners, split):
     out = ["## Servo mode\n",
            "With the `servo` pin high, the DC-offset servo senses the output pins, integrates their differential DC "
@@ -626,9 +633,7 @@ def servo_section(values, corners, split):
            "has a first-order high-pass corner near 0.4 kHz, and the output's differential DC, from the channel and "
            "from the mixer alike, is held near zero. The table gives each figure over the three corners in both "
            "modes, from the same run.\n"]
-    rows = [(label, span_text(values, default, corners), span_text(values, servo, corners), unit)
-            for label, default, servo, unit in SERVO_PAIRS]
-    out.append(table(("Figure", "Servo off", "Servo on", "Unit"), rows) + "\n")
+    out.append(mode_table(values, corners, SERVO_PAIRS, ("Servo off", "Servo on")))
     out.append("Turn the servo on when your receiver tolerates losing the band below about 1 kHz: a zero-IF channel "
                "whose modulation carries little energy near DC, where the servo keeps the ADC's range for the signal "
                "and removes the DC of LO self-mixing and of the mixer, up to about ±80 mV at the output together with the channel's own offset. Leave it off for a signal "
@@ -651,9 +656,7 @@ def wide_section(values, corners):
            "With the `bw` pin high, a switched twin beside every transconductor turns on, so the cutoff doubles at "
            "the same Q. The trim code found for 1 MHz is kept. The table gives each figure over the three corners in "
            "both modes, from the same run.\n"]
-    rows = [(label, span_text(values, narrow, corners), span_text(values, wide, corners), unit)
-            for label, narrow, wide, unit in WIDE_PAIRS]
-    out.append(table(("Figure", "1 MHz mode", "2 MHz mode", "Unit"), rows) + "\n")
+    out.append(mode_table(values, corners, WIDE_PAIRS, ("1 MHz mode", "2 MHz mode")))
     return out
 
 
