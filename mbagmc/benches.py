@@ -51,10 +51,12 @@ def sweep(setup, name, temp, vdd, steps, options=""):
         print(f"{error}; running each step in a session of its own", flush=True)
         for index, step in enumerate(steps):
             try:
-                deck(f"{name}_{index}", [(index, step)])
+                deck(f"{name}_{index}", [(index, step)], options)
             except spice.SimulationError as again:
+                if options == RAISED_GMIN:
+                    raise
                 print(f"{again}; running it with gmin=1e-10", flush=True)
-                deck(f"{name}_{index}_gmin", [(index, step)], ".option gmin=1e-10")
+                deck(f"{name}_{index}_gmin", [(index, step)], RAISED_GMIN)
     responses = []
     for index in range(len(steps)):
         table = spice.read_table(setup.folder / f"{name}_{index}.txt")
@@ -64,7 +66,8 @@ def sweep(setup, name, temp, vdd, steps, options=""):
 
 # Solve the 2 MHz grid with gmin at 1e-10 S from the start. At the default, its -40 C points
 # lost their gmin stepping at tt and fast_hot, and each lone retry cost minutes before it failed.
-WIDE_OPTIONS = ".option gmin=1e-10"
+RAISED_GMIN = ".option gmin=1e-10"
+WIDE_OPTIONS = RAISED_GMIN
 
 
 def search_responses(setup):
