@@ -105,6 +105,7 @@ The start-up figures on the schematic come from the runs that checked the filter
 
 ## Problems met
 
+- With C1's C_fix at 20.01 pF, DRC failed TM1.a (minimum TopMetal1 width) at ten places on the dummy ring. The kit's cmim cell centres its via field on the grid, so for some bar lengths its top plate ends 20 nm past the ring's own plate and leaves a notch. The ring plate now runs 50 nm past each end (`TM1_SKIRT` in `layout/parts/cap_array.py`), and `signoff run signoff/biquad_1.toml` passes DRC.
 - The first join of the twins failed LVS on n1p and n1n, with ent and vclamp short of gates, because the channel tracks were laid as long as the bottom row before the wider top row was placed, so the drops of gint landed past their ends. The tracks now take the width of the wider row.
 - With the twins off, the section bench's operating point fell back to a transient at tt and failed at slow_cold, on the schematic as well. Nodes between two open switches (tp, tn, ub) are held only by leakage. `benches/section.sp` sets `rshunt=1e12`, and dynamic gmin stepping then converges at every corner.
 
