@@ -57,7 +57,7 @@ Each figure comes from `bash .ci/run` (`make test`, which runs `signoff run` on 
 | 100 kHz tone gain beside the blocker | ±0.5 dB | -0.23 dB | slow_cold | extracted |
 | largest npn13G2 VCE, supply ramp through full-scale signal | at most 1.5 V | 1.14 V | slow_cold | extracted |
 | largest npn13G2 VCE over every start-up run (project rows) | at most 1.5 V | 1.345 V | fast_hot | extracted |
-| common-mode loop phase margin, codes 0 and 7 | at least 55° | 63.0° | fast_hot | extracted |
+| common-mode loop phase margin, codes 0 and 7 | at least 55° | 56.2° (biquad_1 n1, code 7; `signoff sim` of `stability` on 7e7942b, with the twins) | fast_hot | extracted |
 | core current after each supply ramp over its started value | 0.95 to 1.05 | 1.000 | every corner | extracted |
 | output offset, one sigma of 30 samples at code 3 (reported) | none | 9.3 to 14.3 mV | the three corners | extracted |
 | model against transistors on cutoff | at most 3 % | 1.32 % | slow_cold | model, extracted |
