@@ -31,10 +31,13 @@ XDUT inp inn outp outn trim0 trim1 trim2 servo bw vdd 0 mbagmc
 CLP outp 0 2p
 CLN outn 0 2p
 
-.option method=gear reltol=1e-4
+* Start from every node at 0 V, which is the state at 0 V of supply, because the operating
+* point there failed its gmin and source stepping in the bias core's npn13G2 at tt.
+* noopiter=0 takes back the channel's noopiter for this uic start, as in the start-up bench.
+.option method=gear reltol=1e-4 noopiter=0
 .control
 set num_threads=1
-tran 20n 60u 0 50n
+tran 20n 60u 0 50n uic
 let power = -i(VDD)*v(vdd)*1000
 meas tran supply_mw avg power from=40u to=60u
 .endc

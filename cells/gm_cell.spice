@@ -1,9 +1,9 @@
 * Degenerated npn transconductor
 
-.subckt gm_cell inp inn outp outn vcmfb vbn vclamp vdd vss units=8 re=3390 rs=7200 wl=80u ll=3u nx=1 rw=4u rsw=8u
+.subckt gm_cell inp inn outp outn vcmfb vbn vclamp vdd vss units=8 re=3390 rs=7200 wl=80u ll=3u nx=4 rw=4u rsw=8u
 
 * input pair, collector of the inp device on outn
-XQP outn inp ep vss npn13G2 Nx={nx}
+XQP outn inp ep vss npn13G2 Nx={nx}   ; four emitters, so the base-current 1/f noise carried to the input by RE is a quarter of one emitter's
 XQN outp inn en vss npn13G2 Nx={nx}
 XREP ep tail vss rppd w={rw} l={(re-20)/260*rw}
 XREN en tail vss rppd w={rw} l={(re-20)/260*rw}

@@ -1,6 +1,6 @@
 * Switched twin transconductor
 
-.subckt gm_twin inp inn outp outn vcmfb vbn vclamp ent enlb vdd vss units=8 re=3390 rs=7200 wl=80u ll=3u nx=1 rw=4u rsw=8u
+.subckt gm_twin inp inn outp outn vcmfb vbn vclamp ent enlb vdd vss units=8 re=3390 rs=7200 wl=80u ll=3u nx=4 rw=4u rsw=8u
 
 * input pair, collector of the inp device on outn
 XQP outn inp ep vss npn13G2 Nx={nx}   ; as gm_cell, so the twin matches its base cell

@@ -414,3 +414,9 @@ its twins. The block testbenches of the new cells (``benches/blocks/twin.toml`` 
        through in the CI run on 6532583, before the twins, the redrawn section and the C_fix cut.
      - Open. The locked ``startup`` row and ``startup_vce`` stand in ``signoff/pending``.
      - ``startup`` at slow_cold
+   * - 39
+     - serious
+     - The 1 kHz over 100 kHz noise ratio read 1.79 at ss/wcs and 85 C, outside the sign-off corners,
+       from the base-current flicker of single-emitter pairs.
+     - Four-emitter npn13G2 in every pair and follower, larger output tails. 1.341 there.
+     - ``signoff/warm_noise.toml`` (``warm_flicker_ratio``)

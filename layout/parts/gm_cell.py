@@ -23,6 +23,7 @@ RT_W_UNIT = 2.0
 RT_LENGTH = 60.0
 CLAMP_W_UNIT = 5.0
 CLAMP_L = 1.0
+NPN_EMITTERS = 4
 SHEET_OHMS = 260.0
 HEAD_OHMS = 20.0
 RS_BENDS = 1
@@ -41,7 +42,6 @@ TAP_GAP = 0.80
 CORE_MARGIN = 12.4
 NPN_OFFSET = 4.4
 RT_GAP = 1.5     # RS bend end to the RT body where RT lies beside the RS column
-NPN_GDS = KIT + "/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 GRID = 0.005
 
 # channel tracks from the cell edge inwards: (net, centre, width)
@@ -136,14 +136,8 @@ class Sheet:
 
 
 def npn_cell(layout):
-    # Copy the kit's npn13G2 once per layout.
-    if layout.has_cell("npn13G2"):
-        return layout.cell("npn13G2")
-    source = pya.Layout()
-    source.read(NPN_GDS)
-    target = layout.create_cell("npn13G2")
-    target.copy_tree(source.cell("npn13G2"))
-    return target
+    # The kit's PCell, since sg13g2_pr.gds holds the single-emitter npn13G2 only.
+    return layout.create_cell("npn13G2", "SG13_dev", {"Nx": NPN_EMITTERS})
 
 
 # place a MOS and join its gates with a contacted poly bar
@@ -358,13 +352,16 @@ def draw_gm_cell(layout, name, units, re, twin=None):
     sheet.vline("m2", drop_sp, y_sp, bus_y["sp"] + 0.3, 0.6)
     sheet.vline("m2", drop_sn, y_sn, bus_y["sn"] + 0.3, 0.6)
 
-    # npn pair side by side, QN (collector outp) on the left
+    # npn pair side by side, QN (collector outp) on the left, each mirrored so that
+    # its emitter row runs outwards from the centre tie
     npn = npn_cell(layout)
+    npn_reach = 0.3 + 1.85 * (NPN_EMITTERS - 1)   # past the outer emitter's Metal1
     for side, (collector, base) in ((-1, ("outp", "inn")), (1, ("outn", "inp"))):
         qx = xc + side * NPN_OFFSET
-        cell.insert(pya.DCellInstArray(npn.cell_index(), pya.DTrans(pya.DVector(qx, npn_y))))
-        edge = qx + side * 0.6
-        for net, dy in ((collector, 1.13), (base, -1.14)):
+        flip = pya.DTrans.M90 if side < 0 else pya.DTrans.R0
+        cell.insert(pya.DCellInstArray(npn.cell_index(), pya.DTrans(flip, pya.DVector(qx, npn_y))))
+        edge = qx + side * (npn_reach + 0.3)
+        for net, dy in ((collector, 1.24), (base, -1.14)):
             target = track_x(side, net, npn_y + dy)
             sheet.hline("m1", edge, target + side * 0.17, npn_y + dy, 0.4)
             sheet.via1(target, npn_y + dy)

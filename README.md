@@ -49,7 +49,7 @@ Each figure comes from `bash .ci/run` (`make test`, which runs `signoff run` on 
 | passband gain at 100 kHz, mismatch | ±0.5 dB | -0.135 dB | fast_hot | extracted |
 | attenuation at 4 MHz, mismatch | at least 40 dB | 46.8 dB | slow_cold | extracted |
 | input-referred noise at 10 kHz | at most 50 nV/√Hz | 40.9 nV/√Hz | fast_hot | extracted |
-| noise at 1 kHz over noise at 100 kHz | at most 1.5 | 1.33 | tt | extracted |
+| noise at 1 kHz over noise at 100 kHz | at most 1.5 | 1.341 (ss/wcs, 85 C, 2.375 V, `signoff/warm_noise.toml`; 1.146 to 1.198 at slow_cold and fast_hot in `signoff sim`) | slow_hot | extracted |
 | output noise, 10 kHz to 1 MHz (stretch) | at most 40 µV | 36.2 µV | fast_hot | extracted |
 | HD3, 100 kHz, 200 mVpp differential output | at most -45 dBc (stretch -55) | -56.1 dBc | slow_cold | extracted |
 | supply power | at most 2.0 mW | 1.78 mW | tt | extracted |
@@ -157,6 +157,8 @@ which runs the unit tests of the measurement code (`make unit`), builds the mode
 | `section` | biquad_1 alone at code 3 in `signoff/biquad_1.toml`, biased from the bias_core and trim_driver schematics and loaded by a gm_cell | Q where the phase has turned by 90° |
 
 The trim search and the trimmed benches are in `mbagmc/benches.py`, the servo benches in `mbagmc/servo.py`. `servo_offset_wide` and `servo_dc_wide` are not in `signoff/mbagmc.toml` at present, because some of their operating points in the 2 MHz mode are not found (see `signoff/pending`); their code stays in `mbagmc/servo.py`. The search sweeps the code at 27 C and 2.5 V at the corner's process, keeps the code whose cutoff lies nearest 1.00 MHz, and holds it for every other condition.
+
+Every transconductor pair and both output followers are npn13G2 with four emitters, which keeps the base-current flicker of the slow HBT corner under the 1.5 ratio when warm. `signoff/warm_noise.toml` runs the `noise` bench at the slow process at 27 C and 85 C and at typical at 85 C (see `doc/notes/warm-flicker.md`).
 
 ## Documents
 
