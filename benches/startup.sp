@@ -11,6 +11,7 @@ mbagmc startup
 .param tramp=10u
 .param tsupply=2u
 .param tinput=0
+.param vin=1.5
 .param tdrop=50u
 .param tstop=70u
 .param points=4000
@@ -34,8 +35,9 @@ RSV pinsv servo 1k
 VBW pinbw 0 pwl(0 0 {tsupply} 0 {tsupply+tramp} {vdd*bw_on} {tbw} {vdd*bw_on} {tbw+10n} {vdd*(bw_after < 0 ? bw_on : bw_after)})
 RBW pinbw bw 1k
 
-* mixer output common mode, 500 ohm per side, rising in 1 us and falling in 10 ns
-VCM cm 0 pwl(0 0 {tinput} 0 {tinput+1u} 1.5 {tdrop} 1.5 {tdrop+10n} 0)
+* mixer output common mode, 500 ohm per side, rising in 1 us to vin and falling in 10 ns
+* (vin=0 holds the mixer output at 0 V throughout, as a mixer not yet powered)
+VCM cm 0 pwl(0 0 {tinput} 0 {tinput+1u} {vin} {tdrop} {vin} {tdrop+10n} 0)
 RSP cm inp 500
 RSN cm inn 500
 
@@ -59,7 +61,11 @@ XREF rvbn rvcm rvcas rvclamp vref 0 bias_core
 * noopiter=0 takes back the channel's noopiter for this uic start. With noopiter, every run
 * of startup_fast and startup_wide at fast_hot stopped at the first time point ("Timestep too
 * small; initial timepoint" in the bias core).
-.option method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-16 noopiter=0
+* rshunt=1e12 takes back the channel's 1 GOhm on every node, which a start from uic does not
+* need. The kit's MOS models have an internal gate node, so 1 GOhm draws 1.4 nA from each
+* finger's gate. The drawn section has 168 load fingers on each n1 gate line and the amplifier
+* has to source their 0.24 uA, which held n1 about 100 mV above vcm at fast_hot.
+.option method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-16 noopiter=0 rshunt=1e12
 
 * Start every run with uic, so all nodes begin at 0 V with the supply.
 .control

@@ -265,6 +265,23 @@ def startup_runs(ramp_label=None):
     return runs
 
 
+def startup_low_runs():
+    """Start-up cases with the mixer output held at 0 V: codes 0 and 7, 100 ns and 10 us ramps, 40 us beyond."""
+    runs = []
+    for code in (0, 7):
+        for label, ramp, points in STARTUP_RAMPS[:2]:
+            supply = 0.1e-6
+            stop = supply + ramp + 40e-6
+            runs.append((f"startup_{code}_{label}_low", {"code": code, "tramp": f"{ramp:.6g}", "tsupply": f"{supply:.6g}",
+                                                        "vin": 0, "tinput": "1e-06", "tdrop": f"{stop - 1e-6:.6g}",
+                                                        "tstop": f"{stop:.6g}", "points": points}))
+    return runs
+
+
+def startup_low(setup):
+    startup_set(setup, startup_low_runs(), "mbagmc startup with the input low")
+
+
 def startup_wide_runs():
     """2 MHz cases: on from a 100 ns supply ramp, and the pin stepping either way while the channel runs."""
     runs = []
@@ -292,12 +309,23 @@ def startup_set(setup, runs, title):
     probes = netlist.npn_probes(setup.netlist, "xdut")
     extra = ["v(xdut.xbias.rb_hi)", "v(xdut.xbias.rb_lo)", "v(xref.rb_hi)", "v(xref.rb_lo)"]
 
-    def one(run):
-        name, parameters = run
+    def deck(name, parameters):
         body = with_probes(spice.deck_body("benches/startup.sp", parameters), probes, extra)
         if "bw_after" in parameters:
             body = body.replace("\n.endc", f"\nset wr_vecnames\nset wr_singlescale\nwrdata {name}_out.txt v(outp) v(outn)\n.endc", 1)
-        return name, spice.values(spice.run(setup, name, spice.compose(setup, title, body)))
+        return spice.values(spice.run(setup, name, spice.compose(setup, title, body)))
+
+    # A run that stops is run once more with its step bound halved. With the tail clamps fed
+    # from vdd, the 100 ns ramp at fast_hot stopped 0.8 us after the supply was up on a NaN in
+    # the output follower's self-heating, and ran through at 1/8000 of the run.
+    def one(run):
+        name, parameters = run
+        try:
+            return name, deck(name, parameters)
+        except spice.SimulationError as error:
+            finer = {**parameters, "points": 2 * int(parameters["points"])}
+            print(f"{error}; running it again with {finer['points']} points", flush=True)
+            return name, deck(f"{name}_finer", finer)
 
     # Keep to the cores that this process may use, so a bench pinned to fewer cores queues its runs.
     with concurrent.futures.ThreadPoolExecutor(min(len(runs), len(os.sched_getaffinity(0)))) as pool:
@@ -439,7 +467,8 @@ def stability_wide(setup):
 
 BENCHES = {"response": response, "noise": noise, "distortion": distortion, "channel": channel,
            "stability": stability, "stability_wide": stability_wide, "response_wide": response_wide,
-           "distortion_wide": distortion_wide, "startup_wide": startup_wide}
+           "distortion_wide": distortion_wide, "startup_wide": startup_wide,
+           "startup_low": startup_low}
 BENCHES |= {name: functools.partial(startup, ramp_label=label) for name, label in STARTUP_BENCHES.items()}
 
 

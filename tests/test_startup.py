@@ -24,6 +24,19 @@ def test_startup_covers_codes_ramps_and_orders():
             assert seconds(after["tinput"]) >= seconds(after["tsupply"]) + ramp
 
 
+def test_low_input_runs_hold_the_mixer_output_at_zero_well_past_the_ramp():
+    runs = dict(benches.startup_low_runs())
+    print(f"{len(runs)} low-input start-up runs")
+    assert "startup_low" in benches.BENCHES
+    assert sorted(runs) == sorted(f"startup_{code}_{label}_low" for code in (0, 7) for label in ("100n", "10u"))
+    for name, parameters in runs.items():
+        assert parameters["vin"] == 0, name
+        up = seconds(parameters["tsupply"]) + seconds(parameters["tramp"])
+        assert seconds(parameters["tstop"]) >= up + 30e-6, name
+        # the measurement window of the core current closes before the run ends
+        assert up < seconds(parameters["tdrop"]) - 10e-6 < seconds(parameters["tdrop"]) <= seconds(parameters["tstop"])
+
+
 def test_startup_benches_split_the_runs_by_ramp():
     split = [name for label in benches.STARTUP_BENCHES.values() for name, _ in benches.startup_runs(label)]
     print(f"{len(split)} runs over {len(benches.STARTUP_BENCHES)} benches")

@@ -88,7 +88,7 @@ With the `servo` pin high, the same run gave these figures for the project's ser
 | noise at 1 kHz over noise at 100 kHz (reported) | none | 3.19 / 2.43 / 4.42 |
 | supply current added by the servo (reported) | none | 43.3 / 30.5 / 57.2 µA |
 
-The trim search holds code 3 at tt, code 0 at slow_cold and code 7 at fast_hot, the end of the range. The figures above predate the twins. The latest full run, `bash .ci/run` in a fresh clone of 9a3be00, which has the twins in both sections and the redrawn section, ended SIGNOFF FAIL in 75 min 6 s and 473.1 CPU minutes, far over both targets: the 1 ms start-up at slow_cold stopped in the output buffer, the 2 MHz start-up reached 1.556 V of VCE at fast_hot, and the 2 MHz servo response found no operating point at tt and slow_cold. Those rows now stand in `signoff/pending`. That run trimmed slow_cold to code 0 at 1.0079 MHz and fast_hot to code 7 at 0.9823 MHz (extracted section). The run took 23 min 15 s on 8 cores and 176.1 CPU minutes (user plus system, as `time` prints it), with no other work on the machine. That is over the 150 CPU minutes that a 2-core machine can afford inside CI's 120-minute limit. Against the run on 8ca049a (142.3 CPU minutes) the servo's offset bench grew from about 6.5 to 25 minutes of run time, because each servo-on operating point is now reached by a sweep of the pin, and every unchanged bench ran about 20% longer, which was not explained. The shorter 1 ms start-up step and the model's HD3 comparison inside the distortion bench saved about 20 minutes of run time (see `doc/notes/bench-runs.md`). A second run, in a fresh clone of 19b96c1, which differs from 6532583 only in docs and `doc/datasheet.py`, also ended SIGNOFF PASS on both configurations but took 30 min 30 s and 231.8 CPU minutes, over both targets. Only light editing ran beside it, so the spread between the two runs on the same benches, about 30%, lies with the machine and was not explained.
+The trim search holds code 3 at tt, code 0 at slow_cold and code 7 at fast_hot, the end of the range. The figures above predate the twins. The latest full run, `bash .ci/run` in a fresh clone of 9a3be00, which has the twins in both sections and the redrawn section, ended SIGNOFF FAIL in 75 min 6 s and 473.1 CPU minutes, far over both targets: the 1 ms start-up at slow_cold stopped in the output buffer, the 2 MHz start-up reached 1.556 V of VCE at fast_hot, and the 2 MHz servo response found no operating point at tt and slow_cold. The 2 MHz servo rows stand in `signoff/pending`. The start-up rows are met at tt, slow_cold and fast_hot in `signoff sim` since the start-up deck holds each node with 1 TΩ in place of the channel's 1 GΩ (see `doc/notes/startup.md`). That run trimmed slow_cold to code 0 at 1.0079 MHz and fast_hot to code 7 at 0.9823 MHz (extracted section). The run took 23 min 15 s on 8 cores and 176.1 CPU minutes (user plus system, as `time` prints it), with no other work on the machine. That is over the 150 CPU minutes that a 2-core machine can afford inside CI's 120-minute limit. Against the run on 8ca049a (142.3 CPU minutes) the servo's offset bench grew from about 6.5 to 25 minutes of run time, because each servo-on operating point is now reached by a sweep of the pin, and every unchanged bench ran about 20% longer, which was not explained. The shorter 1 ms start-up step and the model's HD3 comparison inside the distortion bench saved about 20 minutes of run time (see `doc/notes/bench-runs.md`). A second run, in a fresh clone of 19b96c1, which differs from 6532583 only in docs and `doc/datasheet.py`, also ended SIGNOFF PASS on both configurations but took 30 min 30 s and 231.8 CPU minutes, over both targets. Only light editing ran beside it, so the spread between the two runs on the same benches, about 30%, lies with the machine and was not explained.
 
 Each block's shortest testbench, the section's Q and the channel's response, power, start-up and channel transient were also run once outside CI at four crossings of process, supply, temperature and passives (`benches/crossings/`, see `doc/notes/crossings.md`). Every row held. The crossings showed that the vcas and vclamp reference drops followed the rhigh sheet, which left 10 mV of VCE margin in the base-low follower at ff, 85 C with the resistors at wcs. The drops are now rppd dividers (see `doc/notes/out-buffer.md`). The supply power reached 2.44 mW at fast_hot in those runs, before the new drops added 13 µA to the core at tt. The specification sets power at typical only.
 
@@ -141,6 +141,7 @@ which runs the unit tests of the measurement code (`make unit`), builds the mode
 | `channel` | transient from a 10 µs supply ramp, 100 kHz tone and a 4 MHz blocker of 200 mVpp each at the input | tone gain, blocker rejection, largest VCE of every npn13G2 |
 | `stability` | Tian probe between each cmfb_amp's output bar and its load gates, codes 0 and 7 | phase margin of every common-mode loop |
 | `startup`, `startup_medium`, `startup_fast` | codes 0 and 7, a supply ramp of 1 ms, 10 µs or 100 ns (one bench each, so they run side by side) with the input rising before or after the supply, then the input falling to 0 V in 10 ns | core current over its value when started from an initial condition, largest VCE of every npn13G2 in each run |
+| `startup_low` | codes 0 and 7, the 100 ns and 10 µs supply ramps with the mixer output held at 0 V through the ramp and 40 µs beyond | core current over its value when started from an initial condition, largest VCE of every npn13G2 in each run |
 | `offset` | operating point at code 3 over 30 mismatch samples | differential output offset |
 | `model` | the model cells fitted to a gm_cell and a gm_twin of each kind biased by bias_core, then the model channel against transistors at the searched code in both modes | cutoff error in each mode, each cell's HD3 and 1 dB compression error, the channel's noise and HD3 errors, two-tone IM3 |
 | `servo_offset` | operating point with the servo on at code 3 over 30 mismatch samples; a sample whose operating point falls back to a transient fails | residual differential output offset |

@@ -55,6 +55,6 @@ With `noopiter`, the plain servo-on operating point of slow_cold sample 3 conver
 
 `noopiter` also reaches the first time point of a transient started with `uic`. With it, every run of `startup_fast` and `startup_wide` at fast_hot stopped there ("Timestep too small; initial timepoint" in the bias core), while the same deck without it ran through. The decks that start from zero (`benches/startup.sp`, `benches/channel.sp`, `benches/distortion.sp`) set `noopiter=0` after the channel's options. `signoff sim signoff/mbagmc.toml startup_fast --corner fast_hot` then gave 1.368 V of largest VCE, and `startup_wide` 1.435 V.
 
-An off twin leaves its load sources (between the load switch and R_S) and its tail legs on open switches, held only by leakage. With `rshunt=1e12` on every node, the held grid of `response` at fast_hot (code 7, 2.375 V) and the 2 MHz search of `response_wide` at tt still failed: the plain attempt, dynamic and true gmin stepping and source stepping all failed, and the transient fall-back stopped. The same held-grid deck without `noopiter` failed too, and so did one without `rshunt`. With `rshunt=1e10` both of its operating points converged, with or without `noopiter`, in 12.7 s for two AC runs, but the 2 MHz held grid of `response_wide` at tt then failed at 2.625 V, with or without `noopiter` and with `gmin=1e-13`. With `rshunt=1e9` (the channel's option now) both decks converged at every point without a gmin-stepping failure. 1 GΩ draws at most 2.6 nA from any node, against the µA currents of every branch, and the same on both sides of every differential pair.
+An off twin leaves its load sources (between the load switch and R_S) and its tail legs on open switches, held only by leakage. With `rshunt=1e12` on every node, the held grid of `response` at fast_hot (code 7, 2.375 V) and the 2 MHz search of `response_wide` at tt still failed: the plain attempt, dynamic and true gmin stepping and source stepping all failed, and the transient fall-back stopped. The same held-grid deck without `noopiter` failed too, and so did one without `rshunt`. With `rshunt=1e10` both of its operating points converged, with or without `noopiter`, in 12.7 s for two AC runs, but the 2 MHz held grid of `response_wide` at tt then failed at 2.625 V, with or without `noopiter` and with `gmin=1e-13`. With `rshunt=1e9` (the channel's option now) both decks converged at every point without a gmin-stepping failure. 1 GΩ draws at most 2.6 nA from any node, and the same on both sides of every differential pair, but the shunts of one net add up where the net has many instances: the kit's MOS models have an internal gate node, and the drawn section has one instance per finger. biquad_1's n1 load-gate line carries 168 of them, whose 0.24 µA holds the drawn n1 105 mV above vcm at fast_hot and 196 mV above it at slow_cold in every bench that solves an operating point, against 2.4 mV and 13 mV with 1 TΩ (operating points at codes 3 and 0, run by hand from the decks of `signoff sim`). The start-up deck starts from `uic`, needs no shunt and sets `rshunt=1e12` (see the note "Start-up and the npn13G2 VCE limit"). The other benches keep 1 GΩ, with that offset on the drawn section's n1, until the off twins' nodes have a path of their own.
 
-In `bash .ci/run` on 9a3be00 the 1 ms start-up at slow_cold with the input rising after the supply (`startup_0_1m_after`, `startup_7_1m_after`) stopped with "Timestep too small" in the output buffer's xqn about 0.9 µs into the input's rise, after a NaN in its self-heating. Run by hand from the CI's deck, it stopped at the same point with `rshunt=1e12` and with no `rshunt`. The cause is not found. The 100 ns and 10 µs ramps, the 2 MHz start-up and the servo start-up held at every corner in the same run.
+In `bash .ci/run` on 9a3be00 the 1 ms start-up at slow_cold with the input rising after the supply (`startup_0_1m_after`, `startup_7_1m_after`) stopped with "Timestep too small" in the output buffer's xqn about 0.9 µs into the input's rise, after a NaN in its self-heating. Run by hand from the CI's deck, it stopped at the same point with `rshunt=1e12` and with no `rshunt`. In `bash .ci/run` on f2cc234, with four-emitter followers, `startup_0_1m_after` still stopped there. With `rshunt=1e12` in the start-up deck, `signoff sim signoff/mbagmc.toml startup --corner slow_cold` runs all four 1 ms cases through at the first attempt, largest VCE 1.290 V. Why the runs with 1 GΩ stop is not found.
