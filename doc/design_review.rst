@@ -365,11 +365,11 @@ its twins. The block testbenches of the new cells (``benches/blocks/twin.toml`` 
        the servo's range and corner with it.
      - The injector has a twin switched by ``ent`` and ``enlb`` like the transconductors' twins,
        so g_s / G stays at 0.12 in both modes.
-     - ``servo_response_wide`` (``wide_servo_highpass``: 0.268 to 0.731 kHz, as at 1 MHz),
-       ``servo_startup_wide``, ``servo_stability_wide`` and ``servo_settling_wide`` at every corner.
-       ``servo_dc_wide`` and ``servo_offset_wide`` were run by hand at tt and fast_hot only and are
-       left out of the sign-off; their rows and the slow_cold failures of the others stand in
-       ``signoff/pending``
+     - ``servo_response_wide`` (``wide_servo_highpass``: 0.266 to 0.726 kHz in ``bash .ci/run`` on
+       f2cc234, as at 1 MHz), ``servo_startup_wide``, ``servo_stability_wide`` and
+       ``servo_settling_wide`` at every corner. ``servo_dc_wide`` and ``servo_offset_wide`` were run
+       by hand at tt and fast_hot only and are left out of the sign-off; their rows and the
+       slow_cold failure of ``servo_settling_wide`` stand in ``signoff/pending``
    * - 30
      - serious
      - With its gates left biased, a twin tail opened only at its drain still moved vbn by 80 to
@@ -426,3 +426,8 @@ its twins. The block testbenches of the new cells (``benches/blocks/twin.toml`` 
      - Input held low through start-up: gin read 1.528 V at fast_hot, as 1 GΩ bench shunts on 168 gate fingers held the drawn n1 100 mV high.
      - The start-up deck sets ``rshunt=1e12``: 1.399 V.
      - ``startup_low`` (``startup_low_vce``)
+   * - 41
+     - moderate
+     - In ``bash .ci/run`` on f2cc234 the 2 MHz held grid found no operating point at slow_cold (27 C, 2.375 V) and fast_hot (-40 C) within 20 minutes, so ``response_wide`` passed its time-out.
+     - Open; its rows stand in ``signoff/pending``.
+     - ``response_wide`` at slow_cold and fast_hot
