@@ -63,7 +63,7 @@ XREF rvbn rvcm rvcas rvclamp vref 0 bias_core
 * small; initial timepoint" in the bias core).
 * rshunt=1e12 takes back the channel's 1 GOhm on every node, which a start from uic does not
 * need. The kit's MOS models have an internal gate node, so 1 GOhm draws 1.4 nA from each
-* finger's gate. The drawn section has 168 load fingers on each n1 gate line and the amplifier
+* finger's gate. The drawn section has 168 load fingers on biquad_1's n1 gate line and the amplifier
 * has to source their 0.24 uA, which held n1 about 100 mV above vcm at fast_hot.
 .option method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-16 noopiter=0 rshunt=1e12
 

@@ -56,7 +56,7 @@ Each figure comes from `bash .ci/run` (`make test`, which runs `signoff run` on 
 | 4 MHz blocker rejection (function, typical) | at least 40 dB | 48.4 dB | tt | extracted |
 | 100 kHz tone gain beside the blocker | ±0.5 dB | -0.23 dB | slow_cold | extracted |
 | largest npn13G2 VCE, supply ramp through full-scale signal | at most 1.5 V | 1.14 V | slow_cold | extracted |
-| largest npn13G2 VCE over every start-up run (project rows) | at most 1.5 V | 1.345 V | fast_hot | extracted |
+| largest npn13G2 VCE over every start-up run (project rows) | at most 1.5 V | 1.399 V (input held at 0 V through start-up; `bash .ci/run` on 872468f, with the twins) | fast_hot | extracted |
 | common-mode loop phase margin, codes 0 and 7 | at least 55° | 56.2° (biquad_1 n1, code 7; `signoff sim` of `stability` on 7e7942b, with the twins) | fast_hot | extracted |
 | core current after each supply ramp over its started value | 0.95 to 1.05 | 1.000 | every corner | extracted |
 | output offset, one sigma of 30 samples at code 3 (reported) | none | 9.3 to 14.3 mV | the three corners | extracted |
@@ -88,7 +88,7 @@ With the `servo` pin high, the same run gave these figures for the project's ser
 | noise at 1 kHz over noise at 100 kHz (reported) | none | 3.19 / 2.43 / 4.42 |
 | supply current added by the servo (reported) | none | 43.3 / 30.5 / 57.2 µA |
 
-The trim search holds code 3 at tt, code 0 at slow_cold and code 7 at fast_hot, the end of the range. The figures above predate the twins. The latest full run, `bash .ci/run` in a fresh clone of f2cc234, ended SIGNOFF FAIL in 88 min 35 s and 450.1 CPU minutes, with other benches running beside it: the 1 ms start-up at slow_cold stopped in the output buffer, the 2 MHz start-up reached 1.553 V of VCE at fast_hot, the 2 MHz held grid of `response_wide` found no operating point at slow_cold and fast_hot, and the planted fault `clamp_from_supply` left its row without a value. The start-up rows are met at tt, slow_cold and fast_hot in `signoff sim` since the start-up deck holds each node with 1 TΩ in place of the channel's 1 GΩ and runs a stopped case again with twice the points (see `doc/notes/startup.md`). The rows of `response_wide` stand in `signoff/pending`. That run trimmed slow_cold to code 0 at 1.0145 MHz and fast_hot to code 7 at 0.9889 MHz (extracted section). The run on 6532583, from which the figures above come, took 23 min 15 s on 8 cores and 176.1 CPU minutes (user plus system, as `time` prints it), with no other work on the machine. That is over the 150 CPU minutes that a 2-core machine can afford inside CI's 120-minute limit. Against the run on 8ca049a (142.3 CPU minutes) the servo's offset bench grew from about 6.5 to 25 minutes of run time, because each servo-on operating point is now reached by a sweep of the pin, and every unchanged bench ran about 20% longer, which was not explained. The shorter 1 ms start-up step and the model's HD3 comparison inside the distortion bench saved about 20 minutes of run time (see `doc/notes/bench-runs.md`). A second run, in a fresh clone of 19b96c1, which differs from 6532583 only in docs and `doc/datasheet.py`, also ended SIGNOFF PASS on both configurations but took 30 min 30 s and 231.8 CPU minutes, over both targets. Only light editing ran beside it, so the spread between the two runs on the same benches, about 30%, lies with the machine and was not explained.
+The trim search holds code 3 at tt, code 0 at slow_cold and code 7 at fast_hot, the end of the range. The figures above predate the twins. The latest full run, `bash .ci/run` in a fresh clone of 872468f, took 73 min 34 s and 500.5 CPU minutes (user plus system) and ended SIGNOFF PASS for biquad_1 and warm_noise and SIGNOFF OPEN for mbagmc: every locked and project row was met except those in `signoff/pending` (the rows of `response_wide`, whose 2 MHz held grid found no operating point at slow_cold and fast_hot, and four 2 MHz servo rows; the stretch row `wide_output_noise` of `response_wide` was not measured either), and all six planted faults were caught. Its largest npn13G2 VCE over the start-up benches is 1.371 V (`startup`), 1.370 V (`startup_medium`, `startup_fast`), 1.399 V (`startup_low`) and 1.433 V (`startup_wide`), each at fast_hot; the start-up deck holds each node with 1 TΩ in place of the channel's 1 GΩ (see `doc/notes/startup.md`). That run trimmed slow_cold to code 0 at 1.0145 MHz and fast_hot to code 7 at 0.9889 MHz (extracted section). The run on 6532583, from which the figures above come, took 23 min 15 s on 8 cores and 176.1 CPU minutes (user plus system, as `time` prints it), with no other work on the machine. That is over the 150 CPU minutes that a 2-core machine can afford inside CI's 120-minute limit. Against the run on 8ca049a (142.3 CPU minutes) the servo's offset bench grew from about 6.5 to 25 minutes of run time, because each servo-on operating point is now reached by a sweep of the pin, and every unchanged bench ran about 20% longer, which was not explained. The shorter 1 ms start-up step and the model's HD3 comparison inside the distortion bench saved about 20 minutes of run time (see `doc/notes/bench-runs.md`). A second run, in a fresh clone of 19b96c1, which differs from 6532583 only in docs and `doc/datasheet.py`, also ended SIGNOFF PASS on both configurations but took 30 min 30 s and 231.8 CPU minutes, over both targets. Only light editing ran beside it, so the spread between the two runs on the same benches, about 30%, lies with the machine and was not explained.
 
 Each block's shortest testbench, the section's Q and the channel's response, power, start-up and channel transient were also run once outside CI at four crossings of process, supply, temperature and passives (`benches/crossings/`, see `doc/notes/crossings.md`). Every row held. The crossings showed that the vcas and vclamp reference drops followed the rhigh sheet, which left 10 mV of VCE margin in the base-low follower at ff, 85 C with the resistors at wcs. The drops are now rppd dividers (see `doc/notes/out-buffer.md`). The supply power reached 2.44 mW at fast_hot in those runs, before the new drops added 13 µA to the core at tt. The specification sets power at typical only.
 
