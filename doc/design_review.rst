@@ -428,6 +428,6 @@ its twins. The block testbenches of the new cells (``benches/blocks/twin.toml`` 
      - ``startup_low`` (``startup_low_vce``)
    * - 41
      - moderate
-     - In ``bash .ci/run`` on f2cc234 the 2 MHz held grid found no operating point at slow_cold (27 C, 2.375 V) and fast_hot (-40 C) within 20 minutes, so ``response_wide`` passed its time-out.
+     - In ``bash .ci/run`` on 872468f the 2 MHz held grid found no operating point at slow_cold (27 C, 2.375 V) or fast_hot (-40 C, 2.5 V): every ngspice fall-back failed.
      - Open; its rows stand in ``signoff/pending``.
      - ``response_wide`` at slow_cold and fast_hot
